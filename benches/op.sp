@@ -27,6 +27,9 @@ meas tran vg avg v(xdut.vg) from=70u to=80u
 meas tran vtail avg v(xdut.xcore.tail) from=70u to=80u
 meas tran vcas avg v(xdut.xmirror.vcas) from=70u to=80u
 meas tran vok avg v(okb) from=70u to=80u
+meas tran vinj avg v(xdut.xcore.inj) from=70u to=80u
+meas tran vso avg v(xdut.xcore.so) from=70u to=80u
+meas tran vsupply avg v(vdd) from=70u to=80u
 
 let outs = vector(4)
 let outs[0] = i0
@@ -39,14 +42,17 @@ let idd_ua = -isup * 1e6
 let vg_headroom_mv = (vg - vtail) * 1000
 let vcas_v = vcas
 let release_mv = (va - vref) * 1000
+let inj_mv = vinj * 1000
+let so_v = vso
 
-* the core at its real state: released, loop balanced, outputs flowing
-let core_ok = (va - vref gt 0.005) & (abs(va - vb) lt 0.005) & (iout_min_ua gt 0.3)
+* a false state shows as va under the release level, the injector on or the ota at a rail;
+* va - vb is left out, since the ota's own offset reaches several mV
+let core_ok = (va - vref gt 0.005) & (vinj lt 0.1) & (vg gt 0.1) & (vg lt vsupply - 0.1) & (iout_min_ua gt 0.3)
 if core_ok = 0
   let iout_min_ua = 0
 end
 let bias_ok = vok gt 1.2
 
-print iout_min_ua iout_max_ua idd_ua vg_headroom_mv vcas_v release_mv core_ok bias_ok
+print iout_min_ua iout_max_ua idd_ua vg_headroom_mv vcas_v release_mv inj_mv so_v core_ok bias_ok
 .endc
 .end

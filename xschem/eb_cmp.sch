@@ -21,7 +21,7 @@ T {One small pnp runs at about ten times the core diode density,
 so k x vbe follows the ptat part of the core current.} 30 620 0 0 0.3 0.3 {}
 T {top segment trims the rising trip} 780 620 0 0 0.3 0.3 {}
 T {1 and 22.5 units set the hysteresis} 1030 660 0 0 0.3 0.3 {}
-T {rrep, five units of the core's r2} 1530 620 0 0 0.3 0.3 {}
+T {rrep, four units as the core's r2a} 1530 620 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -600 -600 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -600 -560 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -600 -520 0 0 {name=p3 lab=IB}
@@ -408,7 +408,7 @@ C {devices/lab_pin.sym} 1250 580 0 1 {name=l93 lab=VSS}
 C {devices/lab_pin.sym} 1230 550 0 0 {name=l94 lab=VSS}
 C {sky130_fd_pr/res_xhigh_po.sym} 1500 550 0 0 {name=R4A
 W=1.41
-L=93
+L=116.25
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
@@ -417,7 +417,7 @@ C {devices/lab_pin.sym} 1500 580 0 1 {name=l_r4a_m lab=RR1}
 C {devices/lab_pin.sym} 1480 550 0 0 {name=l_r4a_b lab=VSS}
 C {sky130_fd_pr/res_xhigh_po.sym} 1660 550 0 0 {name=R4B
 W=1.41
-L=93
+L=116.25
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
@@ -426,7 +426,7 @@ C {devices/lab_pin.sym} 1660 580 0 1 {name=l_r4b_m lab=RR2}
 C {devices/lab_pin.sym} 1640 550 0 0 {name=l_r4b_b lab=VSS}
 C {sky130_fd_pr/res_xhigh_po.sym} 1820 550 0 0 {name=R4C
 W=1.41
-L=93
+L=116.25
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
@@ -435,22 +435,13 @@ C {devices/lab_pin.sym} 1820 580 0 1 {name=l_r4c_m lab=RR3}
 C {devices/lab_pin.sym} 1800 550 0 0 {name=l_r4c_b lab=VSS}
 C {sky130_fd_pr/res_xhigh_po.sym} 1980 550 0 0 {name=R4D
 W=1.41
-L=93
+L=116.25
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1980 520 0 1 {name=l_r4d_p lab=RR3}
-C {devices/lab_pin.sym} 1980 580 0 1 {name=l_r4d_m lab=RR4}
+C {devices/lab_pin.sym} 1980 580 0 1 {name=l_r4d_m lab=VSS}
 C {devices/lab_pin.sym} 1960 550 0 0 {name=l_r4d_b lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 2140 550 0 0 {name=R4E
-W=1.41
-L=93
-model=res_xhigh_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2140 520 0 1 {name=l_r4e_p lab=RR4}
-C {devices/lab_pin.sym} 2140 580 0 1 {name=l_r4e_m lab=VSS}
-C {devices/lab_pin.sym} 2120 550 0 0 {name=l_r4e_b lab=VSS}
 C {devices/capa.sym} 0 850 0 0 {name=C1
 m=1
 value=20f}

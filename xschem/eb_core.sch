@@ -9,7 +9,7 @@ T {1000 um2 each, split error
 0.3% sigma at ss, -40 c} -20 60 0 0 0.25 0.25 {}
 T {start-up and bias-present copies} 380 -120 0 0 0.4 0.4 {}
 T {tail of the release
-comparator, 1/4 unit} 380 60 0 0 0.25 0.25 {}
+comparator, 1/2 unit} 380 60 0 0 0.25 0.25 {}
 T {1/50 unit into four pnp,
 about 45 mV under va
 at the operating point} 580 60 0 0 0.25 0.25 {}
@@ -38,26 +38,26 @@ until va passes vref, about 5 uA} 1580 1260 0 0 0.25 0.25 {}
 T {reference-free pull-up of so} -20 1380 0 0 0.4 0.4 {}
 T {ten long devices in series, tens of nA, so that
 so is high while the core carries nothing and
-the 1/4 unit tail overrides it once it flows} -20 1560 0 0 0.25 0.25 {}
+the 1/2 unit tail overrides it once it flows} -20 1560 0 0 0.25 0.25 {}
 T {bias-present buffer} -20 1680 0 0 0.4 0.4 {}
-T {wire loads} 780 1680 0 0 0.4 0.4 {}
+T {injector drive} 780 1680 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=VG}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=VGO}
 C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=ITAIL}
 C {devices/opin.sym} -400 200 0 0 {name=p6 lab=PRESENT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1 W=50 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1[3:0] W=12.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l_mp1_s lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l_mp1_g lab=VG}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l_mp1_d lab=VA}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l_mp1_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MP2 W=50 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MP2[3:0] W=12.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l_mp2_s lab=VDD}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l_mp2_g lab=VG}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l_mp2_d lab=VB}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l_mp2_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MS1 W=12.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MS1[1:0] W=12.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l_ms1_s lab=VDD}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l_ms1_g lab=VG}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l_ms1_d lab=SC}
@@ -67,17 +67,17 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l_ms2_s lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l_ms2_g lab=VG}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l_ms2_d lab=VREF}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l_ms2_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MP3 W=10 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MP3[1:0] W=12.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l_mp3_s lab=VDD}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l_mp3_g lab=VG}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l_mp3_d lab=PS}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l_mp3_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=ML1 W=6 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=ML1[1:0] W=3 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l_ml1_s lab=VDD}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l_ml1_g lab=O1}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l_ml1_d lab=O1}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l_ml1_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=ML2 W=6 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=ML2[1:0] W=3 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l_ml2_s lab=VDD}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l_ml2_g lab=O1}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l_ml2_d lab=VGO}
@@ -128,62 +128,50 @@ C {sky130_fd_pr/pnp_05v5.sym} 1600 300 0 0 {name=Q8H model=pnp_05v5_W3p40L3p40 m
 C {devices/lab_pin.sym} 1620 270 0 1 {name=l_q8h_e lab=Q8}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l_q8h_b lab=VSS}
 C {devices/lab_pin.sym} 1620 330 0 1 {name=l_q8h_c lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 600 0 0 {name=R2A1 W=1.41 L=93 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 600 0 0 {name=R2A1 W=1.41 L=116.25 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l_r2a1_p lab=VA}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l_r2a1_m lab=RA1}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l_r2a1_b lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 200 600 0 0 {name=R2A2 W=1.41 L=93 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 200 600 0 0 {name=R2A2 W=1.41 L=116.25 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 570 0 0 {name=l_r2a2_p lab=RA1}
 C {devices/lab_pin.sym} 200 630 0 0 {name=l_r2a2_m lab=RA2}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l_r2a2_b lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 400 600 0 0 {name=R2A3 W=1.41 L=93 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 400 600 0 0 {name=R2A3 W=1.41 L=116.25 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 570 0 0 {name=l_r2a3_p lab=RA2}
 C {devices/lab_pin.sym} 400 630 0 0 {name=l_r2a3_m lab=RA3}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l_r2a3_b lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 600 600 0 0 {name=R2A4 W=1.41 L=93 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 600 600 0 0 {name=R2A4 W=1.41 L=116.25 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 570 0 0 {name=l_r2a4_p lab=RA3}
-C {devices/lab_pin.sym} 600 630 0 0 {name=l_r2a4_m lab=RA4}
+C {devices/lab_pin.sym} 600 630 0 0 {name=l_r2a4_m lab=VSS}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l_r2a4_b lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 800 600 0 0 {name=R2A5 W=1.41 L=93 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 570 0 0 {name=l_r2a5_p lab=RA4}
-C {devices/lab_pin.sym} 800 630 0 0 {name=l_r2a5_m lab=VSS}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l_r2a5_b lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 1000 600 0 0 {name=R2B1 W=1.41 L=93 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1000 600 0 0 {name=R2B1 W=1.41 L=116.25 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 570 0 0 {name=l_r2b1_p lab=VB}
 C {devices/lab_pin.sym} 1000 630 0 0 {name=l_r2b1_m lab=RB1}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l_r2b1_b lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 1200 600 0 0 {name=R2B2 W=1.41 L=93 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1200 600 0 0 {name=R2B2 W=1.41 L=116.25 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l_r2b2_p lab=RB1}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l_r2b2_m lab=RB2}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l_r2b2_b lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 1400 600 0 0 {name=R2B3 W=1.41 L=93 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1400 600 0 0 {name=R2B3 W=1.41 L=116.25 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 570 0 0 {name=l_r2b3_p lab=RB2}
 C {devices/lab_pin.sym} 1400 630 0 0 {name=l_r2b3_m lab=RB3}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l_r2b3_b lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 1600 600 0 0 {name=R2B4 W=1.41 L=93 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1600 600 0 0 {name=R2B4 W=1.41 L=116.25 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 570 0 0 {name=l_r2b4_p lab=RB3}
-C {devices/lab_pin.sym} 1600 630 0 0 {name=l_r2b4_m lab=RB4}
+C {devices/lab_pin.sym} 1600 630 0 0 {name=l_r2b4_m lab=VSS}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l_r2b4_b lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 1800 600 0 0 {name=R2B5 W=1.41 L=93 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 570 0 0 {name=l_r2b5_p lab=RB4}
-C {devices/lab_pin.sym} 1800 630 0 0 {name=l_r2b5_m lab=VSS}
-C {devices/lab_pin.sym} 1780 600 0 0 {name=l_r2b5_b lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 900 0 0 {name=R11 W=1.41 L=93 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 900 0 0 {name=R11 W=1.41 L=116.25 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l_r11_p lab=VB}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l_r11_m lab=RC1}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l_r11_b lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 200 900 0 0 {name=R12 W=1.41 L=93 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 200 900 0 0 {name=R12 W=1.41 L=116.25 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 870 0 0 {name=l_r12_p lab=RC1}
 C {devices/lab_pin.sym} 200 930 0 0 {name=l_r12_m lab=RC2}
 C {devices/lab_pin.sym} 180 900 0 0 {name=l_r12_b lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 400 900 0 0 {name=R13 W=1.41 L=93 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 400 900 0 0 {name=R13 W=1.41 L=116.25 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 870 0 0 {name=l_r13_p lab=RC2}
-C {devices/lab_pin.sym} 400 930 0 0 {name=l_r13_m lab=RC3}
+C {devices/lab_pin.sym} 400 930 0 0 {name=l_r13_m lab=Q8}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l_r13_b lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 600 900 0 0 {name=R14 W=1.41 L=93 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 870 0 0 {name=l_r14_p lab=RC3}
-C {devices/lab_pin.sym} 600 930 0 0 {name=l_r14_m lab=Q8}
-C {devices/lab_pin.sym} 580 900 0 0 {name=l_r14_b lab=VSS}
 C {sky130_fd_pr/res_xhigh_po.sym} 800 900 0 0 {name=RP1 W=0.35 L=203 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 870 0 0 {name=l_rp1_p lab=PS}
 C {devices/lab_pin.sym} 800 930 0 0 {name=l_rp1_m lab=RP1}
@@ -216,12 +204,12 @@ C {sky130_fd_pr/pnp_05v5.sym} 2200 900 0 0 {name=QR4 model=pnp_05v5_W3p40L3p40 m
 C {devices/lab_pin.sym} 2220 870 0 1 {name=l_qr4_e lab=VREF}
 C {devices/lab_pin.sym} 2180 900 0 0 {name=l_qr4_b lab=VSS}
 C {devices/lab_pin.sym} 2220 930 0 1 {name=l_qr4_c lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MN1 W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MN1[1:0] W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l_mn1_d lab=O1}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l_mn1_g lab=VB}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l_mn1_s lab=TAIL}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l_mn1_b lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1200 0 0 {name=MN2 W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1200 0 0 {name=MN2[1:0] W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 1170 0 1 {name=l_mn2_d lab=VGO}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l_mn2_g lab=VA}
 C {devices/lab_pin.sym} 220 1230 0 1 {name=l_mn2_s lab=TAIL}
@@ -258,7 +246,7 @@ C {devices/lab_pin.sym} 1420 1230 0 1 {name=l_msr_s lab=ST}
 C {devices/lab_pin.sym} 1420 1200 0 1 {name=l_msr_b lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MI W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1170 0 1 {name=l_mi_d lab=VGO}
-C {devices/lab_pin.sym} 1580 1200 0 0 {name=l_mi_g lab=SO}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l_mi_g lab=INJ}
 C {devices/lab_pin.sym} 1620 1230 0 1 {name=l_mi_s lab=VSS}
 C {devices/lab_pin.sym} 1620 1200 0 1 {name=l_mi_b lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MSU1 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -331,24 +319,23 @@ C {devices/lab_pin.sym} 620 1770 0 1 {name=l_mb2n_d lab=PRESENT}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=l_mb2n_g lab=PSN}
 C {devices/lab_pin.sym} 620 1830 0 1 {name=l_mb2n_s lab=VSS}
 C {devices/lab_pin.sym} 620 1800 0 1 {name=l_mb2n_b lab=VSS}
-C {devices/capa.sym} 800 1800 0 0 {name=CVA value=20f}
-C {devices/lab_pin.sym} 800 1770 0 0 {name=l_cva_p lab=VA}
-C {devices/lab_pin.sym} 800 1830 0 0 {name=l_cva_m lab=VSS}
-C {devices/capa.sym} 960 1800 0 0 {name=CVB value=30f}
-C {devices/lab_pin.sym} 960 1770 0 0 {name=l_cvb_p lab=VB}
-C {devices/lab_pin.sym} 960 1830 0 0 {name=l_cvb_m lab=VSS}
-C {devices/capa.sym} 1120 1800 0 0 {name=CVG value=30f}
-C {devices/lab_pin.sym} 1120 1770 0 0 {name=l_cvg_p lab=VG}
-C {devices/lab_pin.sym} 1120 1830 0 0 {name=l_cvg_m lab=VSS}
-C {devices/capa.sym} 1280 1800 0 0 {name=CQ8 value=20f}
-C {devices/lab_pin.sym} 1280 1770 0 0 {name=l_cq8_p lab=Q8}
-C {devices/lab_pin.sym} 1280 1830 0 0 {name=l_cq8_m lab=VSS}
-C {devices/capa.sym} 1440 1800 0 0 {name=CSO value=5f}
-C {devices/lab_pin.sym} 1440 1770 0 0 {name=l_cso_p lab=SO}
-C {devices/lab_pin.sym} 1440 1830 0 0 {name=l_cso_m lab=VSS}
-C {devices/capa.sym} 1600 1800 0 0 {name=CVREF value=5f}
-C {devices/lab_pin.sym} 1600 1770 0 0 {name=l_cvref_p lab=VREF}
-C {devices/lab_pin.sym} 1600 1830 0 0 {name=l_cvref_m lab=VSS}
-C {devices/capa.sym} 1760 1800 0 0 {name=CTAIL value=5f}
-C {devices/lab_pin.sym} 1760 1770 0 0 {name=l_ctail_p lab=TAIL}
-C {devices/lab_pin.sym} 1760 1830 0 0 {name=l_ctail_m lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=MV1P W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1770 0 1 {name=l_mv1p_s lab=VDD}
+C {devices/lab_pin.sym} 780 1800 0 0 {name=l_mv1p_g lab=SO}
+C {devices/lab_pin.sym} 820 1830 0 1 {name=l_mv1p_d lab=SON}
+C {devices/lab_pin.sym} 820 1800 0 1 {name=l_mv1p_b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=MV1N W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1770 0 1 {name=l_mv1n_d lab=SON}
+C {devices/lab_pin.sym} 980 1800 0 0 {name=l_mv1n_g lab=SO}
+C {devices/lab_pin.sym} 1020 1830 0 1 {name=l_mv1n_s lab=VSS}
+C {devices/lab_pin.sym} 1020 1800 0 1 {name=l_mv1n_b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=MV2P W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1770 0 1 {name=l_mv2p_s lab=VDD}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l_mv2p_g lab=SON}
+C {devices/lab_pin.sym} 1220 1830 0 1 {name=l_mv2p_d lab=INJ}
+C {devices/lab_pin.sym} 1220 1800 0 1 {name=l_mv2p_b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1800 0 0 {name=MV2N W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1770 0 1 {name=l_mv2n_d lab=INJ}
+C {devices/lab_pin.sym} 1380 1800 0 0 {name=l_mv2n_g lab=SON}
+C {devices/lab_pin.sym} 1420 1830 0 1 {name=l_mv2n_s lab=VSS}
+C {devices/lab_pin.sym} 1420 1800 0 1 {name=l_mv2n_b lab=VSS}
