@@ -32,8 +32,10 @@ meas tran f1 avg i(vl1) from=50u to=60u
 meas tran f2 avg i(vl2) from=50u to=60u
 meas tran f3 avg i(vl3) from=50u to=60u
 meas tran va avg v(xdut.xcore.va) from=50u to=60u
-meas tran vb avg v(xdut.xcore.vb) from=50u to=60u
 meas tran vref avg v(xdut.xcore.vref) from=50u to=60u
+meas tran vinj avg v(xdut.xcore.inj) from=50u to=60u
+meas tran vg avg v(xdut.vg) from=50u to=60u
+meas tran vsupply avg v(vdd) from=50u to=60u
 let dev = abs(i(vl0) / f0 - 1)
 meas tran a0 when dev = 0.1 cross = last
 let finals = vector(4)
@@ -44,7 +46,9 @@ let finals[3] = f3
 let start_share = s0 / f0
 let iout_min_ua = vecmin(finals) * 1e6
 let settle_us = a0 * 1e6
-let core_ok = (va - vref gt 0.005) & (abs(va - vb) lt 0.005)
+* a false state shows as va under the release level, the injector on or the ota at a rail;
+* va - vb is left out, since the ota's own offset reaches several mV
+let core_ok = (va - vref gt 0.005) & (vinj lt 0.1) & (vg gt 0.1) & (vg lt vsupply - 0.1)
 if core_ok = 0
   let iout_min_ua = 0
 end

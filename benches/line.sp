@@ -21,9 +21,12 @@ foreach s 1.6 1.8 1.98
   meas tran i2 avg i(vl2) from=50u to=60u
   meas tran i3 avg i(vl3) from=50u to=60u
   meas tran va avg v(xdut.xcore.va) from=50u to=60u
-  meas tran vb avg v(xdut.xcore.vb) from=50u to=60u
   meas tran vref avg v(xdut.xcore.vref) from=50u to=60u
-  let ok = (va - vref gt 0.005) & (abs(va - vb) lt 0.005) & (i0 gt 0.3u) & (i1 gt 0.3u) & (i2 gt 0.3u) & (i3 gt 0.3u)
+  meas tran vinj avg v(xdut.xcore.inj) from=50u to=60u
+  meas tran vg avg v(xdut.vg) from=50u to=60u
+  meas tran vsupply avg v(vdd) from=50u to=60u
+  * a false state shows as va under the release level, the injector on or the ota at a rail
+  let ok = (va - vref gt 0.005) & (vinj lt 0.1) & (vg gt 0.1) & (vg lt vsupply - 0.1) & (i0 gt 0.3u) & (i1 gt 0.3u) & (i2 gt 0.3u) & (i3 gt 0.3u)
   if ok = 0
     echo "point at $s V: core not at its operating point"
     let off = $points_off + 1

@@ -22,7 +22,9 @@ iptatinj 0 pgo dc 0 ac 0
 
 .control
 op
-let core_ok = (v(xcore.va) - v(xcore.vref) gt 0.005) & (abs(v(xcore.va) - v(xcore.vb)) lt 0.005) & (i(vl0) gt 0.3u)
+* a false state shows as va under the release level, the injector on or the ota at a rail;
+* va - vb is left out, since the ota's own offset reaches several mV
+let core_ok = (v(xcore.va) - v(xcore.vref) gt 0.005) & (v(xcore.inj) lt 0.1) & (v(vg) gt 0.1) & (v(vdd) - v(vg) gt 0.1) & (i(vl0) gt 0.3u)
 let ptat_ok = (abs(v(xptat.a) - v(xptat.b)) lt 0.005) & (v(vdd) - v(pg) gt 0.3)
 if op1.ptat_ok = 0
   echo "ptat tap not at its operating point"

@@ -49,6 +49,12 @@ meas tran inp find i(vn0) at = tp
 let present_pct = ip / inp * 100
 let rise_pct = ir / inr * 100
 let fall_pct = ifall / inf * 100
-print present_pct rise_pct fall_pct
+
+* one rise and one fall over the whole sweep; more are chatter or a glitch
+let high = v(okb) gt vhalf
+let last = length(high) - 1
+let steps = abs(high[1,last] - high[0,last - 1])
+let ok_edges = mean(steps) * last
+print present_pct rise_pct fall_pct ok_edges
 .endc
 .end

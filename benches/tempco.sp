@@ -23,9 +23,14 @@ foreach t 27 -40 -20 0 50 70 85
   meas tran i2 avg i(vl2) from=50u to=60u
   meas tran i3 avg i(vl3) from=50u to=60u
   meas tran va avg v(xdut.xcore.va) from=50u to=60u
-  meas tran vb avg v(xdut.xcore.vb) from=50u to=60u
   meas tran vref avg v(xdut.xcore.vref) from=50u to=60u
-  let ok = (va - vref gt 0.005) & (abs(va - vb) lt 0.005) & (i0 gt 0.3u) & (i1 gt 0.3u) & (i2 gt 0.3u) & (i3 gt 0.3u)
+  meas tran vb avg v(xdut.xcore.vb) from=50u to=60u
+  meas tran vinj avg v(xdut.xcore.inj) from=50u to=60u
+  meas tran vg avg v(xdut.vg) from=50u to=60u
+  meas tran vsupply avg v(vdd) from=50u to=60u
+  * a false state shows as va under the release level, the injector on or the ota at a rail;
+  * va - vb is only printed, since the ota's own offset reaches several mV
+  let ok = (va - vref gt 0.005) & (vinj lt 0.1) & (vg gt 0.1) & (vg lt vsupply - 0.1) & (i0 gt 0.3u) & (i1 gt 0.3u) & (i2 gt 0.3u) & (i3 gt 0.3u)
   if ok = 0
     echo "point at $t C: core not at its operating point"
     let off = $points_off + 1
@@ -37,6 +42,7 @@ foreach t 27 -40 -20 0 50 70 85
     set r2 = "$&i2"
     set r3 = "$&i3"
     set dmax = 0
+    set offmax = 0
     set first = 0
   end
   let moves = vector(4)
@@ -45,6 +51,10 @@ foreach t 27 -40 -20 0 50 70 85
   let moves[2] = abs(i2 / $r2 - 1)
   let moves[3] = abs(i3 / $r3 - 1)
   let d = vecmax(moves)
+  let offset = abs(va - vb)
+  if offset gt $offmax
+    set offmax = "$&offset"
+  end
   if d gt $dmax
     set dmax = "$&d"
   end
@@ -55,6 +65,7 @@ if $points_off gt 0
   let drift_pct = 100
 end
 let points_off = $points_off
-print drift_pct points_off
+let offset_mv = $offmax * 1000
+print drift_pct points_off offset_mv
 .endc
 .end

@@ -12,6 +12,8 @@ T {wire loads} -40 730 0 0 0.4 0.4 {}
 T {long l, low leakage copy} 40 -580 0 0 0.3 0.3 {}
 T {own well, no body effect} 260 -310 0 0 0.3 0.3 {}
 T {matches mn1 at balance} 780 -60 0 0 0.3 0.3 {}
+T {lvt, since a stays below the tail
+node at low current, ss, -40 c} 780 60 0 0 0.3 0.3 {}
 T {pull-down without bias} 1030 -60 0 0 0.3 0.3 {}
 T {Sized to beat the off leakage of m3 at ff, 85 C
 and to lose to the 0.25 unit load.} 1030 60 0 0 0.3 0.3 {}
@@ -227,7 +229,7 @@ C {devices/lab_pin.sym} 520 -30 0 1 {name=l41 lab=A}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l42 lab=ND}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 750 0 0 0 {name=M12
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 0 0 0 {name=M12
 W=2
 L=4
 nf=1
@@ -238,7 +240,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 770 -30 0 1 {name=l45 lab=B}
