@@ -21,3 +21,15 @@ With the comparator's divider set on a stand-in core, the rising threshold in th
 ## PTAT tap stuck at zero on a slow ramp
 
 The first start-up of eb_ptat held its sense node low with a leakage device whose gate sat at ground. On a 10 ms ramp at ss_cold the sense node settled between 0.66 and 0.8 V and the tap stayed at 1 pA. Three long pfet_01v8_lvt in series, each in its own well, replaced it. They hold the sense node low while the cell is off and let it rise above 1.28 V once the cell runs.
+
+## Core relaxing at ff, -40 C, high resistors, once the injector swung to ground
+
+At ff, -40 C, 1.98 V with high resistors the release comparator's output SO stood at 0.57 V, so the injector (gate SO) conducted about 50 nA and held the core loop 5.3 mV off balance. An inverter pair from SO to the injector's gate was added so that the injector is fully off at the operating point. The core then relaxed with a period of about 7.5 us (bench op at that crossing, VB swinging between 0.65 and 1.8 V): as the OTA brought VG back after each kick, the comparator's quarter-unit tail lost to its pull-up chain, SO rose through the inverter's threshold and the injector fired again. The partly-on injector had hidden this. The comparator's tail became a half-unit copy (two unit fingers of the core pair), after which SO settles at 0.09 to 0.22 V at every corner and at that crossing, the injector's gate at under 1 mV, and the core holds still.
+
+## BIAS_OK glitch at bias-present and chatter at its falling threshold
+
+The bench okthr took the last rising and falling edges of BIAS_OK and so could not see extra edges. Counted over the whole sweep, BIAS_OK rose for 176 ns at 28% of nominal at ss_cold, when the bias-present gate opened, and at ff, -40 C with high resistors it fell, rose and fell again within 0.4 us at its falling threshold, so the bench reported 75.7% as the rising threshold. In both cases the comparator's second stage (M12, nfet_01v8) was weak. The first stage's output can only rise to the tail node, under the threshold of a regular nfet at low current and -40 C, so node B stayed high while the replica current was small and moved slowly through the gate's threshold near the trip point. M12 became nfet_01v8_lvt with the same size, after which every corner shows one rise and one fall (okthr prints ok_edges, row ok_edges), with thresholds of 78.4 to 81.0% rising and 73.8 to 76.1% falling at tt, ss_cold, ff_hot and ff_cold_rhigh.
+
+## Drift stretch, attempt 1: minimax ratio
+
+The ratio R2/R1 was moved from 5:4 units (zero slope near 27 C) to 4:3 units of a shorter unit (1.41 um by 116.25 um), which balances the two ends of the bow at tt (-1.30% at -40 C, -1.40% at 85 C). The drift is 1.39% at tt, 2.08% at ss_cold and 2.44% at ff_hot (schematic, bench tempco), against 2.76% before. The resistor corners still tilt the bow by about 1% at one end, so the 1.5% stretch row stays unmet.
