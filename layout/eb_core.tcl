@@ -1,0 +1,568 @@
+# eb_core, drawn with the kit's device generators and wired by coordinates.
+# Terminals rise in metal2 to metal3 tracks in the channel under their row, and
+# metal4 trunks join the tracks of one net across channels. Run it from the
+# project root, and it writes build/layout only.
+
+file mkdir build/layout
+cd build/layout
+foreach old [glob -nocomplain *.mag *.gds *.ext] { file delete $old }
+
+snap internal
+units microns
+load eb_core -silent
+cellname delete (UNNAMED) -noprompt
+
+# wiring rules (um)
+set track_pitch 1.0
+set track_half 0.25
+set riser_half 0.15
+set trunk_half 0.25
+set met2_space 0.14
+set met4_space 0.3
+
+set met2_shapes {}
+set met4_shapes {}
+
+# geometry
+
+proc grid {value} { return [expr {round($value * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc met2 {x1 y1 x2 y2 net} {
+    lappend ::met2_shapes [list $x1 $y1 $x2 $y2 $net]
+    rect metal2 $x1 $y1 $x2 $y2
+}
+
+proc met4 {x1 y1 x2 y2 net} {
+    lappend ::met4_shapes [list $x1 $y1 $x2 $y2 $net]
+    rect metal4 $x1 $y1 $x2 $y2
+}
+
+# contacts and vias, centred on (x, y)
+
+proc mcon {x y} {
+    square metal1 $x $y 0.16
+    square viali $x $y 0.085
+}
+
+proc via1 {x y net} {
+    square metal1 $x $y 0.16
+    met2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] $net
+    square via1 $x $y 0.13
+}
+
+proc via2 {x y net} {
+    met2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}] $net
+    square metal3 $x $y 0.25
+    square via2 $x $y 0.14
+}
+
+proc via3 {x y} {
+    square metal3 $x $y 0.25
+    square metal4 $x $y 0.25
+    square via3 $x $y 0.16
+}
+
+# tracks and trunks
+
+proc channel {name ytop nets} {
+    set y $ytop
+    foreach net $nets {
+        set ::track($name,$net) $y
+        set y [expr {$y - $::track_pitch}]
+    }
+}
+
+proc reach {chan net x} {
+    if {![info exists ::track($chan,$net)]} {
+        error "no track for $net in channel $chan"
+    }
+    lappend ::span($chan,$net) $x
+}
+
+# a metal2 riser from a via1 pad at (x, y) to the net's track in chan
+proc riser {x y chan net} {
+    via1 $x $y $net
+    set yt $::track($chan,$net)
+    met2 [expr {$x - $::riser_half}] [expr {min($y, $yt)}] \
+         [expr {$x + $::riser_half}] [expr {max($y, $yt)}] $net
+    via2 $x $yt $net
+    reach $chan $net $x
+}
+
+proc trunk {net x chans} {
+    set ys {}
+    foreach chan $chans {
+        set y $::track($chan,$net)
+        lappend ys $y
+        via3 $x $y
+        reach $chan $net $x
+    }
+    set h $::trunk_half
+    met4 [expr {$x - $h}] [expr {[tcl::mathfunc::min {*}$ys] - $h}] \
+         [expr {$x + $h}] [expr {[tcl::mathfunc::max {*}$ys] + $h}] $net
+}
+
+proc draw_tracks {} {
+    set h $::track_half
+    foreach key [array names ::span] {
+        lassign [split $key ,] chan net
+        set xs $::span($key)
+        set y $::track($key)
+        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - $h}] [expr {$y - $h}] \
+                    [expr {[tcl::mathfunc::max {*}$xs] + $h}] [expr {$y + $h}]
+    }
+}
+
+proc label_track {chan net {port 0}} {
+    set xs $::span($chan,$net)
+    set x [tcl::mathfunc::min {*}$xs]
+    set y $::track($chan,$net)
+    box values [grid $x]um [grid [expr {$y - 0.2}]]um [grid [expr {$x + 0.4}]]um [grid [expr {$y + 0.2}]]um
+    label $net c metal3
+    if {$port > 0} { port $net make $port }
+}
+
+# shapes of different nets closer than the rule fail the build
+proc check_spacing {shapes space layer} {
+    set faults 0
+    set n [llength $shapes]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $shapes $i] ax1 ay1 ax2 ay2 anet
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $shapes $j] bx1 by1 bx2 by2 bnet
+            if {$anet eq $bnet} continue
+            if {$ax1 - $space < $bx2 && $bx1 - $space < $ax2 &&
+                $ay1 - $space < $by2 && $by1 - $space < $ay2} {
+                puts "spacing: $layer $anet ($ax1 $ay1) against $bnet ($bx1 $by1)"
+                incr faults
+            }
+        }
+    }
+    return $faults
+}
+
+# devices
+
+proc centre {name cx cy} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move e [grid [expr {$cx - ($x1 + $x2) / 2.0}]]um
+    move n [grid [expr {$cy - ($y1 + $y2) / 2.0}]]um
+    select clear
+}
+
+# a generated device centred on (cx, cy)
+proc device {name type cx cy args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$type $name {*}$args
+    centre $name $cx $cy
+}
+
+# offsets of the generated MOS: contact strips, gate contacts and guard ring
+proc mos {name type w l cx cy} {
+    if {[string match *nfet* $type]} {
+        set gate 0.275
+        set ring 0.785
+    } else {
+        set gate 0.32
+        set ring 0.83
+    }
+    device $name $type $cx $cy w $w l $l nf 1 guard 1
+    set ::dev($name) [dict create cx $cx cy $cy w $w l $l \
+        sd [expr {$l / 2.0 + 0.145}] \
+        gate [expr {$w / 2.0 + $gate}] \
+        ringx [expr {$l / 2.0 + 0.715}] \
+        ringy [expr {$w / 2.0 + $ring}]]
+}
+
+proc geometry {name} {
+    uplevel 1 [list dict with ::dev($name) {}]
+}
+
+# the right strip is the drain, the left the source
+proc drain {name chan net} {
+    geometry $name
+    riser [expr {$cx + $sd}] $cy $chan $net
+}
+
+proc source {name chan net} {
+    geometry $name
+    riser [expr {$cx - $sd}] $cy $chan $net
+}
+
+# the bottom gate contact; its pad clears the contact strips by 0.16
+proc gate {name chan net} {
+    geometry $name
+    riser $cx [expr {$cy - $gate - 0.045}] $chan $net
+}
+
+# the drain of a short device leaves through a metal1 jog past its ring
+proc drain_out {name chan net} {
+    geometry $name
+    set x [expr {$cx + $ringx + 0.6}]
+    rect metal1 [expr {$cx + $sd - 0.115}] [expr {$cy - 0.16}] [expr {$x + 0.16}] [expr {$cy + 0.16}]
+    riser $x $cy $chan $net
+}
+
+# a contact strip shorted to the ring in locali
+proc strap {name side} {
+    geometry $name
+    set s [expr {$side eq "left" ? -1 : 1}]
+    set xa [expr {$cx + $s * ($sd - 0.085)}]
+    set xb [expr {$cx + $s * ($ringx + 0.085)}]
+    rect locali [expr {min($xa, $xb)}] [expr {$cy - 0.15}] [expr {max($xa, $xb)}] [expr {$cy + 0.15}]
+}
+
+proc strap_gate {name} {
+    geometry $name
+    rect locali [expr {$cx - 0.2}] [expr {$cy + $gate}] [expr {$cx + 0.2}] [expr {$cy + $ringy}]
+}
+
+# the ring's left side to a track
+proc tie {name chan net} {
+    geometry $name
+    set x [expr {$cx - $ringx}]
+    mcon $x $cy
+    riser $x $cy $chan $net
+}
+
+proc ring_width {l} { return [expr {$l + 1.43}] }
+
+# a substrate tap ring on the centreline box, 0.17 contact in 0.41 tap
+proc tap_ring {x1 y1 x2 y2} {
+    foreach {layer half} {psd 0.205 locali 0.165 psc 0.085} {
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
+        rect $layer [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
+        rect $layer [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+    }
+}
+
+# pnp units: the kit's fixed cell, 6.7 um square, emitter pad centred; the
+# locali straps sit at the middle of a side, from 3.0 to 3.7 um
+set pnp_size 6.7
+set pnp_pitch 7.5
+set pnp_ring 1.0
+
+proc pnp {name x0 y0} {
+    box values [grid $x0]um [grid $y0]um [grid $x0]um [grid $y0]um
+    getcell sky130_fd_pr__rf_pnp_05v5_W3p40L3p40
+    identify $name
+    select clear
+    # base ring to collector ring, both on VSS
+    rect locali [expr {$x0 + 3.0}] [expr {$y0 + 0.5}] [expr {$x0 + 3.7}] [expr {$y0 + 1.1}]
+    rect locali [expr {$x0 + 3.0}] [expr {$y0 + 5.6}] [expr {$x0 + 3.7}] [expr {$y0 + 6.2}]
+}
+
+# a dummy: emitter to base as well
+proc pnp_dummy {name x0 y0} {
+    pnp $name $x0 $y0
+    rect locali [expr {$x0 + 3.0}] [expr {$y0 + 1.2}] [expr {$x0 + 3.7}] [expr {$y0 + 1.75}]
+}
+
+proc emitter {x0 y0} {
+    return [list [expr {$x0 + 3.35}] [expr {$y0 + 3.35}]]
+}
+
+# an nx by ny array at the pnp pitch, collector rings joined, one tap ring
+proc pnp_array {names x0 y0 nx ny} {
+    set p $::pnp_pitch
+    set k 0
+    for {set j 0} {$j < $ny} {incr j} {
+        for {set i 0} {$i < $nx} {incr i} {
+            set x [expr {$x0 + $i * $p}]
+            set y [expr {$y0 + $j * $p}]
+            set name [lindex $names $k]
+            if {[string match QD* $name]} {
+                pnp_dummy $name $x $y
+            } else {
+                pnp $name $x $y
+            }
+            incr k
+            if {$i < $nx - 1} {
+                rect locali [expr {$x + 6.3}] [expr {$y + 3.0}] [expr {$x + $p + 0.4}] [expr {$y + 3.7}]
+            }
+            if {$j < $ny - 1} {
+                rect locali [expr {$x + 3.0}] [expr {$y + 6.3}] [expr {$x + 3.7}] [expr {$y + $p + 0.4}]
+            }
+        }
+    }
+    set g $::pnp_ring
+    set x1 [expr {$x0 - $g}]
+    set y1 [expr {$y0 - $g}]
+    set x2 [expr {$x0 + ($nx - 1) * $p + $::pnp_size + $g}]
+    set y2 [expr {$y0 + ($ny - 1) * $p + $::pnp_size + $g}]
+    tap_ring $x1 $y1 $x2 $y2
+    for {set i 0} {$i < $nx} {incr i} {
+        set x [expr {$x0 + $i * $p}]
+        rect locali [expr {$x + 3.0}] [expr {$y1 - 0.085}] [expr {$x + 3.7}] [expr {$y0 + 0.4}]
+        rect locali [expr {$x + 3.0}] [expr {$y2 - $g - 0.4}] [expr {$x + 3.7}] [expr {$y2 + 0.085}]
+    }
+    for {set j 0} {$j < $ny} {incr j} {
+        set y [expr {$y0 + $j * $p}]
+        rect locali [expr {$x1 - 0.085}] [expr {$y + 3.0}] [expr {$x0 + 0.4}] [expr {$y + 3.7}]
+        rect locali [expr {$x2 - $g - 0.4}] [expr {$y + 3.0}] [expr {$x2 + 0.085}] [expr {$y + 3.7}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# floorplan (um): the resistor array at the left, the core row on top at its
+# right, and under that the OTA and bipolar row, the start-up row and the long
+# devices, each row above its own channel
+set res_x 12.9
+set res_y 69.0
+set core_x 32.0
+set core_y 128.9
+set row2_y 76.3
+set row3_y 57.3
+set row3_x 80.0
+set msu_y 40.0
+set rp_y 36.0
+set gap 2.5
+
+channel res_top 136.0 {VA VB VSS RA2 RB2 RC2}
+channel core 121.0 {VDD VG SC PS VA VB}
+channel ota 75.0 {VDD VSS VA VB Q8 O1 VGO TAIL ITAIL}
+channel start 56.0 {VDD VSS VG VREF SOD SO SC ST VA VGO INJ SON PS PSN PRESENT}
+channel long 33.0 {VDD SO PS VSS}
+channel res_bottom 6.5 {RA1 RA3 RB1 RB3 RC1 Q8 VSS}
+
+# core pair and its copies: one row of unit fingers with dummies at both ends
+set core_units {D P A B B A S S A B B A P D}
+array set core_net {A VA B VB S SC P PS}
+array set count {A 0 B 0 S 0 P 0 D 0}
+array set core_prefix {A MP1 B MP2 S MS1 P MP3 D MDC}
+set pitch [ring_width 20]
+set x [expr {$core_x + $pitch / 2.0}]
+foreach unit $core_units {
+    set name "$core_prefix($unit)_$count($unit)"
+    incr count($unit)
+    mos $name sky130_fd_pr__pfet_01v8_lvt 12.5 20 $x $core_y
+    strap $name left
+    tie $name core VDD
+    if {$unit eq "D"} {
+        strap $name right
+        strap_gate $name
+    } else {
+        drain $name core $core_net($unit)
+        gate $name core VG
+    }
+    set x [expr {$x + $pitch}]
+}
+
+# R1 and R2: one row of eleven units between two dummies, A B C A B C B A C B A
+set res_pitch 1.89
+set res_end 59.1225
+set res_ring 12.61
+set res_units {D A1 B1 C1 A2 B2 C2 B3 A3 C3 B4 A4 D}
+array set res_top {D VSS A1 VA A2 RA2 A3 RA2 A4 VSS B1 VB B2 RB2 B3 RB2 B4 VSS C1 VB C2 RC2 C3 RC2}
+array set res_bottom {D VSS A1 RA1 A2 RA1 A3 RA3 A4 RA3 B1 RB1 B2 RB1 B3 RB3 B4 RB3 C1 RC1 C2 RC1 C3 Q8}
+device R2 sky130_fd_pr__res_xhigh_po_1p41 $res_x $res_y w 1.41 l 116.25 nx 13 guard 1
+set k 0
+foreach unit $res_units {
+    set x [expr {$res_x + ($k - 6) * $res_pitch}]
+    riser $x [expr {$res_y + $res_end}] res_top $res_top($unit)
+    riser $x [expr {$res_y - $res_end}] res_bottom $res_bottom($unit)
+    incr k
+}
+set x [expr {$res_x - $res_ring}]
+set y [expr {$res_y - $res_end + 4.0}]
+mcon $x $y
+riser $x $y res_bottom VSS
+
+# Q1 in the centre of the eight Q8 units, in a ring of sixteen dummies
+set q_x 34.5
+set q_y [expr {$row2_y + 1.2}]
+set q_units {
+    QD0  QD1  QD2  QD3  QD4
+    QD5  Q8A  Q8B  Q8C  QD6
+    QD7  Q8D  Q1   Q8E  QD8
+    QD9  Q8F  Q8G  Q8H  QD10
+    QD11 QD12 QD13 QD14 QD15
+}
+set ring [pnp_array $q_units $q_x $q_y 5 5]
+set p $pnp_pitch
+foreach {i j} {1 1 3 1 1 3 3 3} {
+    lassign [emitter [expr {$q_x + $i * $p}] [expr {$q_y + $j * $p}]] ex ey
+    set corner($i,$j) [list $ex $ey]
+}
+lassign $corner(1,1) xa ya
+lassign $corner(3,3) xb yb
+rect metal1 [expr {$xa - 0.5}] [expr {$ya - 0.5}] [expr {$xb + 0.5}] [expr {$ya + 0.5}]
+rect metal1 [expr {$xa - 0.5}] [expr {$yb - 0.5}] [expr {$xb + 0.5}] [expr {$yb + 0.5}]
+rect metal1 [expr {$xa - 0.5}] [expr {$ya - 0.5}] [expr {$xa + 0.5}] [expr {$yb + 0.5}]
+rect metal1 [expr {$xb - 0.5}] [expr {$ya - 0.5}] [expr {$xb + 0.5}] [expr {$yb + 0.5}]
+riser $xa $ya ota Q8
+lassign [emitter [expr {$q_x + 2 * $p}] [expr {$q_y + 2 * $p}]] ex ey
+riser $ex $ey ota VA
+set x [expr {$q_x + 3 * $p + 3.35 + 1.5}]
+mcon $x [lindex $ring 1]
+riser $x [lindex $ring 1] ota VSS
+
+# OTA load, ML1 ML2 ML2 ML1, every gate on O1
+set pitch [ring_width 20]
+set x [expr {[lindex $ring 2] + 5.0 + $pitch / 2.0}]
+set cy [expr {$row2_y + 1.5 + 0.83}]
+foreach name {ML1_0 ML2_0 ML2_1 ML1_1} net {O1 VGO VGO O1} {
+    mos $name sky130_fd_pr__pfet_01v8_lvt 3 20 $x $cy
+    strap $name left
+    tie $name ota VDD
+    drain $name ota $net
+    gate $name ota O1
+    set x [expr {$x + $pitch}]
+}
+
+# OTA pair, MN1 MN2 MN2 MN1, sources on TAIL
+set pitch [ring_width 8]
+set x [expr {$x - [ring_width 20] / 2.0 + 4.0 + $pitch / 2.0}]
+set cy [expr {$row2_y + 2.0 + 0.785}]
+foreach name {MN1_0 MN2_0 MN2_1 MN1_1} net {O1 VGO VGO O1} input {VB VA VA VB} {
+    mos $name sky130_fd_pr__nfet_01v8_lvt 4 8 $x $cy
+    tie $name ota VSS
+    source $name ota TAIL
+    drain $name ota $net
+    gate $name ota $input
+    set x [expr {$x + $pitch}]
+}
+
+# tail and its diode, apart from the pair
+set x [expr {$x + $gap}]
+foreach {name w drain} {MNT 1 TAIL MND 2 ITAIL} {
+    set cx [expr {$x + [ring_width 8] / 2.0}]
+    mos $name sky130_fd_pr__nfet_01v8 $w 8 $cx [expr {$row2_y + $w / 2.0 + 0.785}]
+    strap $name left
+    tie $name ota VSS
+    drain $name ota $drain
+    gate $name ota ITAIL
+    set x [expr {$x + [ring_width 8] + $gap}]
+}
+
+# start-up, injector drive and bias-present: one row of small devices
+set startup {
+    MS2  sky130_fd_pr__pfet_01v8_lvt 1    20  VREF    VG   VDD
+    MSPD sky130_fd_pr__pfet_01v8_lvt 1    4   SOD     SOD  VDD
+    MSPO sky130_fd_pr__pfet_01v8_lvt 1    4   SO      SOD  VDD
+    MSD  sky130_fd_pr__nfet_01v8     1    8   SC      SC   VSS
+    MST  sky130_fd_pr__nfet_01v8     1    8   ST      SC   VSS
+    MSA  sky130_fd_pr__nfet_01v8_lvt 1    4   SO      VA   ST
+    MSR  sky130_fd_pr__nfet_01v8_lvt 1    4   SOD     VREF ST
+    MI   sky130_fd_pr__nfet_01v8     0.42 8   VGO     INJ  VSS
+    MV1P sky130_fd_pr__pfet_01v8     0.42 1   SON     SO   VDD
+    MV1N sky130_fd_pr__nfet_01v8     0.42 4   SON     SO   VSS
+    MV2P sky130_fd_pr__pfet_01v8     0.42 1   INJ     SON  VDD
+    MV2N sky130_fd_pr__nfet_01v8     0.42 1   INJ     SON  VSS
+    MB1P sky130_fd_pr__pfet_01v8     0.42 1   PSN     PS   VDD
+    MB1N sky130_fd_pr__nfet_01v8     0.42 1   PSN     PS   VSS
+    MB2P sky130_fd_pr__pfet_01v8     0.42 0.5 PRESENT PSN  VDD
+    MB2N sky130_fd_pr__nfet_01v8     0.42 0.5 PRESENT PSN  VSS
+}
+set x $row3_x
+foreach {name type w l d g s} $startup {
+    set body [expr {[string match *nfet* $type] ? "VSS" : "VDD"}]
+    set margin [expr {$body eq "VSS" ? 0.785 : 0.83}]
+    set cx [expr {$x + [ring_width $l] / 2.0}]
+    mos $name $type $w $l $cx [expr {$row3_y + $w / 2.0 + $margin}]
+    tie $name start $body
+    if {$s eq $body} {
+        strap $name left
+    } else {
+        source $name start $s
+    }
+    if {$l < 1} {
+        drain_out $name start $d
+        set x [expr {$x + 0.8}]
+    } else {
+        drain $name start $d
+    }
+    gate $name start $g
+    set x [expr {$x + [ring_width $l] + $gap}]
+}
+
+# release reference: four pnp in a row, apart from the core array
+set qr_x [expr {$x + 2.0}]
+set qr_y [expr {$row3_y + 1.2}]
+set ring [pnp_array {QR1 QR2 QR3 QR4} $qr_x $qr_y 4 1]
+lassign [emitter $qr_x $qr_y] xa ya
+lassign [emitter [expr {$qr_x + 3 * $pnp_pitch}] $qr_y] xb yb
+rect metal1 [expr {$xa - 0.5}] [expr {$ya - 0.5}] [expr {$xb + 0.5}] [expr {$ya + 0.5}]
+riser $xa $ya start VREF
+set x [expr {$qr_x + 3.35 + $pnp_pitch / 2.0}]
+mcon $x [lindex $ring 1]
+riser $x [lindex $ring 1] start VSS
+
+# start-up pull-up: ten long pfet in series, one device of ten fingers
+set msu_x 150.0
+set finger [expr {20 + 0.29}]
+device MSU sky130_fd_pr__pfet_01v8 $msu_x $msu_y w 0.42 l 20 nf 10 guard 1
+set dev(MSU) [dict create cx [expr {$msu_x - 4.5 * $finger}] cy $msu_y w 0.42 l 20 \
+    sd 10.145 gate 0.53 ringx 10.715 ringy 1.04]
+strap MSU left
+tie MSU long VDD
+set x [expr {$msu_x + 5 * $finger}]
+riser $x $msu_y long SO
+rect metal1 [expr {$msu_x - 5 * $finger + 0.3}] [expr {$msu_y - 0.645}] \
+            [expr {$msu_x + 5 * $finger - 0.3}] [expr {$msu_y - 0.415}]
+riser [expr {$msu_x - 0.5 * $finger}] [expr {$msu_y - 0.575}] long VSS
+
+# bias-present resistors: four units lying in one row, chained at their ends
+set rp_x 145.0
+set rp_pitch 0.83
+set rp_end 102.4975
+set rp_ring 104.145
+device RP sky130_fd_pr__res_xhigh_po_0p35 $rp_x $rp_y w 0.35 l 203 nx 4 guard 1
+select cell RP
+rotate 90
+centre RP $rp_x $rp_y
+foreach {k side} {0 1 1 -1 2 1} {
+    set x [expr {$rp_x + $side * $rp_end}]
+    set y [expr {$rp_y + ($k - 1.5) * $rp_pitch}]
+    rect metal1 [expr {$x - 0.9}] [expr {$y - 0.125}] [expr {$x + 0.9}] [expr {$y + $rp_pitch + 0.125}]
+}
+riser [expr {$rp_x - $rp_end - 0.5}] [expr {$rp_y - 1.5 * $rp_pitch}] long PS
+riser [expr {$rp_x - $rp_end + 0.5}] [expr {$rp_y + 1.5 * $rp_pitch}] long VSS
+set x [expr {$rp_x - $rp_ring}]
+mcon $x $rp_y
+riser $x $rp_y long VSS
+
+# trunks between channels
+trunk VSS 27.0 {res_top ota start long res_bottom}
+trunk Q8 28.0 {ota res_bottom}
+trunk VA 29.0 {res_top core ota start}
+trunk VB 30.0 {res_top core ota}
+trunk VDD 31.0 {core ota start long}
+set x 262.0
+foreach {net chans} {VG {core start} SC {core start} PS {core start long} VGO {ota start} SO {start long}} {
+    trunk $net $x $chans
+    set x [expr {$x + 1.0}]
+}
+
+draw_tracks
+
+# ports in the schematic's order, and the nets that benches probe
+set index 1
+foreach {chan net} {core VDD ota VSS core VG ota VGO ota ITAIL start PRESENT} {
+    label_track $chan $net $index
+    incr index
+}
+foreach {chan net} {core VA core VB ota Q8 start VREF ota TAIL start SO start INJ ota O1} {
+    label_track $chan $net
+}
+
+set faults [expr {[check_spacing $met2_shapes $met2_space metal2] + [check_spacing $met4_shapes $met4_space metal4]}]
+if {$faults > 0} {
+    puts "eb_core: $faults spacing faults"
+    exit 1
+}
+
+writeall force
+gds write eb_core.gds
+quit -noprompt
