@@ -8,13 +8,14 @@ CELLS := eb_core eb_mirror eb_ptat eb_cmp eb_mux
 SCHEMATICS := $(CELLS:%=build/xschem/%.spice)
 SIMNETS := $(CELLS:%=build/sim/%.spice)
 SEQ := build/seq/eb_seq.spice
+EXTRACTED := build/sim/eb_core_extracted.spice
 
 .PHONY: all netlists check tests signoff clean
 
 all: netlists
 	signoff sim signoff/bias.toml top --corner tt
 
-netlists: $(SCHEMATICS) $(SIMNETS) $(SEQ)
+netlists: $(SCHEMATICS) $(SIMNETS) $(SEQ) $(EXTRACTED)
 
 # xschem exits 1 with no netlist where HOME has no .xschem
 build/xschem/%.spice: xschem/%.sch
@@ -41,9 +42,50 @@ tests:
 # every configuration in signoff/; the *.limits.toml files are their locked parts
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists
+signoff: netlists layout
 	@cat signoff/pending
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+.PHONY: crossings
+crossings: netlists
+	tclsh scripts/crossings.tcl
+
+# drawn core: Magic writes build/layout, and a failed script leaves no GDS
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout
+layout: build/layout/eb_core.gds
+
+build/layout/eb_core.gds: layout/eb_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1
+	@test -s $@ || { tail -20 build/layout.log; echo "no layout from $<"; exit 1; }
+
+# the drawn core as the whole-circuit benches simulate it: signoff's own extraction,
+# with the kit's fixed-width res_xhigh_po renamed to the restored resistor
+build/extracted/eb_core.spice: build/layout/eb_core.gds build/xschem/eb_core.spice signoff/core.toml
+	signoff extract signoff/core.toml eb_core
+
+$(EXTRACTED): build/extracted/eb_core.spice scripts/simnet.tcl
+	@mkdir -p $(dir $@)
+	tclsh scripts/simnet.tcl -extracted $< $@
+
+doc/eb_core_layout.png: build/layout/eb_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ 1200
+
+# pictures for the documents, outside CI; rsvg-convert is Debian's librsvg2-bin
+.PHONY: pictures
+pictures: doc/eb_core_schematic.png doc/eb_core_layout.png
+
+build/pictures/eb_core_schematic.svg: xschem/eb_core.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -x -q --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' --svg --plotfile $@ $< > $@.log 2>&1
+	@test -s $@ || { cat $@.log; echo "no picture of $<"; exit 1; }
+
+doc/eb_core_schematic.png: build/pictures/eb_core_schematic.svg
+	rsvg-convert -b white -w 1400 $< -o $@
 
 clean:
 	rm -rf build
