@@ -20,7 +20,9 @@ vna natestx 0 0.5
 xnload nok 0 0 vdd vdd nokb sky130_fd_sc_hd__buf_2
 
 * the swept copy: a diode of the core pair's size sets the gates from a share of nominal
-vshare share 0 pwl 0 0.1 60u 0.1 260u 1.1 460u 0.1
+* the gates start at nominal, since the supply ramp couples them above the rail and a tenth
+* of nominal would take over 100 us to pull them down; the sweep starts from 0.1, settled
+vshare share 0 pwl 0 1 50u 1 60u 0.1 100u 0.1 300u 1.1 500u 0.1
 bdrive vg 0 i = i(vn0) * v(share)
 xdiode vg vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=20 nf=1 ad=14.5 as=14.5 pd=58.58 ps=58.58
 xcore vdd 0 vg vgo itail present eb_core
@@ -32,7 +34,7 @@ cgo vgo 0 10f
 xload ok 0 0 vdd vdd okb sky130_fd_sc_hd__buf_2
 .include outputs.spice
 
-.tran 0.2u 460u
+.tran 0.05u 500u
 
 .control
 run
@@ -50,10 +52,11 @@ let present_pct = ip / inp * 100
 let rise_pct = ir / inr * 100
 let fall_pct = ifall / inf * 100
 
-* one rise and one fall over the whole sweep; more are chatter or a glitch
+* one rise and one fall over the sweep from 100 us; more are chatter or a glitch
 let high = v(okb) gt vhalf
 let last = length(high) - 1
-let steps = abs(high[1,last] - high[0,last - 1])
+let swept = time[1,last] ge 100u
+let steps = abs(high[1,last] - high[0,last - 1]) * swept
 let ok_edges = mean(steps) * last
 print present_pct rise_pct fall_pct ok_edges
 .endc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation. A second reading of the plan added the cases SR1 to SR3, and the first simulations added N1 and N2. Each row gives the failing case, its severity, the fix, and the run or test that covers it. A run named BENCH is ``signoff run signoff/bias.toml``, which runs that bench at every corner its rows name; the rows are in signoff/bias.toml.
+The plan was reviewed before any circuit existed, by reading and hand calculation. A second reading of the plan added the cases SR1 to SR3, and the first simulations added N1 and N2. The first cut was then read as netlists and run at cases outside its three corners (R1 to R6), and the revised plan was read once more (R7 to R9). Closing those cases added N3 and N4. Each row gives the failing case, its severity, the fix, and the run or test that covers it. A run named BENCH is ``signoff run signoff/bias.toml``, which runs that bench at every corner its rows name; the rows are in signoff/bias.toml.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,58 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The kit's flops, clocked straight from a tester clock with slow edges, lost the shift register's state in the whole-circuit transient.
      - A clock buffer drives the sequencer and the tester inputs are buffered. The bench clock has 2 ns edges with breakpoints through each edge.
      - top at every corner (rows function_typical, function, test_ok)
+   * - R1
+     - high
+     - At ff, -40 C, 1.98 V with high resistors the release comparator's output only fell to 0.57 V, so the injector conducted about 50 nA and held the core loop 5.3 mV off balance.
+     - An inverter pair from SO drives the injector's gate (INJ), so the injector is fully off at the operating point. The comparator's tail became a half-unit copy (N3).
+     - corner ff_cold_rhigh in signoff/bias.toml, where every row runs; op prints inj_mv from the labelled net INJ at every corner (row injector_off)
+   * - R2
+     - high
+     - The drift had 0.24% of margin at ff_hot (2.76%) and less at the crossings, and mismatch adds a sigma of about 0.15%.
+     - R2/R1 re-centred for equal ends of the bow: R2a and R2b of four and R1 of three units of 1.41 um by 116.25 um. Drift 1.39%, 2.08% and 2.44% at tt, ss_cold and ff_hot on the schematic.
+     - tempco at every corner (row drift); tempco over 30 mismatch samples at tt, ss_cold, ff_hot and ff_cold_rhigh (row drift_samples)
+   * - R3
+     - medium
+     - tempco took a few millivolts between VA and VB, within the OTA's own offset, for a false state, and printed such a sample's drift as 100%.
+     - Every bench judges the state by what marks a false state: VA at least 5 mV over the release level, the injector's gate under 0.1 V and VG 0.1 V or more inside the rails. VA - VB is only printed (tempco's offset_mv). The OTA pair became two fingers of 4/8 um a side (64 um2).
+     - op, tempco, line, lstb, false_state and overdrive; drift_samples over 30 samples at four corners
+   * - R4
+     - high
+     - The drawn core's extraction keeps the kit's res_xhigh_po, which ngspice runs flat, and signoff's analog configuration accepts no renamed resistor.
+     - signoff/bias.toml simulates ``signoff extract``'s netlist of the drawn core with the resistor renamed to res_xhigh_po_tc. signoff/core.toml judges the loop's phase margin, which the resistors' slope hardly moves.
+     - tests/extracted.test holds the renamed netlist equal to the extraction except for the resistor; tempco and every other whole-circuit bench run on it
+   * - R5
+     - low
+     - Copies of VG with other lengths than the core pair move the output-to-core ratio across process.
+     - None needed for the rows. In the core, the comparator's tail and the bias-present copy are unit fingers of the core pair (12.5/20 um).
+     - op and mc at every corner their rows name
+   * - R6
+     - medium
+     - The leaf schematics were grids of devices joined only by labels and did not read as circuits.
+     - eb_core redrawn as a circuit diagram with wires on the signal path.
+     - doc/eb_core_schematic.png, made by ``make pictures``
+   * - R7
+     - high
+     - The extraction renumbers devices, and ngspice reads a missing device vector as 0 with no warning, so mc's diode current and an injector current would read 0 whatever flows.
+     - Every figure of the core comes from node voltages: the Q8 branch current from VB, Q8 and a copy of R1 in the bench, Q1's from VA - V(Q8) = VT ln(8 I1 / I8), the injector from its gate net INJ. The nets are labelled in the drawn core.
+     - mc and op on the extracted core; tests/probes.test shows that op fails with no figure when INJ is missing from the core's netlist
+   * - R8
+     - medium
+     - With R2 of a new unit and RREP left at five old units, BIAS_OK would rise at 64% or never.
+     - RREP is four units of 1.41 um by 116.25 um, as R2a.
+     - okthr at every corner (rows ok_rise, ok_fall, ok_edges); mc_release and mc_diode
+   * - R9
+     - medium
+     - The model has no mismatch and cannot stand in for a mismatch population.
+     - Mismatch populations stay on the transistors.
+     - not built yet: the model and its recorded make target (signoff/pending)
+   * - N3
+     - high
+     - With the injector driven through the inverter pair, the core relaxed at ff, -40 C with high resistors (period about 7.5 us): the quarter-unit release tail lost to the pull-up chain as the OTA brought VG back, and SO rose through the inverter's threshold.
+     - The release comparator's tail became a half-unit copy. SO settles at 0.09 to 0.22 V at every corner.
+     - op and every bench at ff_cold_rhigh; op's so_v and inj_mv at every corner
+   * - N4
+     - medium
+     - Counted over its whole sweep, okthr showed extra edges of BIAS_OK: a pulse of 176 ns at about 28% of nominal at ss_cold and chatter at the falling threshold at ff, -40 C with high resistors. okthr read only the last edges and could not see them.
+     - The comparator's second stage (M12) became nfet_01v8_lvt, since the first stage's output stays under its tail node at low current. The bench's swept copy now starts settled (its gates had been coupled above the rail by the supply ramp) and runs with a 50 ns time step.
+     - okthr counts the edges of BIAS_OK over its sweep at every corner (row ok_edges); startup shows one rise of BIAS_OK on the real start-up

@@ -26,9 +26,9 @@ The first start-up of eb_ptat held its sense node low with a leakage device whos
 
 At ff, -40 C, 1.98 V with high resistors the release comparator's output SO stood at 0.57 V, so the injector (gate SO) conducted about 50 nA and held the core loop 5.3 mV off balance. An inverter pair from SO to the injector's gate was added so that the injector is fully off at the operating point. The core then relaxed with a period of about 7.5 us (bench op at that crossing, VB swinging between 0.65 and 1.8 V): as the OTA brought VG back after each kick, the comparator's quarter-unit tail lost to its pull-up chain, SO rose through the inverter's threshold and the injector fired again. The partly-on injector had hidden this. The comparator's tail became a half-unit copy (two unit fingers of the core pair), after which SO settles at 0.09 to 0.22 V at every corner and at that crossing, the injector's gate at under 1 mV, and the core holds still.
 
-## BIAS_OK glitch at bias-present and chatter at its falling threshold
+## BIAS_OK edges that the threshold bench could not see
 
-The bench okthr took the last rising and falling edges of BIAS_OK and so could not see extra edges. Counted over the whole sweep, BIAS_OK rose for 176 ns at 28% of nominal at ss_cold, when the bias-present gate opened, and at ff, -40 C with high resistors it fell, rose and fell again within 0.4 us at its falling threshold, so the bench reported 75.7% as the rising threshold. In both cases the comparator's second stage (M12, nfet_01v8) was weak. The first stage's output can only rise to the tail node, under the threshold of a regular nfet at low current and -40 C, so node B stayed high while the replica current was small and moved slowly through the gate's threshold near the trip point. M12 became nfet_01v8_lvt with the same size, after which every corner shows one rise and one fall (okthr prints ok_edges, row ok_edges), with thresholds of 78.4 to 81.0% rising and 73.8 to 76.1% falling at tt, ss_cold, ff_hot and ff_cold_rhigh.
+The bench okthr took the last rising and falling edges of BIAS_OK and so could not see extra edges. Counted over the whole sweep, BIAS_OK rose for 176 ns at 28% of nominal at ss_cold, and at ff, -40 C with high resistors it fell, rose and fell again within 0.4 us at its falling threshold, so the bench reported 75.7% as the rising threshold. The comparator's second stage (M12, nfet_01v8) is driven by a first stage whose output can only rise to its tail node, under a regular threshold at low current and -40 C, so M12 became nfet_01v8_lvt of the same size. That removed both at the corners of the time, but on the extracted core and at sf and ss with typical passives the pulse came back. Two faults of the bench itself were behind it. The supply ramp couples the swept copy's gates above the rail, and a tenth of nominal took over 100 us to pull them down, so the whole mirror and the comparator's bias woke at once at about 40% of nominal, not along a slow sweep. The bench's 0.2 us time step also let the solver step over the hysteresis switch, which showed as chatter. The sweep now starts at nominal for 50 us, settles at a tenth and only then rises, the time step is 50 ns, and okthr counts the edges from 100 us on (row ok_edges). Every corner of signoff/bias.toml shows one rise and one fall. The real start-up shows one clean rise of BIAS_OK at ss_cold, sf_cold and tt (bench startup at 1.6 V). The abrupt wake-up in the bench's first 50 us still gives a pulse of about 0.1 us at -40 C with slow NMOS, which no real start-up of the core produces.
 
 ## Drift stretch, attempt 1: minimax ratio
 
