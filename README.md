@@ -22,62 +22,71 @@ escort-bias is a temperature-stable 1 uA bias current reference in SKY130 for th
 
 ## Results
 
-Every figure below is the worst over the corners that its row names, from the schematic netlists with estimated wire loads (no block is drawn yet). All come from one run of `make check` (`signoff run signoff/bias.toml`, its table in build/signoff/bias/spec/table.md); the bench that made each figure is named. Corners: tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low).
+Every figure below is the worst over the corners that its row names. The whole-circuit figures come from `signoff run signoff/bias.toml`, in which eb_core is the drawn core's extracted netlist (`signoff extract`, with the restored resistor) and the other blocks are schematics with estimated wire loads. The core's own row comes from `signoff run signoff/core.toml` on the same extraction with the kit's resistor. Both runs are part of `make check`; their tables are build/signoff/bias/spec/table.md and build/signoff/core/spec/table.md, and the bench that made each figure is named. signoff's tables say "on the schematic" for every row of bias.toml, because a configuration of kind models does not know that eb_core's configured netlist is an extraction; its note "run with the configured netlist" names the netlists that were run.
 
-| Row | Limit | Figure | Where | Source | Bench |
+Corners: tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 85 C, low) and the project's own ff_cold_rhigh (ff, 1.98 V, -40 C, high), where the start-up's release comparator stood closest to its injector's threshold.
+
+| Row | Limit | Figure | Where | Netlist of eb_core | Bench |
 |---|---|---|---|---|---|
-| Taps read through ATEST | 5 of 5 | 5 | every corner | schematic | top |
-| TEST_OK after the sequence | high | high | every corner | schematic | top |
-| Least output | 0.6 uA | 0.841 uA | ss_cold | schematic | op |
-| Greatest output | 1.6 uA | 1.132 uA | ff_hot | schematic | op |
-| Drift from 27 C, -40 to 85 C | 3% | 2.76% | ff_hot | schematic | tempco |
-| Drift, stretch | 1.5% | 2.76%, unmet | ff_hot | schematic | tempco |
-| Line, 1.6 to 1.98 V | 2% | 0.97% | ss_cold | schematic | line |
-| Phase margin, core loop | 45 deg | 73.1 deg | ss_cold | schematic | lstb |
-| Phase margin, PTAT loop | 45 deg | 79.3 deg | ff_hot | schematic | lstb |
-| Start-up at 1.6 V, 90% after the ramp | 20 us | 6.57 us | ss_cold | schematic | startup |
-| BIAS_OK at 1.6 V, from the ramp's start | 30 us | 16.8 us | ss_cold | schematic | startup |
-| BIAS_OK after outputs at 60% | 0 us or later | 0.27 us | ss_cold | schematic | startup |
-| Start-up at 1.5 V, stretch | 20 us | 8.48 us | ss_cold | schematic | startup |
-| BIAS_OK at 1.5 V, stretch | 30 us | 18.8 us | ss_cold | schematic | startup |
-| Mismatch, every sample starts | 20 us | 6.61 us | ss_cold, 30 samples | schematic | mc |
-| Mismatch, least output | 0.6 uA | 0.803 uA | ss_cold, 30 samples | schematic | mc |
-| Mismatch, greatest output | 1.6 uA | 0.867 uA | ss_cold, 30 samples | schematic | mc |
-| Mismatch, sigma of output pair | 2% | 1.15% | ss_cold, 30 samples | schematic | mc |
-| Supply current | 24 uA | 11.5 uA | tt | schematic | op |
+| Taps read through ATEST | 5 of 5 | 5 | every corner | extracted | top |
+| TEST_OK after the sequence | high | high | every corner | extracted | top |
+| Least output | 0.6 uA | 0.848 uA | ff_cold_rhigh | extracted | op |
+| Greatest output | 1.6 uA | 1.147 uA | ff_hot | extracted | op |
+| Drift from 27 C, -40 to 85 C | 3% | 2.44% | ff_hot | extracted | tempco |
+| Drift, stretch | 1.5% | 2.44%, unmet | ff_hot | extracted | tempco |
+| Line, 1.6 to 1.98 V | 2% | 0.96% | ss_cold | extracted | line |
+| Phase margin, core loop | 45 deg | 70.8 deg | ss_cold | extracted | lstb |
+| Phase margin, core loop, core alone | 45 deg | 71.5 deg | ss_cold | extracted, kit resistor | core_loop |
+| Phase margin, PTAT loop | 45 deg | 79.3 deg | ff_hot | extracted | lstb |
+| Start-up at 1.6 V, 90% after the ramp | 20 us | 4.99 us | ss_cold | extracted | startup |
+| BIAS_OK at 1.6 V, from the ramp's start | 30 us | 15.2 us | ss_cold | extracted | startup |
+| BIAS_OK after outputs at 60% | 0 us or later | 0.18 us | ff_cold_rhigh | extracted | startup |
+| Start-up at 1.5 V, stretch | 20 us | 6.69 us | ss_cold | extracted | startup |
+| BIAS_OK at 1.5 V, stretch | 30 us | 16.9 us | ss_cold | extracted | startup |
+| Mismatch, every sample starts | 20 us | 5.05 us | ss_cold, 30 samples | extracted | mc |
+| Mismatch, least output | 0.6 uA | 0.817 uA | ss_cold, 30 samples | extracted | mc |
+| Mismatch, greatest output | 1.6 uA | 0.899 uA | ss_cold, 30 samples | extracted | mc |
+| Mismatch, sigma of output pair | 2% | 1.32% | ss_cold, 30 samples | extracted | mc |
+| Supply current | 24 uA | 12.0 uA | tt | extracted | op |
+| DRC (KLayout and Magic), LVS | zero errors, match | zero, match | | drawn core | core.toml |
 | Model against transistors | 1% | not built | | | |
 | Sequencer bench, reset test, flow | | not built | | | |
 
-The project's own rows, from the same run:
+The project's own rows, from the same run of bias.toml, on the extracted core:
 
 | Row | Limit | Figure | Where | Bench |
 |---|---|---|---|---|
-| VG above the OTA's tail node | 150 mV | 608 mV | ss_cold | op |
-| Cascode bias VCAS | 0.1 V | 0.559 V | ss_cold | op |
-| Least current in the core's 1x diode | 10 nA | 33.7 nA | ss_cold, 30 samples | mc |
-| Least margin of VA over the release level | 10 mV | 37.8 mV | ss_cold, 30 samples | mc |
-| From a false state at half of nominal, least output | 0.6 uA | 0.841 uA | ss_cold | false_state |
-| From the core gates at ground, greatest and least output | 1.6 and 0.6 uA | 1.132 and 0.841 uA | ff_hot, ss_cold | overdrive |
-| 10 ms supply ramp, least output | 0.6 uA | 0.841 uA | ss_cold | brownout |
-| Dip to 0.8 V for 50 us, 90% after the supply returns | 20 us | under 1 us | every corner | brownout |
-| BIAS_OK with the core held off, above 0.9 V of supply | 0.2 V | under 1 mV | every corner | ok_off |
-| BIAS_OK rising threshold | 77 to 83% | 78.7 to 81.6% | every corner | okthr |
-| BIAS_OK falling threshold | 72 to 78% | 74.3 to 76.5% | every corner | okthr |
-| Bias-present level | under 60% | 13 to 30% | every corner | okthr |
+| VG above the OTA's tail node | 150 mV | 585 mV | ss_cold | op |
+| Cascode bias VCAS | 0.1 V | 0.555 V | ss_cold | op |
+| Gate of the start-up injector at the operating point | 50 mV | under 0.1 mV | every corner | op |
+| Drift in each of 30 mismatch samples | 3% | 2.82% | ff_cold_rhigh, 30 samples | tempco |
+| Least current in the core's 1x diode | 10 nA | 36.3 nA | ss_cold, 30 samples | mc |
+| Least margin of VA over the release level | 10 mV | 37.6 mV | ss_cold, 30 samples | mc |
+| From a false state at half of nominal, least output | 0.6 uA | 0.848 uA | ff_cold_rhigh | false_state |
+| From the core gates at ground, greatest and least output | 1.6 and 0.6 uA | 1.147 and 0.848 uA | ff_hot, ff_cold_rhigh | overdrive |
+| 10 ms supply ramp, least output | 0.6 uA | 0.848 uA | ff_cold_rhigh | brownout |
+| Dip to 0.8 V for 50 us, 90% after the supply returns | 20 us | 0.59 us | ss_cold | brownout |
+| BIAS_OK with the core held off, above 0.9 V of supply | 0.2 V | under 0.01 mV | every corner | ok_off |
+| BIAS_OK rising threshold | 77 to 83% | 78.4 to 81.0% | every corner | okthr |
+| BIAS_OK falling threshold | 72 to 78% | 73.9 to 76.1% | every corner | okthr |
+| Edges of BIAS_OK over the threshold sweep | 2 | 2 | every corner | okthr |
+| Bias-present level | under 60% | 18 to 30% | every corner | okthr |
 
-The drift stretch row is unmet: the curvature that is left after the slope is cancelled, mostly the resistors' tc2 and the VBE's own bow, takes 1.7% at tt, and each resistor corner tilts it by about 1% at one end. Meeting 1.5% needs a curvature correction or trim.
+The drift stretch row is unmet. With R2/R1 set for equal ends of the bow, the curvature that is left (mostly the product of the VBE slope and the resistors' tc1) takes 1.4% at tt, and each resistor corner tilts it by about 1% at one end. Meeting 1.5% at every corner needs a correction of the tilt as well as of the bow, which a trim would give.
+
+Each block's shortest bench was also run once at fifteen crossings of process, supply, temperature and passives (`make crossings`, outside CI); the results, misses included, are in doc/crossings.md.
 
 ## What sets this design apart
 
-The core cancels the slope of its own resistors as well as that of VBE. In ngspice the kit's res_xhigh_po loses its tc1 and tc2, so a core centred on the kit's model as simulated would drift by about 15% in silicon. models/res_xhigh_po_tc.spice restores the body of the resistor as a linear, noisy resistor with the kit's own equations and coefficients, every simulated netlist uses it, and tests/res_model.test holds it to the kit's element at the card's tnom and to the card's slope at 27, -40 and 85 C at each resistor corner. The ratio of R2 to R1 was then set in simulation for zero slope near 27 C.
+The core cancels the slope of its own resistors as well as that of VBE. In ngspice the kit's res_xhigh_po loses its tc1 and tc2, so a core centred on the kit's model as simulated would drift by about 15% in silicon. models/res_xhigh_po_tc.spice restores the body of the resistor as a linear, noisy resistor with the kit's own equations and coefficients, every simulated netlist uses it, and tests/res_model.test holds it to the kit's element at the card's tnom and to the card's slope at 27, -40 and 85 C at each resistor corner. The ratio of R2 to R1 (four units to three of one 1.41 by 116.25 um unit) was then set in simulation for equal ends of the remaining bow at -40 and 85 C.
 
-The start-up releases on diode conduction, not on a current level. It pulls the core gates down until VA passes the VBE of four pnps fed at 1/50 of the unit current, and its release comparator is biased from the mirror against a reference-free pull-up, so with no mirror current it can never release. BIAS_OK is gated by a separate bias-present signal that rises at 13 to 30% of nominal, so the comparator's own 80% threshold and its hysteresis are what the flag shows.
+The start-up releases on diode conduction, not on a current level. It pulls the core gates down until VA passes the VBE of four pnps fed at 1/50 of the unit current, and its release comparator is biased from the mirror against a reference-free pull-up, so with no mirror current it can never release. The injector is driven through an inverter pair, so it is fully off at the operating point at every corner. BIAS_OK is gated by a separate bias-present signal that rises at 13 to 30% of nominal, so the comparator's own 80% threshold and its hysteresis are what the flag shows.
 
 ## Blocks
 
 | Cell | View | Content |
 |---|---|---|
-| eb_core | xschem/eb_core.sch | core pair (pfet_01v8_lvt, 1000 um2 each), Q1 and Q8 (pnp_05v5, 1:8), R1, R2a, R2b (res_xhigh_po units of 1.41 by 93 um), OTA with an nfet_01v8_lvt pair, start-up and its release comparator, bias-present detector |
+| eb_core | xschem/eb_core.sch, layout/eb_core.tcl | core pair (pfet_01v8_lvt, four unit fingers of 12.5/20 um each), Q1 and Q8 (pnp_05v5, 1:8), R1 of three and R2a, R2b of four res_xhigh_po units of 1.41 by 116.25 um, OTA with an nfet_01v8_lvt pair, start-up with its release comparator and injector drive, bias-present detector |
 | eb_mirror | xschem/eb_mirror.sch | four outputs and a replica of 360 um2 each, cascodes in weak inversion, cascode bias, copies for the OTA tail (0.5 uA), the comparator (0.5 uA) and its VBE branch (0.25 uA) |
 | eb_ptat | xschem/eb_ptat.sch | PTAT tap: two pfet_01v8_lvt on small 1:8 pnps held by their own OTA, own start-up, 0.14 to 0.39 uA |
 | eb_cmp | xschem/eb_cmp.sch | two-stage comparator, replica across a res_xhigh_po against a fraction of a VBE, hysteresis by a switched divider tap, reference-free pull-down, gated by PRESENT |
@@ -85,6 +94,12 @@ The start-up releases on diode conduction, not on a current level. It pulls the 
 | eb_seq | rtl/eb_seq.sv | tester sequencer, synthesised by synth/eb_seq.tcl to sky130_fd_sc_hd |
 | eb_analog | spice/eb_analog.spice | core, mirror, PTAT tap, comparator and steering cells, wired |
 | eb_top | spice/eb_top.spice | eb_analog, the gate-level sequencer, the BIAS_OK buffer and the buffers of the tester inputs |
+
+## Drawn core
+
+layout/eb_core.tcl draws eb_core in Magic with the kit's own device generators and the kit's pnp cell, and wires it by explicit coordinates. The cell is 332 by 136 um. The resistors are one column of thirteen units at the left (D A B C A B C B A C B A D, C for R1, a dummy at each end), the core pair and its copies one row of unit fingers in common centroid (D P A B B A S S A B B A P D) along the top, Q1 in the centre of the eight Q8 units in a 5x5 array with a ring of dummies, the OTA pair and its load in common centroid, and the start-up and bias-present devices in a row apart from the matched groups. Every net that a bench probes (VA, VB, Q8, VREF, TAIL, SO, INJ, O1) is labelled in the top cell. doc/eb_core_layout.png shows the layout and doc/eb_core_schematic.png the schematic (`make pictures`).
+
+signoff/core.toml checks the drawn core: DRC in KLayout and Magic, LVS in netgen, and the phase margin of its OTA loop (bench core_loop) on the extraction. That extraction keeps the kit's res_xhigh_po, which ngspice runs without its temperature coefficient, so only this row, which the resistors' slope hardly moves, is judged there. signoff/bias.toml runs every whole-circuit bench on the same extraction with the resistor renamed to the restored one (build/sim/eb_core_extracted.spice, by scripts/simnet.tcl), and tests/extracted.test holds that netlist equal to signoff's extraction except for the resistor. The extraction renumbers devices and ngspice reads a missing device vector as 0 with no warning, so every figure of the core is taken from node voltages; tests/benches.test shows that the bench op fails with no figure when a probed net is missing, and that an OTA offset of 6 mV either way is not taken for a false state.
 
 ## Ports of eb_top
 
@@ -109,10 +124,10 @@ With TEST_EN high, the sequencer steps SEL one-hot through IBIAS0 to IBIAS3 and 
     make
     make check
 
-`make` writes the xschem netlists, the simulated copies with the restored resistor (build/sim), the synthesised sequencer and its SPICE netlist, and runs the whole-circuit bench at typical. `make check` runs the Tcl tests and `signoff run` on each configuration in signoff/. A whole `make check`, run by .ci/run in a fresh clone, took 49 s of wall time and 5 min of processor time on this machine's 8 cores, since signoff spreads its runs over every core; on 2 cores it should take about 3 min (estimated from the processor time, not run). The sequencer runs in every whole-circuit bench as the kit's sky130_fd_sc_hd cells at transistor level; no co-simulation stands in for it.
+`make` writes the xschem netlists, the layout of the core and its extraction, the simulated copies with the restored resistor (build/sim), the synthesised sequencer and its SPICE netlist, and runs the whole-circuit bench at typical. `make check` runs the Tcl tests and `signoff run` on each configuration in signoff/. `make crossings` runs each block's shortest bench at the crossings and writes doc/crossings.md, and `make pictures` redraws the pictures under doc/; neither is run by CI. A whole `make check`, run by .ci/run in a fresh clone, took CI_WALL of wall time and CI_CPU of processor time on this machine's 8 cores, since signoff spreads its runs over every core; on 2 cores it should take about CI_TWO (estimated from the processor time, not run). The sequencer runs in every whole-circuit bench as the kit's sky130_fd_sc_hd cells at transistor level; no co-simulation stands in for it.
 
-The project needs signoff, the sign-off tool installed on the machine, and its checks are signoff's own. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. It also needs ngspice 45, xschem, Yosys with read_slang, tclsh 8.6 with tcltest, and the SKY130 kit under $PDK_ROOT. .ci/run installs the Debian packages it uses and stops with a clear message where a tool of the machine image is missing.
+The project needs signoff, the sign-off tool installed on the machine, and its checks are signoff's own. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. It also needs ngspice 45, xschem, Magic, netgen, KLayout, Yosys with read_slang, tclsh 8.6 with tcltest, and the SKY130 kit under $PDK_ROOT. The pictures need Debian's librsvg2-bin and the klayout Python module. .ci/run installs the Debian packages it uses and stops with a clear message where a tool of the machine image is missing.
 
 ## Open items
 
-signoff/pending lists what is not built: the drawn and extracted core, the Verilog-A model and its agreement row, the sequencer's self-checking bench, reset test and stock flow, the datasheet, and the four planted faults. Design failures met on the way are in doc/failures.md, and the review's findings with the runs that cover them in doc/design_review.rst.
+signoff/pending lists what is not built: the Verilog-A model and its agreement row, the sequencer's self-checking bench, reset test and stock flow, the datasheet, and the planted faults of the model and of the logic. The two planted faults that are built are the start-up injector driven from the wrong inverter of its drive, in both the schematic and the layout (bias.toml, caught by iout_min), and a cut in the metal ring that joins the Q8 emitters in the layout (core.toml, caught by LVS); each is a patch in tests/cases that signoff applies to a copy. Design failures met on the way are in doc/failures.md, and the review's findings with the runs that cover them in doc/design_review.rst.
