@@ -33,3 +33,7 @@ The bench okthr took the last rising and falling edges of BIAS_OK and so could n
 ## Drift stretch, attempt 1: minimax ratio
 
 The ratio R2/R1 was moved from 5:4 units (zero slope near 27 C) to 4:3 units of a shorter unit (1.41 um by 116.25 um), which balances the two ends of the bow at tt (-1.30% at -40 C, -1.40% at 85 C). The drift is 1.39% at tt, 2.08% at ss_cold and 2.44% at ff_hot (schematic, bench tempco), against 2.76% before. The resistor corners still tilt the bow by about 1% at one end, so the 1.5% stretch row stays unmet.
+
+## Drift stretch, attempt 2: ratio swept off the whole units
+
+R1 alone was scaled by 0.96, 0.98 and 1.02 against the 4:3 units on the schematic (bench tempco at tt, ss_cold and ff_hot, nominal circuit). The worst corner came out at 2.27%, 2.32% and 2.55%, against 2.44% for 4:3, so the ratio alone bottoms out near 2.25% with R1 about 3.5% shorter, as the hot end of ff_hot falls and the cold end of ss_cold rises. That ratio would also move the high-resistor corners, whose worst mismatch samples already reach 2.85% (ss_cold) and 2.82% (ff_cold_rhigh) with 4:3, towards the 3% row, so the whole-unit ratio stays. No ratio reaches 1.5%: the tilt of about 1% a resistor corner is a slope that every term of the current shares, and only a trim or a correction that tracks the resistor corner can take it out.
