@@ -1,7 +1,4 @@
-# eb_core, drawn with the kit's device generators and wired by coordinates.
-# Terminals rise in metal2 to metal3 tracks in the channel under their row, and
-# metal4 trunks join the tracks of one net across channels. Run it from the
-# project root, and it writes build/layout only.
+# run from the project root; writes build/layout only
 
 file mkdir build/layout
 cd build/layout
