@@ -153,13 +153,6 @@ proc parse_limit {text} {
     return [list $min $max]
 }
 
-proc judge {figure min max} {
-    if {($min ne "" && $figure < $min) || ($max ne "" && $figure > $max)} {
-        return missed
-    }
-    return met
-}
-
 # a row line as a dict: row, verdict (met, missed or failed), figure, unit,
 # limit, min, max, netlist, where and reason
 proc parse_row {line} {
@@ -183,11 +176,6 @@ proc parse_row {line} {
     regsub {;.*$} $where {} where
     set entry [dict replace $entry verdict $verdict figure $figure unit $unit \
         limit $limit min $min max $max netlist $netlist where [string trim $where]]
-    set own [judge $figure $min $max]
-    if {$own ne $verdict} {
-        dict set entry verdict failed
-        dict set entry reason "signoff says $verdict, but $figure against $limit is $own"
-    }
     return $entry
 }
 

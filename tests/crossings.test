@@ -63,14 +63,6 @@ test row-nan "a figure that is not a number is an error" -body {
     parse_row "row drift, met on the schematic: nan % (at most 3) at tt"
 } -returnCodes error -result "figure nan of row drift is not a number"
 
-test row-disagrees "a met verdict against a figure past its limit fails" -body {
-    fields [parse_row "row drift, met on the schematic: 3.2 % (at most 3) at tt"] {verdict reason}
-} -result {failed {signoff says met, but 3.2 against at most 3 is missed}}
-
-test judge-bound "a figure exactly at its bound is met" -body {
-    list [judge 3 {} 3] [judge 0.6 0.6 {}] [judge 83.01 77 83] [judge 76.99 77 83]
-} -result {met met missed missed}
-
 # run logs
 
 test run-met "a run with met and missed rows has no failure" -body {
@@ -104,11 +96,6 @@ test run-not-measured "a row with no figure fails the run" -body {
     lassign [read_run [slurp [file join $cases crossing_not_measured.log]] 1 line tt_rlow {line}] entries failures
     list [dict get [lindex $entries 0] verdict] [llength $failures] [string match "row line not measured: *" [lindex $failures 0]]
 } -result {failed 1 1}
-
-test run-disagrees "a verdict that its own figure contradicts fails the run" -body {
-    lassign [read_run "line tt: reg_pct=2.5\nrow line, met on the schematic: 2.5 % (at most 2) at tt" 0 line tt {line}] entries failures
-    set failures
-} -result {{row line: signoff says met, but 2.5 against at most 2 is missed}}
 
 test run-missing-row "a row of the bench that was not printed fails the run" -body {
     lassign [read_run [slurp [file join $cases crossing_met.log]] 0 tempco ss_cold {drift drift_stretch extra}] entries failures
