@@ -124,7 +124,7 @@ With TEST_EN high, the sequencer steps SEL one-hot through IBIAS0 to IBIAS3 and 
     make
     make check
 
-`make` writes the xschem netlists, the layout of the core and its extraction, the simulated copies with the restored resistor (build/sim), the synthesised sequencer and its SPICE netlist, and runs the whole-circuit bench at typical. `make check` runs the Tcl tests and `signoff run` on each configuration in signoff/. `make crossings` runs each block's shortest bench at the crossings and writes doc/crossings.md, and `make pictures` redraws the pictures under doc/; neither is run by CI. A whole `make check`, run by .ci/run in a fresh clone, took CI_WALL of wall time and CI_CPU of processor time on this machine's 8 cores, since signoff spreads its runs over every core; on 2 cores it should take about CI_TWO (estimated from the processor time, not run). The sequencer runs in every whole-circuit bench as the kit's sky130_fd_sc_hd cells at transistor level; no co-simulation stands in for it.
+`make` writes the xschem netlists, the layout of the core and its extraction, the simulated copies with the restored resistor (build/sim), the synthesised sequencer and its SPICE netlist, and runs the whole-circuit bench at typical. `make check` runs the Tcl tests and `signoff run` on each configuration in signoff/. `make crossings` runs each block's shortest bench at the crossings and writes doc/crossings.md, and `make pictures` redraws the pictures under doc/; neither is run by CI. A whole `make check`, run by .ci/run in a fresh clone, took 2 min 28 s of wall time and 15 min of processor time on this machine's 8 cores, since signoff spreads its runs over every core; on 2 cores it should take about 8 min (estimated from the processor time, not run). The sequencer runs in every whole-circuit bench as the kit's sky130_fd_sc_hd cells at transistor level; no co-simulation stands in for it.
 
 The project needs signoff, the sign-off tool installed on the machine, and its checks are signoff's own. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. It also needs ngspice 45, xschem, Magic, netgen, KLayout, Yosys with read_slang, tclsh 8.6 with tcltest, and the SKY130 kit under $PDK_ROOT. The pictures need Debian's librsvg2-bin and the klayout Python module. .ci/run installs the Debian packages it uses and stops with a clear message where a tool of the machine image is missing.
 
