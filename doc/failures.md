@@ -37,3 +37,7 @@ The ratio R2/R1 was moved from 5:4 units (zero slope near 27 C) to 4:3 units of 
 ## Drift stretch, attempt 2: ratio swept off the whole units
 
 R1 alone was scaled by 0.96, 0.98 and 1.02 against the 4:3 units on the schematic (bench tempco at tt, ss_cold and ff_hot, nominal circuit). The worst corner came out at 2.27%, 2.32% and 2.55%, against 2.44% for 4:3, so the ratio alone bottoms out near 2.25% with R1 about 3.5% shorter, as the hot end of ff_hot falls and the cold end of ss_cold rises. That ratio would also move the high-resistor corners, whose worst mismatch samples already reach 2.85% (ss_cold) and 2.82% (ff_cold_rhigh) with 4:3, towards the 3% row, so the whole-unit ratio stays. No ratio reaches 1.5%: the tilt of about 1% a resistor corner is a slope that every term of the current shares, and only a trim or a correction that tracks the resistor corner can take it out.
+
+## Drift stretch, attempt 3: curvature branch
+
+A curvature branch of the usual kind was tried on the schematic: at each of VA and VB a pnp unit fed by a unit finger of the core pair (a current flat in temperature), joined to the node through R3, so that a current in VT ln(I3 / I1) bends the core current up at both ends. R3 of about 0.5 and 1 Mohm and R1 scaled by 1.00 to 1.14 were run (bench tempco at tt, ss_cold and ff_hot, nominal circuit). The bow at tt fell from -1.30 and -1.40% at -40 and 85 C to -1.10 and -0.69% at best, but the tilt of each resistor corner grew with the branch, because R3 carries the same corner as R1 and R2. The best worst corner was 2.13% (R3 of 0.5 Mohm, R1 scaled by 1.04: 1.30% at tt, 2.13% at ss_cold, 2.14% at ff_hot), against 2.44% without the branch, so six more devices and their mismatch buy 0.3% and the 1.5% stretch stays out of reach. The branch was not adopted. With three attempts recorded, the analysis stands: the tilt of about 1% at one end for each resistor corner is shared by every term of the current, and only a trim removes it, so the stretch row stays printed as unmet at 2.44% (ff_hot, extracted core).
