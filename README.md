@@ -72,7 +72,7 @@ The project's own rows, from the same run of bias.toml, on the extracted core:
 | Edges of BIAS_OK over the threshold sweep | 2 | 2 | every corner | okthr |
 | Bias-present level | under 60% | 18 to 30% | every corner | okthr |
 
-The drift stretch row is unmet. With R2/R1 set for equal ends of the bow, the curvature that is left (mostly the product of the VBE slope and the resistors' tc1) takes 1.4% at tt, and each resistor corner tilts it by about 1% at one end. Meeting 1.5% at every corner needs a correction of the tilt as well as of the bow, which a trim would give.
+The drift stretch row is unmet. With R2/R1 set for equal ends of the bow, the curvature that is left (mostly the product of the VBE slope and the resistors' tc1) takes 1.4% at tt, and each resistor corner tilts it by about 1% at one end. Meeting 1.5% at every corner needs a correction of the tilt as well as of the bow, which a trim would give. Three attempts are recorded in doc/failures.md (the ratio for equal ends, a sweep of the ratio off the whole units, a curvature branch); the best, 2.13% at the worst corner on the schematic with the curvature branch, was not worth its six devices, so the design keeps 2.44%.
 
 Each block's shortest bench was also run once at fifteen crossings of process, supply, temperature and passives (`make crossings`, outside CI); the results, misses included, are in doc/crossings.md.
 
