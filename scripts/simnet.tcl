@@ -2,11 +2,15 @@
 # the simulated copy of a cell's netlist: the kit's res_xhigh_po becomes
 # res_xhigh_po_tc, whose body keeps the kit's tc1 and tc2 in ngspice
 
-proc simnet {text} {
-    set count [regsub -all {\msky130_fd_pr__res_xhigh_po\M} $text res_xhigh_po_tc text]
+proc require_subckt {text} {
     if {![regexp -line {^\.subckt } $text]} {
         error "no .subckt line: the netlist must have its top cell as a subcircuit"
     }
+}
+
+proc simnet {text} {
+    set count [regsub -all {\msky130_fd_pr__res_xhigh_po\M} $text res_xhigh_po_tc text]
+    require_subckt $text
     return [list $text $count]
 }
 
@@ -30,9 +34,7 @@ proc extracted_simnet {text} {
     if {$count == 0} {
         error "no res_xhigh_po in the extraction"
     }
-    if {![regexp -line {^\.subckt } $text]} {
-        error "no .subckt line: the netlist must have its top cell as a subcircuit"
-    }
+    require_subckt $text
     return [list [join $lines \n] $count]
 }
 

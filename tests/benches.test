@@ -1,5 +1,6 @@
 package require tcltest 2
 namespace import ::tcltest::*
+package require fileutil
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts corner.tcl]
@@ -12,17 +13,11 @@ set work [makeDirectory bench_cases]
 # the core as the whole-circuit benches simulate it
 set core [file join $root build sim eb_core_extracted.spice]
 
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # the bench op at tt with the given netlist of eb_core; returns ngspice's output
 proc run_op {name core_text} {
     global lib root work cells
-    set bench [slurp [file join $root benches op.sp]]
+    set bench [fileutil::cat [file join $root benches op.sp]]
     set bench [string map [list \
         ".include ../spice/eb_analog.spice" ".include $root/spice/eb_analog.spice" \
         ".include outputs.spice" ".include $root/benches/outputs.spice" \
@@ -48,13 +43,13 @@ proc run_op {name core_text} {
 }
 
 test probe-present "op reads the injector's gate from its labelled net" -body {
-    set log [run_op present [slurp $core]]
+    set log [run_op present [fileutil::cat $core]]
     regexp -line {^inj_mv\s*=\s*(\S+)} $log -> value
     string is double -strict $value
 } -result 1
 
 test probe-missing "a net missing from the core's netlist fails loudly, with no figure" -body {
-    set text [regsub -all -nocase {\minj\M} [slurp $core] inj_unlabelled]
+    set text [regsub -all -nocase {\minj\M} [fileutil::cat $core] inj_unlabelled]
     set log [run_op missing $text]
     list [regexp {no such vector} $log] [regexp -line {^inj_mv\s*=} $log]
 } -result {1 0}
@@ -71,7 +66,7 @@ proc with_offset {text volts} {
 
 foreach volts {6m -6m} {
     test offset-$volts "an ota offset of $volts is not taken for a false state" -body {
-        set log [run_op offset$volts [with_offset [slurp $core] $volts]]
+        set log [run_op offset$volts [with_offset [fileutil::cat $core] $volts]]
         regexp -line {^core_ok\s*=\s*(\S+)} $log -> state
         regexp -line {^iout_min_ua\s*=\s*(\S+)} $log -> current
         list [expr {$state == 1}] [expr {$current > 0.9 && $current < 1.1}]

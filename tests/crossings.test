@@ -1,16 +1,11 @@
 package require tcltest 2
 namespace import ::tcltest::*
+package require fileutil
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root scripts crossings.tcl]
 
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 proc fields {entry keys} {
     set values {}
@@ -66,49 +61,49 @@ test row-nan "a figure that is not a number is an error" -body {
 # run logs
 
 test run-met "a run with met and missed rows has no failure" -body {
-    lassign [read_run [slurp [file join $cases crossing_met.log]] 0 tempco ss_cold {drift drift_stretch}] entries failures
+    lassign [read_run [fileutil::cat [file join $cases crossing_met.log]] 0 tempco ss_cold {drift drift_stretch}] entries failures
     list [llength $failures] [lmap entry $entries {dict get $entry verdict}]
 } -result {0 {met missed}}
 
 test run-two-points "a run with a figure line for each supply of its rows" -body {
-    lassign [read_run [slurp [file join $cases crossing_startup.log]] 0 startup ss_cold \
+    lassign [read_run [fileutil::cat [file join $cases crossing_startup.log]] 0 startup ss_cold \
         {startup_t90 startup_ok ok_after_outputs startup_t90_1v5 startup_ok_1v5}] entries failures
     list [llength $entries] $failures
 } -result {5 {}}
 
 test run-error "an ngspice error fails the run, never a pass" -body {
-    lassign [read_run [slurp [file join $cases crossing_error.log]] 1 lstb ff_hot_1v6 {phase_margin phase_margin_ptat}] entries failures
+    lassign [read_run [fileutil::cat [file join $cases crossing_error.log]] 1 lstb ff_hot_1v6 {phase_margin phase_margin_ptat}] entries failures
     list [lmap entry $entries {dict get $entry verdict}] [llength $failures] \
         [string match "no figures: ngspice: Error: unknown subckt*" [lindex $failures 0]]
 } -result {{failed failed} 3 1}
 
 test run-no-figure "a run with no figure line and no rows fails" -body {
-    lassign [read_run [slurp [file join $cases crossing_nofigure.log]] 0 line sf_cold {line}] entries failures
+    lassign [read_run [fileutil::cat [file join $cases crossing_nofigure.log]] 0 line sf_cold {line}] entries failures
     list [llength $entries] $failures
 } -result {0 {{no figure line for line at sf_cold} {not judged: line}}}
 
 test run-garbled "a garbled row line fails the run" -body {
-    lassign [read_run [slurp [file join $cases crossing_garbled.log]] 0 tempco sf_hot {drift drift_stretch}] entries failures
+    lassign [read_run [fileutil::cat [file join $cases crossing_garbled.log]] 0 tempco sf_hot {drift drift_stretch}] entries failures
     list [lmap entry $entries {dict get $entry row}] $failures
 } -result {drift_stretch {{unread row line: row drift, met on the schematic: 2.5141 % (at mo} {not judged: drift}}}
 
 test run-not-measured "a row with no figure fails the run" -body {
-    lassign [read_run [slurp [file join $cases crossing_not_measured.log]] 1 line tt_rlow {line}] entries failures
+    lassign [read_run [fileutil::cat [file join $cases crossing_not_measured.log]] 1 line tt_rlow {line}] entries failures
     list [dict get [lindex $entries 0] verdict] [llength $failures] [string match "row line not measured: *" [lindex $failures 0]]
 } -result {failed 1 1}
 
 test run-missing-row "a row of the bench that was not printed fails the run" -body {
-    lassign [read_run [slurp [file join $cases crossing_met.log]] 0 tempco ss_cold {drift drift_stretch extra}] entries failures
+    lassign [read_run [fileutil::cat [file join $cases crossing_met.log]] 0 tempco ss_cold {drift drift_stretch extra}] entries failures
     set failures
 } -result {{not judged: extra}}
 
 test run-exit-code "a run that exits non-zero with every row met fails" -body {
-    lassign [read_run [slurp [file join $cases crossing_startup.log]] 1 startup ss_cold {}] entries failures
+    lassign [read_run [fileutil::cat [file join $cases crossing_startup.log]] 1 startup ss_cold {}] entries failures
     set failures
 } -result {{signoff exited with 1 though every row was met}}
 
 test run-exit-missed "a run that exits non-zero for a missed row is read, not failed" -body {
-    lassign [read_run [slurp [file join $cases crossing_missed.log]] 1 okthr ss_cold_rlow {ok_rise ok_edges}] entries failures
+    lassign [read_run [fileutil::cat [file join $cases crossing_missed.log]] 1 okthr ss_cold_rlow {ok_rise ok_edges}] entries failures
     list [lmap entry $entries {dict get $entry verdict}] $failures
 } -result {{met missed} {}}
 
@@ -118,7 +113,7 @@ test run-sigma "a figure line with a spread in each value is read" -body {
 } -result {{tt sample 6} {}}
 
 test run-other-crossing "figure lines of another crossing do not count" -body {
-    lassign [read_run [slurp [file join $cases crossing_met.log]] 0 tempco ss_cold_typ {}] entries failures
+    lassign [read_run [fileutil::cat [file join $cases crossing_met.log]] 0 tempco ss_cold_typ {}] entries failures
     lindex $failures 0
 } -result {no figure line for tempco at ss_cold_typ}
 
@@ -210,7 +205,7 @@ test spec-stretch "the project's rows, through its include, with stretch and cor
 test report-failures "a failed run is listed and counted, a missed row stays missed" -body {
     set spec [dict create drift {stretch 0 corners {} samples 0 bench tempco} \
         drift_stretch {stretch 1 corners {} samples 0 bench tempco}]
-    lassign [read_run [slurp [file join $cases crossing_met.log]] 0 tempco ss_cold {drift drift_stretch}] entries failures
+    lassign [read_run [fileutil::cat [file join $cases crossing_met.log]] 0 tempco ss_cold {drift drift_stretch}] entries failures
     set results [list [list ss_cold tempco $entries $failures] \
         [list ss_cold lstb {} {{no figure line for lstb at ss_cold} {not judged: phase_margin}}]]
     set text [report {{ss_cold ss 1.6 -40 high}} $results $spec {tempco lstb} {} {}]

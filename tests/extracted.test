@@ -1,16 +1,11 @@
 package require tcltest 2
 namespace import ::tcltest::*
+package require fileutil
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root scripts simnet.tcl]
 
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # back from the simulated copy to the extraction's own names
 proc kit_names {text} {
@@ -19,12 +14,12 @@ proc kit_names {text} {
 }
 
 test widths "each fixed-width resistor becomes res_xhigh_po_tc with its width, nothing else moves" -body {
-    lassign [extracted_simnet [slurp [file join $cases extracted_cell.spice]]] text count
+    lassign [extracted_simnet [fileutil::cat [file join $cases extracted_cell.spice]]] text count
     list $count [regexp -all -inline -line {^X[01] .*$} $text] [regexp -line {^X2 B A VSS VSS sky130_fd_pr__nfet_01v8 } $text]
 } -result {2 {{X0 A N1 VSS res_xhigh_po_tc w=1.41 l=116.25} {X1 N1 B VSS res_xhigh_po_tc w=0.35 l=203}} 1}
 
 test round-trip "the copy maps back to the extraction line for line" -body {
-    set original [slurp [file join $cases extracted_cell.spice]]
+    set original [fileutil::cat [file join $cases extracted_cell.spice]]
     lassign [extracted_simnet $original] text count
     expr {[kit_names $text] eq $original}
 } -result 1
@@ -43,8 +38,8 @@ test no-resistor "an extraction without a resistor fails" -body {
 
 # the drawn core as the whole-circuit benches simulate it, against signoff's extraction
 test drawn-core "the simulated core equals signoff's extraction except for the resistor's name" -body {
-    set extraction [slurp [file join $root build extracted eb_core.spice]]
-    set copy [slurp [file join $root build sim eb_core_extracted.spice]]
+    set extraction [fileutil::cat [file join $root build extracted eb_core.spice]]
+    set copy [fileutil::cat [file join $root build sim eb_core_extracted.spice]]
     set copy [join [lrange [split $copy \n] 1 end] \n]
     list [regexp -all {res_xhigh_po_tc} $copy] [expr {[kit_names $copy] eq $extraction}]
 } -match glob -result {1? 1}

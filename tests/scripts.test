@@ -1,5 +1,6 @@
 package require tcltest 2
 namespace import ::tcltest::*
+package require fileutil
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
@@ -7,12 +8,6 @@ foreach script {simnet v2spice corner} {
     source [file join $root scripts $script.tcl]
 }
 
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 test simnet-rename "only the kit's res_xhigh_po is renamed, not its fixed-width variants" -body {
     lassign [simnet ".subckt a P M\nXR1 P M M sky130_fd_pr__res_xhigh_po W=1 L=9\nXR2 P M M sky130_fd_pr__res_xhigh_po_0p35 L=9\n.ends"] text count
@@ -24,16 +19,16 @@ test simnet-no-subckt "a netlist whose top cell is commented out fails" -body {
 } -returnCodes error -match glob -result "no .subckt line*"
 
 test v2spice-order "pins follow the kit's order, rails and escaped names mapped" -body {
-    set text [v2spice [slurp [file join $cases two_cells.v]] [kit_ports [file join $cases kit_cells.spice]]]
+    set text [v2spice [fileutil::cat [file join $cases two_cells.v]] [kit_ports [file join $cases kit_cells.spice]]]
     split $text \n
 } -result {{.subckt pair VDD VSS a q0 y} {X_1_ a VSS VSS VDD VDD _0_ sky130_fd_sc_hd__inv_1} {X_2_ _0_ a VSS VSS VDD VDD q0 sky130_fd_sc_hd__nand2_1} {X_3_ _0_ VSS VSS VDD VDD y sky130_fd_sc_hd__buf_1} {.ends pair}}
 
 test v2spice-open-pin "an unconnected pin fails" -body {
-    v2spice [slurp [file join $cases open_pin.v]] [kit_ports [file join $cases kit_cells.spice]]
+    v2spice [fileutil::cat [file join $cases open_pin.v]] [kit_ports [file join $cases kit_cells.spice]]
 } -returnCodes error -result "instance _1_ leaves pin B of sky130_fd_sc_hd__nand2_1 unconnected"
 
 test v2spice-unknown-cell "a cell that the kit's library lacks fails" -body {
-    v2spice [slurp [file join $cases two_cells.v]] [dict create sky130_fd_sc_hd__inv_1 {A VGND VNB VPB VPWR Y}]
+    v2spice [fileutil::cat [file join $cases two_cells.v]] [dict create sky130_fd_sc_hd__inv_1 {A VGND VNB VPB VPWR Y}]
 } -returnCodes error -result "cell sky130_fd_sc_hd__nand2_1 is not in the kit's SPICE library"
 
 test v2spice-garbled "text with no module fails" -body {
