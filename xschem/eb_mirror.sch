@@ -4,148 +4,152 @@ K {}
 V {}
 S {}
 E {}
-T {outputs and replica} -20 -120 0 0 0.4 0.4 {}
-T {w/l of the core pair at l = 12, 360 um2 each;
-weak inversion at ss, -40 c, so pair sigma near 1.2%} -20 60 0 0 0.25 0.25 {}
-T {bias copies} 980 -120 0 0 0.4 0.4 {}
-T {ota tail 0.5 uA, comparator 0.5 uA
-and its vbe branch 0.25 uA} 980 60 0 0 0.25 0.25 {}
-T {cascodes} -20 180 0 0 0.4 0.4 {}
-T {wide and short, weak inversion, so that
-vcas sits near 0.5 v at 1.6 v, ss, -40 c} -20 360 0 0 0.25 0.25 {}
-T {cascode bias} -20 480 0 0 0.4 0.4 {}
+T {cascode bias} 60 -100 0 0 0.45 0.45 {}
 T {narrow diode sets vcas one cascode vsg
-plus a saturation margin under the rail} -20 660 0 0 0.25 0.25 {}
-T {wire loads} 980 480 0 0 0.4 0.4 {}
-C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=VG}
-C {devices/opin.sym} -400 120 0 0 {name=p4 lab=IOUT0}
-C {devices/opin.sym} -400 160 0 0 {name=p5 lab=IOUT1}
-C {devices/opin.sym} -400 200 0 0 {name=p6 lab=IOUT2}
-C {devices/opin.sym} -400 240 0 0 {name=p7 lab=IOUT3}
-C {devices/opin.sym} -400 280 0 0 {name=p8 lab=IREP}
-C {devices/opin.sym} -400 320 0 0 {name=p9 lab=ITAIL}
-C {devices/opin.sym} -400 360 0 0 {name=p10 lab=ICMPB}
-C {devices/opin.sym} -400 400 0 0 {name=p11 lab=ICMPV}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M0 W=30 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l_m0_s lab=VDD}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l_m0_g lab=VG}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l_m0_d lab=D0}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l_m0_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M1 W=30 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l_m1_s lab=VDD}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l_m1_g lab=VG}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l_m1_d lab=D1}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l_m1_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M2 W=30 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l_m2_s lab=VDD}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l_m2_g lab=VG}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l_m2_d lab=D2}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l_m2_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=M3 W=30 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l_m3_s lab=VDD}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l_m3_g lab=VG}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l_m3_d lab=D3}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l_m3_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MR W=30 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l_mr_s lab=VDD}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l_mr_g lab=VG}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l_mr_d lab=DR}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l_mr_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MT W=10 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l_mt_s lab=VDD}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l_mt_g lab=VG}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l_mt_d lab=DT}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l_mt_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MB W=10 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l_mb_s lab=VDD}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l_mb_g lab=VG}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l_mb_d lab=DB}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l_mb_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=MV W=5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -30 0 1 {name=l_mv_s lab=VDD}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l_mv_g lab=VG}
-C {devices/lab_pin.sym} 1420 30 0 1 {name=l_mv_d lab=DV}
-C {devices/lab_pin.sym} 1420 0 0 1 {name=l_mv_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MC0 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l_mc0_s lab=D0}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l_mc0_g lab=VCAS}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l_mc0_d lab=IOUT0}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l_mc0_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 300 0 0 {name=MC1 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 270 0 1 {name=l_mc1_s lab=D1}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l_mc1_g lab=VCAS}
-C {devices/lab_pin.sym} 220 330 0 1 {name=l_mc1_d lab=IOUT1}
-C {devices/lab_pin.sym} 220 300 0 1 {name=l_mc1_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=MC2 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 270 0 1 {name=l_mc2_s lab=D2}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l_mc2_g lab=VCAS}
-C {devices/lab_pin.sym} 420 330 0 1 {name=l_mc2_d lab=IOUT2}
-C {devices/lab_pin.sym} 420 300 0 1 {name=l_mc2_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=MC3 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 270 0 1 {name=l_mc3_s lab=D3}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l_mc3_g lab=VCAS}
-C {devices/lab_pin.sym} 620 330 0 1 {name=l_mc3_d lab=IOUT3}
-C {devices/lab_pin.sym} 620 300 0 1 {name=l_mc3_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=MCR W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 270 0 1 {name=l_mcr_s lab=DR}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l_mcr_g lab=VCAS}
-C {devices/lab_pin.sym} 820 330 0 1 {name=l_mcr_d lab=IREP}
-C {devices/lab_pin.sym} 820 300 0 1 {name=l_mcr_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MCT W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 270 0 1 {name=l_mct_s lab=DT}
-C {devices/lab_pin.sym} 980 300 0 0 {name=l_mct_g lab=VCAS}
-C {devices/lab_pin.sym} 1020 330 0 1 {name=l_mct_d lab=ITAIL}
-C {devices/lab_pin.sym} 1020 300 0 1 {name=l_mct_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MCB W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 270 0 1 {name=l_mcb_s lab=DB}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l_mcb_g lab=VCAS}
-C {devices/lab_pin.sym} 1220 330 0 1 {name=l_mcb_d lab=ICMPB}
-C {devices/lab_pin.sym} 1220 300 0 1 {name=l_mcb_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 300 0 0 {name=MCV W=2.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 270 0 1 {name=l_mcv_s lab=DV}
-C {devices/lab_pin.sym} 1380 300 0 0 {name=l_mcv_g lab=VCAS}
-C {devices/lab_pin.sym} 1420 330 0 1 {name=l_mcv_d lab=ICMPV}
-C {devices/lab_pin.sym} 1420 300 0 1 {name=l_mcv_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MBP W=5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l_mbp_s lab=VDD}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l_mbp_g lab=VG}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l_mbp_d lab=NB}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l_mbp_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MBD W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 570 0 1 {name=l_mbd_d lab=NB}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l_mbd_g lab=NB}
-C {devices/lab_pin.sym} 220 630 0 1 {name=l_mbd_s lab=VSS}
-C {devices/lab_pin.sym} 220 600 0 1 {name=l_mbd_b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MBS W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 570 0 1 {name=l_mbs_d lab=VCAS}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l_mbs_g lab=NB}
-C {devices/lab_pin.sym} 420 630 0 1 {name=l_mbs_s lab=VSS}
-C {devices/lab_pin.sym} 420 600 0 1 {name=l_mbs_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 600 0 0 {name=MBC W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 570 0 1 {name=l_mbc_s lab=VDD}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l_mbc_g lab=VCAS}
-C {devices/lab_pin.sym} 620 630 0 1 {name=l_mbc_d lab=VCAS}
-C {devices/lab_pin.sym} 620 600 0 1 {name=l_mbc_b lab=VDD}
-C {devices/capa.sym} 1000 600 0 0 {name=CVG value=30f}
-C {devices/lab_pin.sym} 1000 570 0 0 {name=l_cvg_p lab=VG}
-C {devices/lab_pin.sym} 1000 630 0 0 {name=l_cvg_m lab=VSS}
-C {devices/capa.sym} 1160 600 0 0 {name=CVCAS value=20f}
-C {devices/lab_pin.sym} 1160 570 0 0 {name=l_cvcas_p lab=VCAS}
-C {devices/lab_pin.sym} 1160 630 0 0 {name=l_cvcas_m lab=VSS}
-C {devices/capa.sym} 1320 600 0 0 {name=CO0 value=5f}
-C {devices/lab_pin.sym} 1320 570 0 0 {name=l_co0_p lab=IOUT0}
-C {devices/lab_pin.sym} 1320 630 0 0 {name=l_co0_m lab=VSS}
-C {devices/capa.sym} 1480 600 0 0 {name=CO1 value=5f}
-C {devices/lab_pin.sym} 1480 570 0 0 {name=l_co1_p lab=IOUT1}
-C {devices/lab_pin.sym} 1480 630 0 0 {name=l_co1_m lab=VSS}
-C {devices/capa.sym} 1640 600 0 0 {name=CO2 value=5f}
-C {devices/lab_pin.sym} 1640 570 0 0 {name=l_co2_p lab=IOUT2}
-C {devices/lab_pin.sym} 1640 630 0 0 {name=l_co2_m lab=VSS}
-C {devices/capa.sym} 1800 600 0 0 {name=CO3 value=5f}
-C {devices/lab_pin.sym} 1800 570 0 0 {name=l_co3_p lab=IOUT3}
-C {devices/lab_pin.sym} 1800 630 0 0 {name=l_co3_m lab=VSS}
-C {devices/capa.sym} 1960 600 0 0 {name=COR value=5f}
-C {devices/lab_pin.sym} 1960 570 0 0 {name=l_cor_p lab=IREP}
-C {devices/lab_pin.sym} 1960 630 0 0 {name=l_cor_m lab=VSS}
+plus a saturation margin under the rail} 0 475 0 0 0.25 0.25 {}
+T {outputs and replica} 520 -100 0 0 0.45 0.45 {}
+T {w/l of the core pair at l = 12, 360 um2 each,
+weak inversion at ss, -40 C, so pair sigma near 1.2%} 520 -62 0 0 0.25 0.25 {}
+T {cascodes wide and short, in weak inversion, so that
+vcas sits near 0.5 V at 1.6 V, ss, -40 C} 520 475 0 0 0.25 0.25 {}
+T {estimated wire loads on vg, vcas
+and the five matched outputs} 0 525 0 0 0.25 0.25 {}
+T {bias copies} 0 590 0 0 0.45 0.45 {}
+T {ota tail 0.5 uA, comparator 0.5 uA
+and its vbe branch 0.25 uA} 0 638 0 0 0.25 0.25 {}
+C {devices/iopin.sym} 0 -100 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} 0 450 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} 0 150 0 0 {name=p3 lab=VG}
+C {devices/opin.sym} 600 330 0 0 {name=p4 lab=IOUT0}
+C {devices/opin.sym} 780 330 0 0 {name=p5 lab=IOUT1}
+C {devices/opin.sym} 960 330 0 0 {name=p6 lab=IOUT2}
+C {devices/opin.sym} 1140 330 0 0 {name=p7 lab=IOUT3}
+C {devices/opin.sym} 1320 330 0 0 {name=p8 lab=IREP}
+C {devices/opin.sym} 240 1030 0 0 {name=p9 lab=ITAIL}
+C {devices/opin.sym} 420 1030 0 0 {name=p10 lab=ICMPB}
+C {devices/opin.sym} 600 1030 0 0 {name=p11 lab=ICMPV}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 100 0 0 {name=MBP W=5 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 220 380 0 1 {name=MBD W=1 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 360 100 0 0 {name=MBC W=1 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 360 380 0 0 {name=MBS W=1 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/capa.sym} 80 380 0 0 {name=CVG value=30f}
+C {devices/capa.sym} 460 380 0 0 {name=CVCAS value=20f}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 540 100 0 0 {name=M0 W=30 L=12 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 540 250 0 0 {name=MC0 W=10 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/capa.sym} 560 380 0 0 {name=CO0 value=5f}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 720 100 0 0 {name=M1 W=30 L=12 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 720 250 0 0 {name=MC1 W=10 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/capa.sym} 740 380 0 0 {name=CO1 value=5f}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 900 100 0 0 {name=M2 W=30 L=12 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 900 250 0 0 {name=MC2 W=10 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/capa.sym} 920 380 0 0 {name=CO2 value=5f}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1080 100 0 0 {name=M3 W=30 L=12 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1080 250 0 0 {name=MC3 W=10 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/capa.sym} 1100 380 0 0 {name=CO3 value=5f}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1260 100 0 0 {name=MR W=30 L=12 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1260 250 0 0 {name=MCR W=10 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/capa.sym} 1280 380 0 0 {name=COR value=5f}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 800 0 0 {name=MT W=10 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 950 0 0 {name=MCT W=5 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 360 800 0 0 {name=MB W=10 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 360 950 0 0 {name=MCB W=5 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 540 800 0 0 {name=MV W=5 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 540 950 0 0 {name=MCV W=2.5 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_wire.sym} 240 320 0 0 {name=l1 lab=NB}
+C {devices/lab_wire.sym} 430 180 0 0 {name=l2 lab=VCAS}
+C {devices/lab_wire.sym} 560 220 0 0 {name=l3 lab=D0 hide_texts=true}
+C {devices/lab_wire.sym} 740 220 0 0 {name=l4 lab=D1 hide_texts=true}
+C {devices/lab_wire.sym} 920 220 0 0 {name=l5 lab=D2 hide_texts=true}
+C {devices/lab_wire.sym} 1100 220 0 0 {name=l6 lab=D3 hide_texts=true}
+C {devices/lab_wire.sym} 1280 220 0 0 {name=l7 lab=DR hide_texts=true}
+C {devices/lab_wire.sym} 200 920 0 0 {name=l8 lab=DT hide_texts=true}
+C {devices/lab_wire.sym} 380 920 0 0 {name=l9 lab=DB hide_texts=true}
+C {devices/lab_wire.sym} 560 920 0 0 {name=l10 lab=DV hide_texts=true}
+C {devices/lab_pin.sym} 80 700 0 0 {name=l11 lab=VDD}
+C {devices/lab_pin.sym} 80 850 0 0 {name=l12 lab=VG}
+C {devices/lab_pin.sym} 80 880 0 0 {name=l13 lab=VCAS}
+N 0 -100 0 0 {}
+N 160 100 160 150 {}
+N 200 130 200 350 {}
+N 200 320 260 320 {}
+N 260 320 260 380 {}
+N 240 380 260 380 {}
+N 260 380 340 380 {}
+N 340 100 340 180 {}
+N 340 180 380 180 {}
+N 380 130 380 180 {}
+N 380 180 380 350 {}
+N 200 70 200 0 {}
+N 380 70 380 0 {}
+N 200 410 200 450 {}
+N 380 410 380 450 {}
+N 80 150 80 350 {}
+N 80 410 80 450 {}
+N 460 180 460 350 {}
+N 460 410 460 450 {}
+N 560 70 560 0 {}
+N 520 100 520 150 {}
+N 520 250 520 180 {}
+N 560 130 560 220 {}
+N 560 280 560 330 {}
+N 560 330 600 330 {}
+N 560 330 560 350 {}
+N 560 410 560 450 {}
+N 740 70 740 0 {}
+N 700 100 700 150 {}
+N 700 250 700 180 {}
+N 740 130 740 220 {}
+N 740 280 740 330 {}
+N 740 330 780 330 {}
+N 740 330 740 350 {}
+N 740 410 740 450 {}
+N 920 70 920 0 {}
+N 880 100 880 150 {}
+N 880 250 880 180 {}
+N 920 130 920 220 {}
+N 920 280 920 330 {}
+N 920 330 960 330 {}
+N 920 330 920 350 {}
+N 920 410 920 450 {}
+N 1100 70 1100 0 {}
+N 1060 100 1060 150 {}
+N 1060 250 1060 180 {}
+N 1100 130 1100 220 {}
+N 1100 280 1100 330 {}
+N 1100 330 1140 330 {}
+N 1100 330 1100 350 {}
+N 1100 410 1100 450 {}
+N 1280 70 1280 0 {}
+N 1240 100 1240 150 {}
+N 1240 250 1240 180 {}
+N 1280 130 1280 220 {}
+N 1280 280 1280 330 {}
+N 1280 330 1320 330 {}
+N 1280 330 1280 350 {}
+N 1280 410 1280 450 {}
+N 0 150 160 150 {}
+N 160 150 1240 150 {}
+N 380 180 1240 180 {}
+N 0 0 1280 0 {}
+N 0 450 1280 450 {}
+N 200 770 200 700 {}
+N 160 800 160 850 {}
+N 160 950 160 880 {}
+N 200 830 200 920 {}
+N 200 980 200 1030 {}
+N 200 1030 240 1030 {}
+N 380 770 380 700 {}
+N 340 800 340 850 {}
+N 340 950 340 880 {}
+N 380 830 380 920 {}
+N 380 980 380 1030 {}
+N 380 1030 420 1030 {}
+N 560 770 560 700 {}
+N 520 800 520 850 {}
+N 520 950 520 880 {}
+N 560 830 560 920 {}
+N 560 980 560 1030 {}
+N 560 1030 600 1030 {}
+N 80 700 560 700 {}
+N 80 850 520 850 {}
+N 80 880 520 880 {}

@@ -4,425 +4,202 @@ K {}
 V {}
 S {}
 E {}
-T {core pair and tap, long for matching} -60 -520 0 0 0.3 0.3 {}
-T {ota load} 860 -520 0 0 0.3 0.3 {}
-T {tail bias copy} 1440 -520 0 0 0.3 0.3 {}
-T {start-up sense} 1740 -520 0 0 0.3 0.3 {}
-T {sets vt ln 8 over rp} 360 -60 0 0 0.3 0.3 {}
-T {ota input pair, wide for offset} 860 -120 0 0 0.3 0.3 {}
-T {long pull-down, three wells} 1860 -120 0 0 0.3 0.3 {}
-T {Each clamp device has its own well so that the sense node stays below the
-kick inverter threshold while the cell is off, even at ss and -40 C.} 1860 660 0 0 0.3 0.3 {}
-T {kick inverter} 2060 -120 0 0 0.3 0.3 {}
-T {injector} 2160 240 0 0 0.3 0.3 {}
-T {q8, eight units} 180 200 0 0 0.3 0.3 {}
-T {dominant pole} 2460 -440 0 0 0.3 0.3 {}
-T {wire loads} 2400 -120 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -300 -600 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -300 -560 0 0 {name=p2 lab=VSS}
-C {devices/opin.sym} -300 -520 0 0 {name=p3 lab=IPTAT}
-C {devices/ipin.sym} -300 -480 0 0 {name=p4 lab=GATE}
-C {devices/opin.sym} -300 -440 0 0 {name=p5 lab=GO}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MA
-W=2
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=GATE}
-C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=A}
-C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=MB
-W=2
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 -430 0 1 {name=l5 lab=VDD}
-C {devices/lab_pin.sym} 280 -400 0 0 {name=l6 lab=GATE}
-C {devices/lab_pin.sym} 320 -370 0 1 {name=l7 lab=B}
-C {devices/lab_pin.sym} 320 -400 0 1 {name=l8 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MO
-W=2
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 -430 0 1 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} 580 -400 0 0 {name=l10 lab=GATE}
-C {devices/lab_pin.sym} 620 -370 0 1 {name=l11 lab=IPTAT}
-C {devices/lab_pin.sym} 620 -400 0 1 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -400 0 0 {name=M3
-W=1
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 -430 0 1 {name=l13 lab=VDD}
-C {devices/lab_pin.sym} 880 -400 0 0 {name=l14 lab=D1}
-C {devices/lab_pin.sym} 920 -370 0 1 {name=l15 lab=D1}
-C {devices/lab_pin.sym} 920 -400 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=M4
-W=1
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 -430 0 1 {name=l17 lab=VDD}
-C {devices/lab_pin.sym} 1180 -400 0 0 {name=l18 lab=D1}
-C {devices/lab_pin.sym} 1220 -370 0 1 {name=l19 lab=GO}
-C {devices/lab_pin.sym} 1220 -400 0 1 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -400 0 0 {name=M6
-W=1
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1520 -430 0 1 {name=l21 lab=VDD}
-C {devices/lab_pin.sym} 1480 -400 0 0 {name=l22 lab=GATE}
-C {devices/lab_pin.sym} 1520 -370 0 1 {name=l23 lab=NB}
-C {devices/lab_pin.sym} 1520 -400 0 1 {name=l24 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -400 0 0 {name=M8
-W=1
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 -430 0 1 {name=l25 lab=VDD}
-C {devices/lab_pin.sym} 1780 -400 0 0 {name=l26 lab=GATE}
-C {devices/lab_pin.sym} 1820 -370 0 1 {name=l27 lab=SENSE}
-C {devices/lab_pin.sym} 1820 -400 0 1 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -400 0 0 {name=M12
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2120 -430 0 1 {name=l29 lab=VDD}
-C {devices/lab_pin.sym} 2080 -400 0 0 {name=l30 lab=SENSE}
-C {devices/lab_pin.sym} 2120 -370 0 1 {name=l31 lab=KICK}
-C {devices/lab_pin.sym} 2120 -400 0 1 {name=l32 lab=VDD}
-C {sky130_fd_pr/pnp_05v5.sym} 0 0 0 0 {name=Q1
-model=pnp_05v5_W0p68L0p68
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l33 lab=A}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l34 lab=VSS}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l35 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 320 0 0 0 {name=RP
-W=0.35
-L=31
-model=res_xhigh_po
-spiceprefix=X
-mult=1
-}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l36 lab=B}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l37 lab=E8}
-C {devices/lab_pin.sym} 300 0 0 0 {name=l38 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M1
-W=4
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l39 lab=D1}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l40 lab=B}
-C {devices/lab_pin.sym} 920 30 0 1 {name=l41 lab=TAIL}
-C {devices/lab_pin.sym} 920 0 0 1 {name=l42 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M2
-W=4
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l43 lab=GO}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l44 lab=A}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l45 lab=TAIL}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l46 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=M7
-W=1
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l47 lab=NB}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l48 lab=NB}
-C {devices/lab_pin.sym} 1520 30 0 1 {name=l49 lab=VSS}
-C {devices/lab_pin.sym} 1520 0 0 1 {name=l50 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M9
-W=0.42
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l51 lab=SENSE}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l52 lab=VSS}
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l53 lab=K1}
-C {devices/lab_pin.sym} 1820 0 0 1 {name=l54 lab=SENSE}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M13
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2120 -30 0 1 {name=l55 lab=KICK}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l56 lab=SENSE}
-C {devices/lab_pin.sym} 2120 30 0 1 {name=l57 lab=VSS}
-C {devices/lab_pin.sym} 2120 0 0 1 {name=l58 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 200 300 0 0 {name=Q8A
-model=pnp_05v5_W0p68L0p68
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 270 0 1 {name=l59 lab=E8}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l60 lab=VSS}
-C {devices/lab_pin.sym} 220 330 0 1 {name=l61 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 400 300 0 0 {name=Q8B
-model=pnp_05v5_W0p68L0p68
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 270 0 1 {name=l62 lab=E8}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l63 lab=VSS}
-C {devices/lab_pin.sym} 420 330 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 600 300 0 0 {name=Q8C
-model=pnp_05v5_W0p68L0p68
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 270 0 1 {name=l65 lab=E8}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l66 lab=VSS}
-C {devices/lab_pin.sym} 620 330 0 1 {name=l67 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 800 300 0 0 {name=Q8D
-model=pnp_05v5_W0p68L0p68
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 270 0 1 {name=l68 lab=E8}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l69 lab=VSS}
-C {devices/lab_pin.sym} 820 330 0 1 {name=l70 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 200 600 0 0 {name=Q8E
-model=pnp_05v5_W0p68L0p68
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 570 0 1 {name=l71 lab=E8}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l72 lab=VSS}
-C {devices/lab_pin.sym} 220 630 0 1 {name=l73 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 400 600 0 0 {name=Q8F
-model=pnp_05v5_W0p68L0p68
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 570 0 1 {name=l74 lab=E8}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l75 lab=VSS}
-C {devices/lab_pin.sym} 420 630 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 600 600 0 0 {name=Q8G
-model=pnp_05v5_W0p68L0p68
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 570 0 1 {name=l77 lab=E8}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l78 lab=VSS}
-C {devices/lab_pin.sym} 620 630 0 1 {name=l79 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 800 600 0 0 {name=Q8H
-model=pnp_05v5_W0p68L0p68
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 570 0 1 {name=l80 lab=E8}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l81 lab=VSS}
-C {devices/lab_pin.sym} 820 630 0 1 {name=l82 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1050 300 0 0 {name=M5
-W=1
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1070 270 0 1 {name=l83 lab=TAIL}
-C {devices/lab_pin.sym} 1030 300 0 0 {name=l84 lab=NB}
-C {devices/lab_pin.sym} 1070 330 0 1 {name=l85 lab=VSS}
-C {devices/lab_pin.sym} 1070 300 0 1 {name=l86 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 300 0 0 {name=M10
-W=0.42
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 270 0 1 {name=l87 lab=K1}
-C {devices/lab_pin.sym} 1780 300 0 0 {name=l88 lab=VSS}
-C {devices/lab_pin.sym} 1820 330 0 1 {name=l89 lab=K2}
-C {devices/lab_pin.sym} 1820 300 0 1 {name=l90 lab=K1}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=M14
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2120 270 0 1 {name=l91 lab=GO}
-C {devices/lab_pin.sym} 2080 300 0 0 {name=l92 lab=KICK}
-C {devices/lab_pin.sym} 2120 330 0 1 {name=l93 lab=VSS}
-C {devices/lab_pin.sym} 2120 300 0 1 {name=l94 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 600 0 0 {name=M11
-W=0.42
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 570 0 1 {name=l95 lab=K2}
-C {devices/lab_pin.sym} 1780 600 0 0 {name=l96 lab=VSS}
-C {devices/lab_pin.sym} 1820 630 0 1 {name=l97 lab=VSS}
-C {devices/lab_pin.sym} 1820 600 0 1 {name=l98 lab=K2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -400 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 -430 0 1 {name=l99 lab=GATE}
-C {devices/lab_pin.sym} 2400 -370 0 1 {name=l100 lab=VDD}
-C {devices/capa.sym} 2400 0 0 0 {name=C2 m=1 value=5f}
-C {devices/lab_pin.sym} 2400 -30 0 1 {name=l101 lab=A}
-C {devices/lab_pin.sym} 2400 30 0 1 {name=l102 lab=VSS}
-C {devices/capa.sym} 2600 0 0 0 {name=C3 m=1 value=5f}
-C {devices/lab_pin.sym} 2600 -30 0 1 {name=l103 lab=B}
-C {devices/lab_pin.sym} 2600 30 0 1 {name=l104 lab=VSS}
-C {devices/capa.sym} 2400 300 0 0 {name=C4 m=1 value=5f}
-C {devices/lab_pin.sym} 2400 270 0 1 {name=l105 lab=E8}
-C {devices/lab_pin.sym} 2400 330 0 1 {name=l106 lab=VSS}
-C {devices/capa.sym} 2600 300 0 0 {name=C5 m=1 value=10f}
-C {devices/lab_pin.sym} 2600 270 0 1 {name=l107 lab=GATE}
-C {devices/lab_pin.sym} 2600 330 0 1 {name=l108 lab=VSS}
+T {core} 60 -100 0 0 0.45 0.45 {}
+T {core pair and tap, long for matching} 520 -60 0 0 0.25 0.25 {}
+T {dominant pole} 380 -30 0 0 0.25 0.25 {}
+T {sets vt ln 8 over rp} 660 290 0 0 0.25 0.25 {}
+T {q8, eight units} 1000 580 0 0 0.25 0.25 {}
+T {ota} 1580 -100 0 0 0.45 0.45 {}
+T {tail bias copy} 1420 520 0 0 0.25 0.25 {}
+T {ota load} 1740 -60 0 0 0.25 0.25 {}
+T {ota input pair, wide for offset} 1720 470 0 0 0.25 0.25 {}
+T {start-up} 60 740 0 0 0.45 0.45 {}
+T {start-up sense} 300 820 0 0 0.25 0.25 {}
+T {long pull-down, three wells} 300 1060 0 0 0.25 0.25 {}
+T {each clamp device has its own well, so that the sense node
+stays below the kick inverter threshold while the cell is off,
+even at ss and -40 C} 840 1080 0 0 0.25 0.25 {}
+T {kick inverter} 640 820 0 0 0.25 0.25 {}
+T {injector} 840 990 0 0 0.25 0.25 {}
+T {estimated wire loads on a, b, e8 and gate} 1000 820 0 0 0.25 0.25 {}
+C {devices/iopin.sym} 0 -100 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} 0 620 0 1 {name=p2 lab=VSS}
+C {devices/opin.sym} 860 200 0 0 {name=p3 lab=IPTAT}
+C {devices/ipin.sym} 400 180 0 0 {name=p4 lab=GATE}
+C {devices/opin.sym} 2040 175 0 0 {name=p5 lab=GO}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 300 100 0 1 {name=MA W=2 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 600 100 0 0 {name=MB W=2 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 780 100 0 0 {name=MO W=2 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 40 2 1 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/capa.sym} 450 240 0 0 {name=C5 m=1 value=10f}
+C {sky130_fd_pr/pnp_05v5.sym} 260 400 0 0 {name=Q1 model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
+C {devices/capa.sym} 180 300 0 0 {name=C2 m=1 value=5f}
+C {sky130_fd_pr/res_xhigh_po.sym} 620 250 0 0 {name=RP W=0.35 L=31 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/capa.sym} 520 260 0 0 {name=C3 m=1 value=5f}
+C {sky130_fd_pr/pnp_05v5.sym} 600 400 0 0 {name=Q8A model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 780 400 0 0 {name=Q8B model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 960 400 0 0 {name=Q8C model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1140 400 0 0 {name=Q8D model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 600 530 0 0 {name=Q8E model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 780 530 0 0 {name=Q8F model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 960 530 0 0 {name=Q8G model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1140 530 0 0 {name=Q8H model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
+C {devices/capa.sym} 1360 400 0 0 {name=C4 m=1 value=5f}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1500 100 0 0 {name=M6 W=1 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1540 380 0 1 {name=M7 W=1 L=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1760 100 0 1 {name=M3 W=1 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1900 100 0 0 {name=M4 W=1 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1720 250 0 0 {name=M1 W=4 L=2 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1940 250 0 1 {name=M2 W=4 L=2 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1810 380 0 0 {name=M5 W=1 L=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 900 0 0 {name=M8 W=1 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 1010 0 0 {name=M9 W=0.42 L=20 body=SENSE nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 1100 0 0 {name=M10 W=0.42 L=20 body=K1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 1190 0 0 {name=M11 W=0.42 L=20 body=K2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 520 900 0 0 {name=M12 W=0.42 L=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 520 1010 0 0 {name=M13 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 720 1010 0 0 {name=M14 W=0.42 L=1 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_wire.sym} 250 200 0 0 {name=l1 lab=A}
+C {devices/lab_wire.sym} 600 195 0 0 {name=l2 lab=B}
+C {devices/lab_wire.sym} 700 330 0 0 {name=l3 lab=E8}
+C {devices/lab_pin.sym} 1480 100 0 0 {name=l4 lab=GATE}
+C {devices/lab_wire.sym} 1560 330 0 0 {name=l5 lab=NB}
+C {devices/lab_wire.sym} 1780 160 0 0 {name=l6 lab=D1}
+C {devices/lab_pin.sym} 1700 250 0 0 {name=l7 lab=B}
+C {devices/lab_pin.sym} 1960 250 0 1 {name=l8 lab=A}
+C {devices/lab_wire.sym} 1780 320 0 0 {name=l9 lab=TAIL}
+C {devices/lab_pin.sym} 100 800 0 0 {name=l10 lab=VDD}
+C {devices/lab_pin.sym} 100 1240 0 0 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 160 900 0 0 {name=l12 lab=GATE}
+C {devices/lab_wire.sym} 200 1070 0 0 {name=l13 lab=K1 hide_texts=true}
+C {devices/lab_wire.sym} 200 1160 0 0 {name=l14 lab=K2 hide_texts=true}
+C {devices/lab_wire.sym} 270 955 0 0 {name=l15 lab=SENSE}
+C {devices/lab_wire.sym} 610 955 0 0 {name=l16 lab=KICK}
+C {devices/lab_pin.sym} 740 940 0 1 {name=l17 lab=GO}
+N 0 -100 0 0 {}
+N 320 100 450 100 {}
+N 450 100 580 100 {}
+N 280 70 280 0 {}
+N 620 70 620 0 {}
+N 800 70 800 0 {}
+N 450 70 450 100 {}
+N 450 10 450 0 {}
+N 400 180 450 180 {}
+N 450 180 450 165 {}
+N 450 165 450 100 {}
+N 450 165 760 165 {}
+N 760 165 760 100 {}
+N 450 180 450 210 {}
+N 450 270 450 620 {}
+N 800 130 800 200 {}
+N 800 200 860 200 {}
+N 280 130 280 200 {}
+N 280 200 280 370 {}
+N 280 200 180 200 {}
+N 180 200 180 270 {}
+N 180 330 180 620 {}
+N 240 400 240 620 {}
+N 280 430 280 620 {}
+N 620 130 620 195 {}
+N 620 195 620 220 {}
+N 620 195 520 195 {}
+N 520 195 520 230 {}
+N 520 290 520 620 {}
+N 600 250 560 250 {}
+N 560 250 560 450 {}
+N 560 450 560 620 {}
+N 620 280 620 330 {}
+N 620 330 620 370 {}
+N 620 330 800 330 {}
+N 800 330 980 330 {}
+N 980 330 1160 330 {}
+N 1160 330 1300 330 {}
+N 1300 330 1360 330 {}
+N 800 330 800 370 {}
+N 980 330 980 370 {}
+N 1160 330 1160 370 {}
+N 1300 330 1300 480 {}
+N 1300 480 1160 480 {}
+N 1160 480 980 480 {}
+N 980 480 800 480 {}
+N 800 480 620 480 {}
+N 620 480 620 500 {}
+N 800 480 800 500 {}
+N 980 480 980 500 {}
+N 1160 480 1160 500 {}
+N 580 400 580 450 {}
+N 620 430 620 450 {}
+N 760 400 760 450 {}
+N 800 430 800 450 {}
+N 940 400 940 450 {}
+N 980 430 980 450 {}
+N 1120 400 1120 450 {}
+N 1160 430 1160 450 {}
+N 560 450 580 450 {}
+N 580 450 620 450 {}
+N 620 450 760 450 {}
+N 760 450 800 450 {}
+N 800 450 940 450 {}
+N 940 450 980 450 {}
+N 980 450 1120 450 {}
+N 1120 450 1160 450 {}
+N 580 530 580 620 {}
+N 620 560 620 620 {}
+N 760 530 760 620 {}
+N 800 560 800 620 {}
+N 940 530 940 620 {}
+N 980 560 980 620 {}
+N 1120 530 1120 620 {}
+N 1160 560 1160 620 {}
+N 1360 330 1360 370 {}
+N 1360 430 1360 620 {}
+N 1520 70 1520 0 {}
+N 1740 70 1740 0 {}
+N 1920 70 1920 0 {}
+N 1520 130 1520 350 {}
+N 1520 330 1600 330 {}
+N 1600 330 1600 380 {}
+N 1560 380 1600 380 {}
+N 1600 380 1790 380 {}
+N 1780 100 1830 100 {}
+N 1830 100 1880 100 {}
+N 1830 100 1830 160 {}
+N 1830 160 1740 160 {}
+N 1740 130 1740 160 {}
+N 1740 160 1740 220 {}
+N 1920 130 1920 175 {}
+N 1920 175 1920 220 {}
+N 1920 175 2040 175 {}
+N 1740 280 1740 320 {}
+N 1740 320 1830 320 {}
+N 1830 320 1920 320 {}
+N 1920 320 1920 280 {}
+N 1830 320 1830 350 {}
+N 1520 410 1520 620 {}
+N 1830 410 1830 620 {}
+N 0 0 1920 0 {}
+N 0 620 1830 620 {}
+N 200 870 200 800 {}
+N 200 930 200 980 {}
+N 200 1040 200 1070 {}
+N 200 1130 200 1160 {}
+N 160 1010 130 1010 {}
+N 160 1100 130 1100 {}
+N 160 1190 130 1190 {}
+N 130 1010 130 1100 {}
+N 130 1100 130 1190 {}
+N 130 1190 130 1240 {}
+N 200 1220 200 1240 {}
+N 200 955 500 955 {}
+N 500 900 500 955 {}
+N 500 955 500 1010 {}
+N 540 930 540 980 {}
+N 540 870 540 800 {}
+N 540 1040 540 1240 {}
+N 540 955 660 955 {}
+N 660 955 660 1010 {}
+N 660 1010 700 1010 {}
+N 740 980 740 940 {}
+N 740 1040 740 1240 {}
+N 100 800 540 800 {}
+N 100 1240 740 1240 {}
