@@ -1,0 +1,38 @@
+* model_circuit: the transistors against temperature, each output into 0.5 V through 10 kohm
+* As benches/tempco.sp: every point starts from a supply ramp, and a point where the core is not
+* at its operating point is printed as off, which scripts/model.tcl takes as a failed bench.
+.include ../spice/eb_analog.spice
+* vdd is the corner's, from the header that scripts/model.tcl includes
+
+vsup vsrc 0 pwl 0 0 10u {vdd}
+rsup vsrc vdd 1
+
+xdut vdd 0 ibias0 ibias1 ibias2 ibias3 atest sel0 sel1 sel2 sel3 sel4 ok eb_analog
+
+.include outputs.spice
+.include taps_off.spice
+
+.control
+foreach t 27 -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85
+  reset
+  option temp = $t
+  tran 0.2u 60u
+  meas tran i0 avg i(vl0) from=50u to=60u
+  meas tran i1 avg i(vl1) from=50u to=60u
+  meas tran i2 avg i(vl2) from=50u to=60u
+  meas tran i3 avg i(vl3) from=50u to=60u
+  meas tran va avg v(xdut.xcore.va) from=50u to=60u
+  meas tran vref avg v(xdut.xcore.vref) from=50u to=60u
+  meas tran vb avg v(xdut.xcore.vb) from=50u to=60u
+  meas tran vinj avg v(xdut.xcore.inj) from=50u to=60u
+  meas tran vg avg v(xdut.vg) from=50u to=60u
+  meas tran vsupply avg v(vdd) from=50u to=60u
+  * a false state shows as va under the release level, the injector on or the ota at a rail
+  let ok = (va - vref gt 0.005) & (vinj lt 0.1) & (vg gt 0.1) & (vg lt vsupply - 0.1) & (i0 gt 0.3u) & (i1 gt 0.3u) & (i2 gt 0.3u) & (i3 gt 0.3u)
+  * va - vb, the OTA's offset, is only printed
+  let vab = va - vb
+  echo "circuit $t $&ok"
+  print i0 i1 i2 i3 vab
+end
+.endc
+.end
