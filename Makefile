@@ -42,9 +42,20 @@ tests:
 # every configuration in signoff/; the *.limits.toml files are their locked parts
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists layout
+signoff: netlists layout build/model/eb_bias.osdi
 	@cat signoff/pending
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# the Verilog-A model, which the bench model (scripts/model.tcl) runs
+build/model/eb_bias.osdi: models/eb_bias.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# runs too long for CI: the model's fine sweep at every corner and mismatch populations of
+# the transistors, into doc/records.md
+.PHONY: records
+records: netlists layout build/model/eb_bias.osdi
+	tclsh scripts/records.tcl
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 .PHONY: crossings
@@ -77,15 +88,27 @@ doc/eb_core_layout.png: build/layout/eb_core.gds layout/picture.py
 
 # pictures for the documents, outside CI; rsvg-convert is Debian's librsvg2-bin
 .PHONY: pictures
-pictures: doc/eb_core_schematic.png doc/eb_core_layout.png
+pictures: $(CELLS:%=doc/%_schematic.png) doc/eb_core_layout.png
+.PRECIOUS: build/pictures/%_schematic.svg
 
-build/pictures/eb_core_schematic.svg: xschem/eb_core.sch
+build/pictures/%_schematic.svg: xschem/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -x -q --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' --svg --plotfile $@ $< > $@.log 2>&1
 	@test -s $@ || { cat $@.log; echo "no picture of $<"; exit 1; }
 
-doc/eb_core_schematic.png: build/pictures/eb_core_schematic.svg
+doc/%_schematic.png: build/pictures/%_schematic.svg
 	rsvg-convert -b white -w 1400 $< -o $@
+
+# curves of the datasheet, outside CI; gnuplot is Debian's gnuplot-nox, and the mismatch
+# spread reads the samples of mc that `make records` ran
+.PHONY: plots
+plots: netlists layout
+	tclsh scripts/plots.tcl build/records/mc_ss_cold/spec/mc
+
+# the sequencer's stock flow and its timing alone, into build/flow; signoff runs it as the bench flow
+.PHONY: flow
+flow:
+	tclsh scripts/flow.tcl
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation. A second reading of the plan added the cases SR1 to SR3, and the first simulations added N1 and N2. The first cut was then read as netlists and run at cases outside its three corners (R1 to R6), and the revised plan was read once more (R7 to R9). Closing those cases added N3 and N4. Each row gives the failing case, its severity, the fix, and the run or test that covers it. A run named BENCH is ``signoff run signoff/bias.toml``, which runs that bench at every corner its rows name; the rows are in signoff/bias.toml.
+The plan was reviewed before any circuit existed, by reading and hand calculation. A second reading of the plan added the cases SR1 to SR3, and the first simulations added N1 and N2. The first cut was then read as netlists and run at cases outside its three corners (R1 to R6), and the revised plan was read once more (R7 to R9). Closing those cases added N3 and N4, and the verification of the sequencer added N5. Each row gives the failing case, its severity, the fix, and the run or test that covers it. A run named BENCH is ``signoff run signoff/bias.toml``, which runs that bench at every corner its rows name; the rows are in signoff/bias.toml.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - medium
      - With a two-flop synchroniser on BIAS_OK, a five-step sequence never samples BIAS_OK in its last two steps, and TEST_OK set at the start stays high after an aborted sequence.
      - The sequence holds two more periods after the last tap, TEST_OK is cleared at the start and set only when DONE rises with no low sample.
-     - top prints test_ok at every corner (row test_ok); the sequencer's own bench cases are not written yet (signoff/pending)
+     - top prints test_ok at every corner (row test_ok); the sequencer's testbench seq checks BIAS_OK low in each step alone, TEST_EN dropped and TCK stopped mid-sequence, on the RTL and the gate netlist (row sequencer_bench), and the planted fault seq_last_sample shows that it sees a missed last sample
    * - SR1
      - high
      - With one reference pnp at 1/48 of the unit current, VA clears the release level by only 10 mV at ss, -40 C with high resistors, and a core split error of 0.8% removes the margin, so the start-up never releases and BIAS_OK stays low.
@@ -110,13 +110,13 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - R6
      - medium
      - The leaf schematics were grids of devices joined only by labels and did not read as circuits.
-     - eb_core redrawn as a circuit diagram with wires on the signal path.
-     - doc/eb_core_schematic.png, made by ``make pictures``
+     - Every leaf cell redrawn as a circuit diagram with wires on the signal path, netlisting to the same instances and nets as before.
+     - doc/eb_core_schematic.png and the pictures of the other four leaves, made by ``make pictures`` and shown in doc/datasheet.md
    * - R7
      - high
      - The extraction renumbers devices, and ngspice reads a missing device vector as 0 with no warning, so mc's diode current and an injector current would read 0 whatever flows.
      - Every figure of the core comes from node voltages: the Q8 branch current from VB, Q8 and a copy of R1 in the bench, Q1's from VA - V(Q8) = VT ln(8 I1 / I8), the injector from its gate net INJ. The nets are labelled in the drawn core.
-     - mc and op on the extracted core; tests/probes.test shows that op fails with no figure when INJ is missing from the core's netlist
+     - mc and op on the extracted core; tests/benches.test shows that op fails with no figure when INJ is missing from the core's netlist
    * - R8
      - medium
      - With R2 of a new unit and RREP left at five old units, BIAS_OK would rise at 64% or never.
@@ -125,8 +125,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - R9
      - medium
      - The model has no mismatch and cannot stand in for a mismatch population.
-     - Mismatch populations stay on the transistors.
-     - not built yet: the model and its recorded make target (signoff/pending)
+     - Mismatch populations stay on the transistors, and the model serves the fine temperature sweeps.
+     - ``make records`` (doc/records.md): the model in 1 C steps at every corner; tempco at tt over 300 samples (drift 1.35 to 2.86%, none failed) and mc at ss_cold over 300 samples (pair sigma 1.13%, least diode current 22 nA, none failed)
    * - N3
      - high
      - With the injector driven through the inverter pair, the core relaxed at ff, -40 C with high resistors (period about 7.5 us): the quarter-unit release tail lost to the pull-up chain as the OTA brought VG back, and SO rose through the inverter's threshold.
@@ -137,3 +137,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - Counted over its whole sweep, okthr showed extra edges of BIAS_OK: a pulse of 176 ns at about 28% of nominal at ss_cold and chatter at the falling threshold at ff, -40 C with high resistors. okthr read only the last edges and could not see them.
      - The comparator's second stage (M12) became nfet_01v8_lvt, since the first stage's output stays under its tail node at low current. The bench's swept copy now starts settled (its gates had been coupled above the rail by the supply ramp) and runs with a 50 ns time step.
      - okthr counts the edges of BIAS_OK over its sweep at every corner (row ok_edges); startup shows one rise of BIAS_OK on the real start-up
+   * - N5
+     - low
+     - The whole-circuit benches simulate the sequencer as synth/eb_seq.tcl synthesises it, with TEST_OK driven by a bare flop into the 1 pF of the bench top, while the rows flow_violations, flow_setup and flow_hold judge the netlist that the stock flow synthesises, buffers and routes from the same RTL. The routed netlist is never simulated, and the two netlists are not compared.
+     - None in this step. Both come from rtl/eb_seq.sv, and seq runs the bench and the reset test on the netlist of synth/eb_seq.tcl.
+     - seq on the RTL and on the gate netlist of synth/eb_seq.tcl; flow on the stock flow's own netlist

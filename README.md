@@ -24,6 +24,8 @@ escort-bias is a temperature-stable 1 uA bias current reference in SKY130 for th
 
 Every figure below is the worst over the corners that its row names. The whole-circuit figures come from `signoff run signoff/bias.toml`, in which eb_core is the drawn core's extracted netlist (`signoff extract`, with the restored resistor) and the other blocks are schematics with estimated wire loads. The core's own row comes from `signoff run signoff/core.toml` on the same extraction with the kit's resistor. Both runs are part of `make check`; their tables are build/signoff/bias/spec/table.md and build/signoff/core/spec/table.md, and the bench that made each figure is named. signoff's tables say "on the schematic" for every row of bias.toml, because a configuration of kind models does not know that eb_core's configured netlist is an extraction; its note "run with the configured netlist" names the netlists that were run.
 
+doc/datasheet.md is the reference manual of the IP, with its pins, electrical characteristics, curves, schematics, layout, model and tester procedure; its figures come from the same runs as the tables below.
+
 Corners: tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 85 C, low) and the project's own ff_cold_rhigh (ff, 1.98 V, -40 C, high), where the start-up's release comparator stood closest to its injector's threshold.
 
 | Row | Limit | Figure | Where | Netlist of eb_core | Bench |
@@ -49,8 +51,12 @@ Corners: tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and capacitors high)
 | Mismatch, sigma of output pair | 2% | 1.32% | ss_cold, 30 samples | extracted | mc |
 | Supply current | 24 uA | 12.0 uA | tt | extracted | op |
 | DRC (KLayout and Magic), LVS | zero errors, match | zero, match | | drawn core | core.toml |
-| Model against transistors | 1% | not built | | | |
-| Sequencer bench, reset test, flow | | not built | | | |
+| Model against the transistors, -40 to 85 C | 1% | 0.27% | ss_cold | extracted, and the model | model |
+| Sequencer bench, failed checks | 0 | 0 | no corner | none (RTL and gates in Icarus) | seq |
+| Sequencer outputs unknown after reset | 0 | 0 | no corner | none (RTL and gates in Icarus) | seq |
+| Sequencer flow, routing and DRC violations | 0 | 0 | no corner | none (stock OpenROAD flow) | flow |
+| Sequencer setup slack, 5% derate | 0 ns or more | 598.6 ns | ss, 1.6 V, -40 C Liberty | none | flow |
+| Sequencer hold slack, 5% derate | 0 ns or more | 0.208 ns | ff, 1.95 V, -40 C Liberty | none | flow |
 
 The project's own rows, from the same run of bias.toml, on the extracted core:
 
@@ -91,13 +97,16 @@ The start-up releases on diode conduction, not on a current level. It pulls the 
 | eb_ptat | xschem/eb_ptat.sch | PTAT tap: two pfet_01v8_lvt on small 1:8 pnps held by their own OTA, own start-up, 0.14 to 0.39 uA |
 | eb_cmp | xschem/eb_cmp.sch | two-stage comparator, replica across a res_xhigh_po against a fraction of a VBE, hysteresis by a switched divider tap, reference-free pull-down, gated by PRESENT |
 | eb_mux | xschem/eb_mux.sch | five steering cells of transmission gates with their own inverters |
-| eb_seq | rtl/eb_seq.sv | tester sequencer, synthesised by synth/eb_seq.tcl to sky130_fd_sc_hd |
+| eb_seq | rtl/eb_seq.sv | tester sequencer, synthesised by synth/eb_seq.tcl to sky130_fd_sc_hd; testbench benches/eb_seq_tb.sv, reset test benches/eb_seq_reset.sv, stock flow flow/eb_seq |
+| eb_bias | models/eb_bias.va | Verilog-A model of one output against temperature, for OpenVAF |
 | eb_analog | spice/eb_analog.spice | core, mirror, PTAT tap, comparator and steering cells, wired |
 | eb_top | spice/eb_top.spice | eb_analog, the gate-level sequencer, the BIAS_OK buffer and the buffers of the tester inputs |
 
 ## Drawn core
 
-layout/eb_core.tcl draws eb_core in Magic with the kit's own device generators and the kit's pnp cell, and wires it by explicit coordinates. The cell is 332 by 136 um. The resistors are one column of thirteen units at the left (D A B C A B C B A C B A D, C for R1, a dummy at each end), the core pair and its copies one row of unit fingers in common centroid (D P A B B A S S A B B A P D) along the top, Q1 in the centre of the eight Q8 units in a 5x5 array with a ring of dummies, the OTA pair and its load in common centroid, and the start-up and bias-present devices in a row apart from the matched groups. Every net that a bench probes (VA, VB, Q8, VREF, TAIL, SO, INJ, O1) is labelled in the top cell. doc/eb_core_layout.png shows the layout and doc/eb_core_schematic.png the schematic (`make pictures`).
+layout/eb_core.tcl draws eb_core in Magic with the kit's own device generators and the kit's pnp cell, and wires it by explicit coordinates. The cell is 332 by 136 um. The resistors are one column of thirteen units at the left (D A B C A B C B A C B A D, C for R1, a dummy at each end), the core pair and its copies one row of unit fingers in common centroid (D P A B B A S S A B B A P D) along the top, Q1 in the centre of the eight Q8 units in a 5x5 array with a ring of dummies, the OTA pair and its load in common centroid, and the start-up and bias-present devices in a row apart from the matched groups. Every net that a bench probes (VA, VB, Q8, VREF, TAIL, SO, INJ, O1) is labelled in the top cell. doc/eb_core_layout.png shows the layout, and doc/CELL_schematic.png the schematic of each leaf cell (`make pictures`).
+
+The leaf schematics are drawn as circuit diagrams, with wires on the signal path and the reasons for sizes as notes beside the devices. Each was typed out once by a placement script from the earlier schematics, whose devices were joined only by labels, and the netlist of each was compared with the earlier one (the same instances, parameters and nets). The script read those earlier files and is not kept, so the .sch files are the sources from now on and are edited in xschem.
 
 signoff/core.toml checks the drawn core: DRC in KLayout and Magic, LVS in netgen, and the phase margin of its OTA loop (bench core_loop) on the extraction. That extraction keeps the kit's res_xhigh_po, which ngspice runs without its temperature coefficient, so only this row, which the resistors' slope hardly moves, is judged there. signoff/bias.toml runs every whole-circuit bench on the same extraction with the resistor renamed to the restored one (build/sim/eb_core_extracted.spice, by scripts/simnet.tcl), and tests/extracted.test holds that netlist equal to signoff's extraction except for the resistor. The extraction renumbers devices and ngspice reads a missing device vector as 0 with no warning, so every figure of the core is taken from node voltages; tests/benches.test shows that the bench op fails with no figure when a probed net is missing, and that an OTA offset of 6 mV either way is not taken for a false state.
 
@@ -111,23 +120,33 @@ signoff/core.toml checks the drawn core: DRC in KLayout and Magic, LVS in netgen
 | ATEST | analog | in tester mode carries the selected tap; the tester holds it at 0.5 V |
 | BIAS_OK | output | high when the replica exceeds 80% of nominal current, falls at 75% |
 | TEST_EN | input | tester mode; low in normal operation, when ATEST is disconnected |
-| TCK | input | tester clock, 100 kHz nominal |
+| TCK | input | tester clock, 100 kHz nominal, 1 MHz at most |
 | RST_N | input | asynchronous reset of the sequencer, active low |
 | TEST_OK | output | high after a completed sequence in which BIAS_OK was high at every step |
 
 ## Tester mode
 
-With TEST_EN high, the sequencer steps SEL one-hot through IBIAS0 to IBIAS3 and the PTAT tap, one TCK period each, then waits two periods for the last BIAS_OK samples and raises DONE. TEST_OK is cleared when a sequence starts and set when DONE rises if BIAS_OK was high at every sample. While an output is steered to ATEST it is cut from its pin; every other output keeps its pin. TEST_EN low returns SEL to 0 at once. The bench `top` runs this sequence with TCK at 100 kHz and 2 ns edges. A tap passes when its ATEST current in the second half of its step lies in 0.6 to 1.6 uA (0.1 to 0.6 uA for the PTAT tap), an output's reading agrees within 2% with its pin current before tester mode, and the other outputs stay within 2% at their pins.
+With TEST_EN high, the sequencer steps SEL one-hot through IBIAS0 to IBIAS3 and the PTAT tap, one TCK period each, then waits two periods for the last BIAS_OK samples and raises DONE. TEST_OK is cleared when a sequence starts and set when DONE rises if BIAS_OK was high at every sample. While an output is steered to ATEST it is cut from its pin; every other output keeps its pin. TEST_EN low returns SEL to 0 at once. The bench `top` runs this sequence with TCK at 100 kHz and 2 ns edges. A tap passes when its ATEST current in the second half of its step lies in 0.6 to 1.6 uA (0.1 to 0.6 uA for the PTAT tap), an output's reading agrees within 2% with its pin current before tester mode, and the other outputs stay within 2% at their pins. The tester procedure, with each tap's window and expected value, is in doc/datasheet.md.
+
+The sequencer has its own testbench, benches/eb_seq_tb.sv, around a behavioural model of the analog part that gives BIAS_OK and a distinct ATEST current for each tap. It checks a whole sequence, BIAS_OK low in each of the five steps alone, TEST_EN dropped and TCK stopped mid-sequence, a second sequence after DONE and a reset during a step, and prints its failed checks (bench seq, row sequencer_bench). benches/eb_seq_reset.sv counts outputs that are unknown after reset (row sequencer_reset). scripts/seq.tcl runs both in Icarus Verilog on the RTL and on the gate-level netlist with the kit's cell models, and sums the counts. scripts/flow.tcl runs the stock OpenROAD flow on the RTL for sky130hd (flow/eb_seq, repaired at both corners with a hold margin of 0.1 ns) into build/flow, then times the final design in OpenROAD one corner at a time with derates of 1.05 late and 0.95 early: setup on the ss, 1.6 V, -40 C Liberty and hold on the ff, 1.95 V, -40 C Liberty. Its violations are the detailed router's last DRC count, the antenna check's nets and the final report's max slew, capacitance and fanout violators (bench flow). TCK is constrained at 1 MHz.
+
+## Model
+
+models/eb_bias.va states one output's current against temperature as I(T) = m (n VT ln 8 / R1(T) + VBE(I_D, T) / R2(T)), with I_D = n VT ln 8 / R1(T), VBE from a saturation current of the SPICE diode's form and each resistor quadratic in temperature. The bench model (scripts/model.tcl) fits its parameters at each corner from block simulations at that corner alone (one pnp unit at two currents and three temperatures, R1 and R2 at three temperatures, the mirror against a copy of the core device), runs the compiled model and the transistors at 27 temperatures from -40 to 85 C, and prints the largest difference as a share of the 27 C current (row model_agreement). The build compiles the model with OpenVAF into build/model. `make records` runs what is too long for CI and writes doc/records.md: the model in 1 C steps at every corner, and 300 mismatch samples of tempco at tt and of mc at ss_cold on the transistors, since the model has no mismatch.
 
 ## Build and check
 
     make
     make check
 
-`make` writes the xschem netlists, the layout of the core and its extraction, the simulated copies with the restored resistor (build/sim), the synthesised sequencer and its SPICE netlist, and runs the whole-circuit bench at typical. `make check` runs the Tcl tests and `signoff run` on each configuration in signoff/. `make crossings` runs each block's shortest bench at the crossings and writes doc/crossings.md, and `make pictures` redraws the pictures under doc/; neither is run by CI. A whole `make check`, run by .ci/run in a fresh clone, took 2 min 28 s of wall time and 15 min of processor time on this machine's 8 cores, since signoff spreads its runs over every core; on 2 cores it should take about 8 min (estimated from the processor time, not run). The sequencer runs in every whole-circuit bench as the kit's sky130_fd_sc_hd cells at transistor level; no co-simulation stands in for it.
+`make` writes the xschem netlists, the layout of the core and its extraction, the simulated copies with the restored resistor (build/sim), the synthesised sequencer and its SPICE netlist, and runs the whole-circuit bench at typical. `make check` runs the Tcl tests and `signoff run` on each configuration in signoff/. `make crossings` runs each block's shortest bench at the crossings and writes doc/crossings.md, `make records` writes doc/records.md (about 15 min on 3 cores), `make plots` draws the datasheet's curves from signoff sim runs and from the records' mismatch samples, `make pictures` redraws the schematics and the layout picture, and `make flow` runs the sequencer's flow alone; none of them is run by CI. A whole `make check`, run by .ci/run in a fresh clone, took 2 min 28 s of wall time and 15 min of processor time on this machine's 8 cores, since signoff spreads its runs over every core; on 2 cores it should take about 8 min (estimated from the processor time, not run). The sequencer runs in every whole-circuit bench as the kit's sky130_fd_sc_hd cells at transistor level; no co-simulation stands in for it.
 
-The project needs signoff, the sign-off tool installed on the machine, and its checks are signoff's own. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. It also needs ngspice 45, xschem, Magic, netgen, KLayout, Yosys with read_slang, tclsh 8.6 with tcltest, and the SKY130 kit under $PDK_ROOT. The pictures need Debian's librsvg2-bin and the klayout Python module. .ci/run installs the Debian packages it uses and stops with a clear message where a tool of the machine image is missing.
+The project needs signoff, the sign-off tool installed on the machine, and its checks are signoff's own. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. It also needs ngspice 45, xschem, Magic, netgen, KLayout, Yosys with read_slang, OpenVAF, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, tclsh 8.6 with tcllib, and the SKY130 kit under $PDK_ROOT. The pictures need Debian's librsvg2-bin and the klayout Python module, and the plots Debian's gnuplot-nox. .ci/run installs the Debian packages it uses and stops with a clear message where a tool of the machine image is missing.
 
 ## Open items
 
-signoff/pending lists what is not built: the Verilog-A model and its agreement row, the sequencer's self-checking bench, reset test and stock flow, the datasheet, and the planted faults of the model and of the logic. The two planted faults that are built are the start-up injector driven from the wrong inverter of its drive, in both the schematic and the layout (bias.toml, caught by iout_min), and a cut in the metal ring that joins the Q8 emitters in the layout (core.toml, caught by LVS); each is a patch in tests/cases that signoff applies to a copy. Design failures met on the way are in doc/failures.md, and the review's findings with the runs that cover them in doc/design_review.rst.
+Every row, cell and fault of the specification is built, and signoff/pending is empty. The drift stretch row (1.5%) is unmet at 2.44% and is printed as a stretch row, which gates nothing.
+
+The four planted faults are patches in tests/cases that signoff applies to a copy of the project. The start-up injector driven from the wrong inverter of its drive, in the schematic and the layout, is caught by iout_min (bias.toml). Half of the Q8 array cut from its emitter ring, in the schematic and the layout alike so that LVS still matches, is caught by model_agreement (bias.toml). A cut in the metal ring that joins the Q8 emitters in the layout alone is caught by LVS (core.toml). TEST_OK taken without the last synchronised BIAS_OK sample in rtl/eb_seq.sv is caught by sequencer_bench (bias.toml).
+
+The whole-circuit benches simulate the sequencer as synthesised by synth/eb_seq.tcl, while the flow rows judge the netlist that the stock flow synthesises, buffers and routes from the same RTL. The two netlists are not compared. Design failures met on the way are in doc/failures.md, and the review's findings with the runs that cover them in doc/design_review.rst.

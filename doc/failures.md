@@ -41,3 +41,19 @@ R1 alone was scaled by 0.96, 0.98 and 1.02 against the 4:3 units on the schemati
 ## Drift stretch, attempt 3: curvature branch
 
 A curvature branch of the usual kind was tried on the schematic: at each of VA and VB a pnp unit fed by a unit finger of the core pair (a current flat in temperature), joined to the node through R3, so that a current in VT ln(I3 / I1) bends the core current up at both ends. R3 of about 0.5 and 1 Mohm and R1 scaled by 1.00 to 1.14 were run (bench tempco at tt, ss_cold and ff_hot, nominal circuit). The bow at tt fell from -1.30 and -1.40% at -40 and 85 C to -1.10 and -0.69% at best, but the tilt of each resistor corner grew with the branch, because R3 carries the same corner as R1 and R2. The best worst corner was 2.13% (R3 of 0.5 Mohm, R1 scaled by 1.04: 1.30% at tt, 2.13% at ss_cold, 2.14% at ff_hot), against 2.44% without the branch, so six more devices and their mismatch buy 0.3% and the 1.5% stretch stays out of reach. The branch was not adopted. With three attempts recorded, the analysis stands: the tilt of about 1% at one end for each resistor corner is shared by every term of the current, and only a trim removes it, so the stretch row stays printed as unmet at 2.44% (ff_hot, extracted core).
+
+## Model current 41% off, its area ratio taken from the card
+
+The first models/eb_bias.va held the area ratio N = 8 as a localparam. OpenVAF still puts a localparam on the model card, and ngspice reads card names regardless of case, so the fitted emission coefficient n = 1.015 was written into N as well, and the bench model read 41% at tt. N is now a macro of the equations and not a parameter, and tests/model.test shows that N= on the card sets only n.
+
+## Model bench run at 1.8 V at every corner
+
+The transistor deck of the bench model (benches/model_circuit.sp) first kept the `.param vdd=1.8` of the tempco deck it was taken from. signoff drops that line from a deck bench, but a command bench includes its own deck as written, so the line overrode the corner's supply and ss and ff ran at 1.8 V, which showed as a 0.56% difference at ss_cold. The deck now takes vdd from the corner's header alone.
+
+## Mirror block bench at a false solution
+
+The block simulation of the mirror ratio first held VG with a feedback loop that set the copy of the core device to the fitted branch current. At ss_cold and -45 C it converged to VG = -514 V. The deck now sweeps VG and interpolates to the point where the copy carries the branch current.
+
+## Sequencer flow stuck on one spacing error
+
+At CORE_UTILIZATION = 35 the stock flow's detailed router spent 20 iterations (60 to 80 s) on one met3 spacing error between VSS and the pin of done. At 30 the router is clean after 3 iterations (7 s), so the flow uses 30.

@@ -1,0 +1,189 @@
+# escort-bias: 1 uA temperature-stable bias reference
+
+escort-bias is a bias current reference for the analog blocks of a low-power radio, in SKY130 (sky130A) at transistor level. It sources four cascoded currents of about 1 uA that stay within 3% of their 27 C value from -40 to 85 C, over supplies of 1.6 to 1.98 V. The core is a Banba current-sum reference whose PTAT part cancels both the VBE slope and the temperature coefficient of its own res_xhigh_po resistors. The IP also has a start-up circuit, a bias-good flag (BIAS_OK) and a tester mode in which a small sequencer steers each output, and then a PTAT tap, to an analog test pin (ATEST). No trim is needed for the specification's rows.
+
+## Block diagram
+
+```
+        VDD
+         |
+   +-----------+  VG   +------------------+ 4 outputs   +---------+
+   |  eb_core  |------>|    eb_mirror     |------------>|         |---> IBIAS0..3
+   | OTA, pnp  |       | 4 outputs, rep., |  replica    | eb_mux  |
+   | 1:8, R1,  |       | bias copies,     |--+          | 5 steer |---> ATEST
+   | R2a, R2b, |       | cascode bias     |  |  +-----+ |  cells  |
+   | start-up  |       +------------------+  |  |eb_  |-+         |
+   +-----------+             | bias copies   |  |ptat | +---------+
+         | PRESENT           v               v  +-----+      ^ SEL[4:0]
+         +---------->+----------------------+                |
+                     | eb_cmp: replica*Rrep |  BIAS_OK  +--------+
+                     | vs. fraction of VBE  |---------->| eb_seq |<-- TCK, RST_N, TEST_EN
+                     +----------------------+    |      +--------+---> TEST_OK
+                                                  +----------------------> BIAS_OK
+```
+
+| Block | Function |
+|---|---|
+| eb_core | Banba core: OTA with an nfet_01v8_lvt pair, pnp_05v5 diodes of area ratio 8, R1 in series with the 8x diode, R2a and R2b across the two branches, start-up that releases on diode conduction, bias-present detector (PRESENT) |
+| eb_mirror | cascoded pfet_01v8_lvt mirror from VG: four outputs, a replica for the comparator, bias copies for the OTA tail and the comparator, cascode bias |
+| eb_ptat | PTAT tap of 0.14 to 0.39 uA for the tester, with its own OTA and start-up |
+| eb_cmp | two-stage comparator with hysteresis: the replica current across RREP against a fraction of a VBE, gated by PRESENT, with a reference-free pull-down |
+| eb_mux | five steering cells of transmission gates |
+| eb_seq | tester sequencer in sky130_fd_sc_hd cells |
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.6 to 1.98 V |
+| VSS | supply | ground |
+| IBIAS0 to IBIAS3 | output | sourced bias currents, about 1 uA, into loads from 0 to 1.0 V at 1.6 V supply |
+| ATEST | analog | carries the selected tap in tester mode; the tester holds it at 0.5 V |
+| BIAS_OK | output | high once the replica exceeds 80% of nominal current, low again below 75% |
+| TEST_EN | input | tester mode; low in normal operation, when ATEST is disconnected |
+| TCK | input | tester clock, 100 kHz nominal, 1 MHz at most |
+| RST_N | input | asynchronous reset of the sequencer, active low |
+| TEST_OK | output | high after a completed sequence in which BIAS_OK was high at every step |
+
+## Electrical characteristics
+
+Every output is sunk into 0.5 V through 10 kohm, and no trim is applied. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 85 C, low) and ff_cold_rhigh (ff, 1.98 V, -40 C, high). Minimum and maximum are over those corners unless the conditions say otherwise, and typical is tt. The source column says which netlist of eb_core the figure comes from: "extracted" is the drawn core's extraction (the other blocks as schematics with estimated wire loads), "model" is models/eb_bias.va. The run column names the testbench of `signoff run signoff/bias.toml` (make check), or of the make target given.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Output current, each output | 27 C at tt, corner temperature elsewhere | 0.848 | 1.004 | 1.147 | uA | extracted | op |
+| Drift from the 27 C value | -40 to 85 C, largest move of any output | | 1.40 | 2.44 | % | extracted | tempco |
+| Drift, each of 30 mismatch samples | -40 to 85 C, tt, ss_cold, ff_hot, ff_cold_rhigh | | | 2.82 | % | extracted | tempco |
+| Line regulation | 1.6 to 1.98 V, largest move of any output | | 0.70 | 0.96 | % | extracted | line |
+| Output compliance | IBIAS0 from 0.5 to 1.0 V | | 0.03 | 0.06 | % | extracted | make plots (compliance) |
+| Output-to-output mismatch, sigma | IBIAS0 against IBIAS1, 1.6 V, ss, -40 C, 30 samples | | | 1.32 | % | extracted | mc |
+| Output-to-output mismatch, sigma | as above, 300 samples | | | 1.13 | % | extracted | make records (mc) |
+| Drift, 300 mismatch samples | -40 to 85 C, tt | 1.35 | 1.58 | 2.86 | % | extracted | make records (tempco) |
+| Supply current | outputs at 0.5 V, TEST_EN low | 9.9 | 12.0 | 14.4 | uA | extracted | op |
+| Start-up, last output at 90% | after a 10 us ramp from 0 to 1.6 V | | 1.72 | 4.99 | us | extracted | startup |
+| Start-up, 30 mismatch samples | as above, ss, -40 C | | | 5.05 | us | extracted | mc |
+| BIAS_OK asserted | from the start of the 10 us ramp to 1.6 V | 8.5 | 11.9 | 15.2 | us | extracted | startup |
+| BIAS_OK after every output passes 60% | same ramp | 0.18 | 0.25 | 0.42 | us | extracted | startup |
+| BIAS_OK rising threshold | mirror swept up, share of nominal current | 78.4 | 79.5 | 81.0 | % | extracted | okthr |
+| BIAS_OK falling threshold | mirror swept down | 73.9 | 74.5 | 76.1 | % | extracted | okthr |
+| Bias-present level | mirror swept up | 18.0 | 23.6 | 30.2 | % | extracted | okthr |
+| Phase margin, core loop | | 70.8 | 77.0 | 80.3 | deg | extracted | lstb |
+| Phase margin, PTAT tap loop | | 79.3 | 79.9 | 80.8 | deg | extracted | lstb |
+| PTAT tap through ATEST | tester mode, ATEST at 0.5 V | 0.140 | 0.245 | 0.391 | uA | extracted | top |
+| Model against the transistors | -40 to 85 C, largest difference as a share of the 27 C current | | 0.21 | 0.27 | % | model and extracted | model |
+
+The start-up rows run at 1.6 V at every corner, so the typical start-up is tt at 1.6 V. Start-up at 1.5 V, a stretch row, takes 6.69 us at most (startup). The drift of 1.5% that the specification gives as a stretch is not met: the worst corner reaches 2.44%, and meeting 1.5% would need a trim of the tilt that each resistor corner gives the bow.
+
+## Typical characteristics
+
+Output current against temperature at each corner (`make plots`). The points are the testbench tempco on the extracted core, and the lines the model in 1 C steps with the card fitted at that corner (`make records`):
+
+![IBIAS0 against temperature](plot_temperature.png)
+
+Start-up on the 10 us supply ramp at each corner, with the supply at the corner's own value (1.6 V at ss_cold, 1.8 V at tt, 1.98 V at ff_hot and ff_cold_rhigh). Solid lines are IBIAS0 and dashed lines the buffered BIAS_OK:
+
+![start-up on the 10 us ramp](plot_startup.png)
+
+Output against a supply ramped from 0 to 1.98 V over 2 ms:
+
+![IBIAS0 against supply](plot_supply.png)
+
+Output against the voltage of its own pin, the other outputs at 0.5 V, at each corner's supply:
+
+![IBIAS0 against its voltage](plot_compliance.png)
+
+Spread of the output-to-output difference over 300 mismatch samples at 1.6 V, ss, -40 C (the testbench mc, `make records`):
+
+![mismatch spread](plot_mismatch.png)
+
+## Circuit
+
+### Core
+
+The core pair (MP1 and MP2, four pfet_01v8_lvt fingers of 12.5/20 um each) feeds the two diode nodes VA and VB. Q1 is one pnp_05v5 unit at VA, and Q8 is eight units in series with R1 (three res_xhigh_po units of 1.41 by 116.25 um) at VB. R2a and R2b, four units each, lie across the two branches. The OTA holds VA and VB equal, so R1 carries VT ln 8 and each branch carries VT ln 8 / R1 + VBE / R2. The ratio of R2 to R1 is set so that the PTAT part cancels both the VBE slope and the positive temperature coefficient of the resistors, with equal ends of the remaining bow at -40 and 85 C.
+
+The start-up pulls VG down through an injector until VA passes VREF, the VBE of four pnps fed at 1/50 of the unit current. Its release comparator is biased from the mirror against a reference-free pull-up, so it cannot release without mirror current, and the injector is driven through an inverter pair so that it is fully off at the operating point.
+
+![eb_core schematic](eb_core_schematic.png)
+
+### Output mirror
+
+![eb_mirror schematic](eb_mirror_schematic.png)
+
+### PTAT tap
+
+![eb_ptat schematic](eb_ptat_schematic.png)
+
+### Comparator
+
+![eb_cmp schematic](eb_cmp_schematic.png)
+
+### Steering cells
+
+![eb_mux schematic](eb_mux_schematic.png)
+
+## Layout of the core
+
+The core is drawn in Magic by layout/eb_core.tcl and is 332 by 136 um. Q1 sits in the centre of the eight Q8 units in a 5x5 array with a ring of dummies. The thirteen resistor units form one interdigitated column with a dummy at each end, the core pair and its copies one common-centroid row of unit fingers, and the OTA pair and load are in common centroid. The start-up and bias-present devices are placed in a row apart from the matched groups. signoff/core.toml shows zero DRC errors in KLayout and Magic and an LVS match in netgen.
+
+![eb_core layout](eb_core_layout.png)
+
+## Model
+
+models/eb_bias.va is a Verilog-A model of one output for OpenVAF, in continuous time. It states the current of the core from its own equations, with T from the simulator's temperature:
+
+| Quantity | Equation |
+|---|---|
+| diode current | I_D(T) = n VT ln N / R1(T), with N = 8 |
+| branch current | I(T) = I_D(T) + VBE(I_D, T) / R2(T) |
+| diode voltage | VBE(I, T) = n VT ln(I / Is(T) + 1) |
+| saturation current | Is(T) = Is0 (T/T0)^(xti/n) exp(eg / (n VT) (T/T0 - 1)) |
+| resistors | R(T) = R0 (1 + tc1 dT + tc2 dT^2), dT = T - T0 |
+| output | Iout(T) = m I(T) |
+
+N is the design's area ratio of Q8 to Q1 and is not a parameter. The model sources Iout out of its pin out, through the load, into its pin ref. It has no mismatch, supply or load dependence, and no start-up.
+
+| Parameter | Meaning | Fitted at tt | Unit |
+|---|---|---|---|
+| tnom | T0 of every fit | 27 | C |
+| is0 | saturation current of one pnp_05v5 unit at T0 | 5.74e-18 | A |
+| n | emission coefficient | 1.015 | |
+| xti | temperature exponent of the saturation current | 5.67 | |
+| eg | energy gap | 1.108 | eV |
+| r1, r1_tc1, r1_tc2 | R1 (three resistor units) at T0 and its coefficients | 512.7 k, -2.470e-3, 2.70e-6 | ohm, 1/K, 1/K^2 |
+| r2, r2_tc1, r2_tc2 | R2 (four units) at T0 and its coefficients | 683.7 k, -2.470e-3, 2.70e-6 | ohm, 1/K, 1/K^2 |
+| m | output current over the current of the core device | 0.9908 | |
+
+At each corner the testbench model (scripts/model.tcl) takes the parameters from block simulations at that corner: the VBE of one pnp unit at 12.5 and 100 nA and at -45, 27 and 90 C (a least-squares fit of is0, n, xti and eg), R1 and R2 at the same three temperatures (r, tc1 and tc2 exactly), and the mirror's outputs at 0.5 V against a copy of the core device held at the core's VA and branch current. It then runs the model and the transistors (extracted core, the other blocks as schematics, every output into 0.5 V) at 27 temperatures from -40 to 85 C and prints the largest difference over temperature and the four outputs as a share of the 27 C current. The fitted card of each corner is left in the run's folder as model_params.spice.
+
+To use the model in ngspice, compile it with `openvaf models/eb_bias.va -o eb_bias.osdi`, load it with `osdi eb_bias.osdi` in .spiceinit or a .control block, and instantiate it with a card such as
+
+```
+.model ebm eb_bias tnom=27 is0=5.740e-18 n=1.0154 xti=5.674 eg=1.1084 r1=512748 r1_tc1=-2.4698e-3 r1_tc2=2.7009e-6 r2=683664 r2_tc1=-2.4698e-3 r2_tc2=2.7009e-6 m=0.99080
+nbias0 ibias0 vss ebm
+```
+
+`make records` runs the model in 1 C steps at every corner with each corner's fitted card (doc/records.md). Mismatch populations are run on the transistors there, because the model has none.
+
+## Tester procedure
+
+The tester powers the part at 1.6 to 1.98 V, holds RST_N low while the supply ramps and for at least one TCK period after it, then raises RST_N. ATEST must be held at 0.5 V by the tester's current meter throughout. BIAS_OK can be read once the supply has settled for 30 us, and must be high.
+
+Tester mode is entered by raising TEST_EN while TCK runs at 100 kHz (at most 1 MHz). TEST_EN passes a two-flop synchroniser, so the first tap is selected on the third rising edge of TCK after TEST_EN rises. SEL then moves on every rising edge, one period a tap, in this order:
+
+| Step | Rising edge of TCK after TEST_EN | Tap on ATEST | Window | Expected over the corners |
+|---|---|---|---|---|
+| 1 | 3rd | IBIAS0 | 0.6 to 1.6 uA | 0.848 to 1.147 uA |
+| 2 | 4th | IBIAS1 | 0.6 to 1.6 uA | 0.848 to 1.147 uA |
+| 3 | 5th | IBIAS2 | 0.6 to 1.6 uA | 0.848 to 1.147 uA |
+| 4 | 6th | IBIAS3 | 0.6 to 1.6 uA | 0.848 to 1.147 uA |
+| 5 | 7th | PTAT tap | 0.1 to 0.6 uA | 0.140 to 0.391 uA |
+| 6, 7 | 8th, 9th | none | | |
+
+Each tap is read as the mean ATEST current over the second half of its period. While an output is on ATEST it is cut from its own pin and every other output keeps its pin. The four output readings of a part should agree within 3.4% of each other, three sigma of the output-to-output difference at 1.6 V, ss, -40 C over 300 mismatch samples (make records). When the PTAT tap is not selected its current goes to VSS.
+
+BIAS_OK is sampled on every rising edge of TCK from the first tap to the end of step 7, through a second two-flop synchroniser, so the two steps after the last tap take the last samples. DONE rises on the 10th rising edge after TEST_EN, and TEST_OK is set on that edge only if no sample of BIAS_OK was low. TEST_OK is cleared when a sequence starts, and keeps its value when TEST_EN falls until the next sequence or a reset. A second sequence needs TEST_EN low for at least one TCK period and then high again.
+
+Dropping TEST_EN returns SEL to 0 at once, without a clock, and an aborted sequence (TEST_EN dropped, TCK stopped or RST_N asserted before DONE) leaves TEST_OK low. A part fails the test when a reading lies outside its window, when TEST_OK is low after DONE (BIAS_OK fell below about 75% of nominal current during the sequence, or the core never started), or when BIAS_OK is low before tester mode is entered.
+
+The testbench `top` runs this procedure on the whole circuit at every corner with TCK at 100 kHz and 2 ns edges, reads the five taps in their windows and checks that each output's reading agrees within 2% with its pin current before tester mode. The sequencer's own testbench (`seq`) covers a whole sequence, BIAS_OK low in each step alone, TEST_EN dropped and TCK stopped mid-sequence, a second sequence after DONE and a reset during a step.
