@@ -46,9 +46,10 @@ Corners: tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and capacitors high)
 | Start-up at 1.5 V, stretch | 20 us | 6.69 us | ss_cold | extracted | startup |
 | BIAS_OK at 1.5 V, stretch | 30 us | 16.9 us | ss_cold | extracted | startup |
 | Mismatch, every sample starts | 20 us | 5.05 us | ss_cold, 30 samples | extracted | mc |
-| Mismatch, least output | 0.6 uA | 0.817 uA | ss_cold, 30 samples | extracted | mc |
-| Mismatch, greatest output | 1.6 uA | 0.899 uA | ss_cold, 30 samples | extracted | mc |
-| Mismatch, sigma of output pair | 2% | 1.32% | ss_cold, 30 samples | extracted | mc |
+| Mismatch, least output | 0.6 uA | 0.818 uA | ss_cold, 30 samples | extracted | mc |
+| Mismatch, greatest output | 1.6 uA | 0.891 uA | ss_cold, 30 samples | extracted | mc |
+| Mismatch, sigma of output pair | 2% | 0.85% | ss_cold, 30 samples | extracted | mc |
+| Mismatch, sigma of output pair, 300 samples | 2% | 1.13% | ss_cold, 300 samples | extracted | mc in `make records` |
 | Supply current | 24 uA | 12.0 uA | tt | extracted | op |
 | DRC (KLayout and Magic), LVS | zero errors, match | zero, match | | drawn core | core.toml |
 | Model against the transistors, -40 to 85 C | 1% | 0.27% | ss_cold | extracted, and the model | model |
@@ -65,9 +66,10 @@ The project's own rows, from the same run of bias.toml, on the extracted core:
 | VG above the OTA's tail node | 150 mV | 585 mV | ss_cold | op |
 | Cascode bias VCAS | 0.1 V | 0.555 V | ss_cold | op |
 | Gate of the start-up injector at the operating point | 50 mV | under 0.1 mV | every corner | op |
-| Drift in each of 30 mismatch samples | 3% | 2.82% | ff_cold_rhigh, 30 samples | tempco |
-| Least current in the core's 1x diode | 10 nA | 36.3 nA | ss_cold, 30 samples | mc |
-| Least margin of VA over the release level | 10 mV | 37.6 mV | ss_cold, 30 samples | mc |
+| Drift in each of 30 mismatch samples | 3% | 2.76% | ff_cold_rhigh, 30 samples | tempco |
+| Drift in each of 300 mismatch samples | 3% | 2.86% | tt, 300 samples | tempco in `make records` |
+| Least current in the core's 1x diode | 10 nA | 36.4 nA | ss_cold, 30 samples | mc |
+| Least margin of VA over the release level | 10 mV | 37.7 mV | ss_cold, 30 samples | mc |
 | From a false state at half of nominal, least output | 0.6 uA | 0.848 uA | ff_cold_rhigh | false_state |
 | From the core gates at ground, greatest and least output | 1.6 and 0.6 uA | 1.147 and 0.848 uA | ff_hot, ff_cold_rhigh | overdrive |
 | 10 ms supply ramp, least output | 0.6 uA | 0.848 uA | ff_cold_rhigh | brownout |
@@ -77,6 +79,8 @@ The project's own rows, from the same run of bias.toml, on the extracted core:
 | BIAS_OK falling threshold | 72 to 78% | 73.9 to 76.1% | every corner | okthr |
 | Edges of BIAS_OK over the threshold sweep | 2 | 2 | every corner | okthr |
 | Bias-present level | under 60% | 18 to 30% | every corner | okthr |
+
+The leaf schematics were redrawn in this step and netlist their devices in another order, so signoff's fixed seeds fall on other devices and the figures of the 30-sample rows moved (the output pair's sigma from 1.32% to 0.85%, the worst drift sample from 2.82% to 2.76%). The 300-sample populations of `make records` (doc/records.md), run after the redraw, are the better estimates.
 
 The drift stretch row is unmet. With R2/R1 set for equal ends of the bow, the curvature that is left (mostly the product of the VBE slope and the resistors' tc1) takes 1.4% at tt, and each resistor corner tilts it by about 1% at one end. Meeting 1.5% at every corner needs a correction of the tilt as well as of the bow, which a trim would give. Three attempts are recorded in doc/failures.md (the ratio for equal ends, a sweep of the ratio off the whole units, a curvature branch); the best, 2.13% at the worst corner on the schematic with the curvature branch, was not worth its six devices, so the design keeps 2.44%.
 
@@ -139,7 +143,7 @@ models/eb_bias.va states one output's current against temperature as I(T) = m (n
     make
     make check
 
-`make` writes the xschem netlists, the layout of the core and its extraction, the simulated copies with the restored resistor (build/sim), the synthesised sequencer and its SPICE netlist, and runs the whole-circuit bench at typical. `make check` runs the Tcl tests and `signoff run` on each configuration in signoff/. `make crossings` runs each block's shortest bench at the crossings and writes doc/crossings.md, `make records` writes doc/records.md (about 15 min on 3 cores), `make plots` draws the datasheet's curves from signoff sim runs and from the records' mismatch samples, `make pictures` redraws the schematics and the layout picture, and `make flow` runs the sequencer's flow alone; none of them is run by CI. A whole `make check`, run by .ci/run in a fresh clone, took 2 min 28 s of wall time and 15 min of processor time on this machine's 8 cores, since signoff spreads its runs over every core; on 2 cores it should take about 8 min (estimated from the processor time, not run). The sequencer runs in every whole-circuit bench as the kit's sky130_fd_sc_hd cells at transistor level; no co-simulation stands in for it.
+`make` writes the xschem netlists, the layout of the core and its extraction, the simulated copies with the restored resistor (build/sim), the synthesised sequencer and its SPICE netlist, and runs the whole-circuit bench at typical. `make check` runs the Tcl tests and `signoff run` on each configuration in signoff/. `make crossings` runs each block's shortest bench at the crossings and writes doc/crossings.md, `make records` writes doc/records.md (about 15 min on 3 cores), `make plots` draws the datasheet's curves from signoff sim runs and from the records' mismatch samples, `make pictures` redraws the schematics and the layout picture, and `make flow` runs the sequencer's flow alone; none of them is run by CI. A whole `make check`, run by .ci/run in a fresh clone with an empty HOME, took 5 min 26 s of wall time and 30 min of processor time on this machine's 8 cores, since signoff spreads its runs over every core; on 2 cores it should take about 16 min (estimated from the processor time, not run). The bench model takes about 25 s a corner and the bench flow about 75 s on 2 cores. The sequencer runs in every whole-circuit bench as the kit's sky130_fd_sc_hd cells at transistor level; no co-simulation stands in for it.
 
 The project needs signoff, the sign-off tool installed on the machine, and its checks are signoff's own. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. It also needs ngspice 45, xschem, Magic, netgen, KLayout, Yosys with read_slang, OpenVAF, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, tclsh 8.6 with tcllib, and the SKY130 kit under $PDK_ROOT. The pictures need Debian's librsvg2-bin and the klayout Python module, and the plots Debian's gnuplot-nox. .ci/run installs the Debian packages it uses and stops with a clear message where a tool of the machine image is missing.
 

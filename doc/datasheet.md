@@ -53,10 +53,10 @@ Every output is sunk into 0.5 V through 10 kohm, and no trim is applied. The cor
 |---|---|---|---|---|---|---|---|
 | Output current, each output | 27 C at tt, corner temperature elsewhere | 0.848 | 1.004 | 1.147 | uA | extracted | op |
 | Drift from the 27 C value | -40 to 85 C, largest move of any output | | 1.40 | 2.44 | % | extracted | tempco |
-| Drift, each of 30 mismatch samples | -40 to 85 C, tt, ss_cold, ff_hot, ff_cold_rhigh | | | 2.82 | % | extracted | tempco |
+| Drift, each of 30 mismatch samples | -40 to 85 C, tt, ss_cold, ff_hot, ff_cold_rhigh | | | 2.76 | % | extracted | tempco |
 | Line regulation | 1.6 to 1.98 V, largest move of any output | | 0.70 | 0.96 | % | extracted | line |
 | Output compliance | IBIAS0 from 0.5 to 1.0 V | | 0.03 | 0.06 | % | extracted | make plots (compliance) |
-| Output-to-output mismatch, sigma | IBIAS0 against IBIAS1, 1.6 V, ss, -40 C, 30 samples | | | 1.32 | % | extracted | mc |
+| Output-to-output mismatch, sigma | IBIAS0 against IBIAS1, 1.6 V, ss, -40 C, 30 samples | | | 0.85 | % | extracted | mc |
 | Output-to-output mismatch, sigma | as above, 300 samples | | | 1.13 | % | extracted | make records (mc) |
 | Drift, 300 mismatch samples | -40 to 85 C, tt | 1.35 | 1.58 | 2.86 | % | extracted | make records (tempco) |
 | Supply current | outputs at 0.5 V, TEST_EN low | 9.9 | 12.0 | 14.4 | uA | extracted | op |
