@@ -149,7 +149,7 @@ The project needs signoff, the sign-off tool installed on the machine, and its c
 
 ## Open items
 
-Every row, cell and fault of the specification is built, and signoff/pending is empty. The drift stretch row (1.5%) is unmet at 2.44% and is printed as a stretch row, which gates nothing.
+Every row, cell and fault of the specification is built. signoff/pending holds one row, under a key of the project's own: the drift stretch row (1.5%), unmet at 2.44% at ff_hot (tempco on the extracted core), out of reach after the three attempts in doc/failures.md. signoff prints it as a stretch row, which gates nothing, and refuses a pending row bias:spec:drift_stretch because nothing fails under it, so the row has a key without a colon.
 
 The four planted faults are patches in tests/cases that signoff applies to a copy of the project. The start-up injector driven from the wrong inverter of its drive, in the schematic and the layout, is caught by iout_min (bias.toml). Half of the Q8 array cut from its emitter ring, in the schematic and the layout alike so that LVS still matches, is caught by model_agreement (bias.toml). A cut in the metal ring that joins the Q8 emitters in the layout alone is caught by LVS (core.toml). TEST_OK taken without the last synchronised BIAS_OK sample in rtl/eb_seq.sv is caught by sequencer_bench (bias.toml).
 
