@@ -143,72 +143,76 @@ module eb_seq_tb;
         stop();
     endtask
 
-    task automatic report(input int failed_before);
+    int failed_before;
+
+    task automatic begin_case(input string case_name);
+        name = case_name;
+        failed_before = failures;
+    endtask
+
+    task automatic report();
         if (failures == failed_before)
             $display("case %s: passed", name);
         else
             $display("case %s: %0d failed", name, failures - failed_before);
     endtask
 
-    int failed_before;
+    // a passing sequence, then a new one up to 1 us after the edge that opens step
+    task automatic into_step(input int step);
+        run_sequence(0, 1'b1);
+        start();
+        first_step();
+        repeat (step - 1) @(posedge tck);
+    endtask
+
+    task automatic idle_periods(input int periods, input string what);
+        repeat (periods) begin
+            @(posedge tck);
+            #5000 idle(what);
+        end
+    endtask
 
     initial begin
         // reset, released between edges
+        begin_case("reset");
         #(2 * PERIOD + 3700) rst_n = 1'b1;
-        repeat (2) begin
-            @(posedge tck);
-            #5000 idle("after reset");
-        end
-        report(0);
+        idle_periods(2, "after reset");
+        report();
 
-        name = "whole";
-        failed_before = failures;
+        begin_case("whole");
         run_sequence(0, 1'b1);
         repeat (3) begin
             @(posedge tck);
             #5000 check(test_ok === 1'b1, $sformatf("test_ok %b lost after test_en fell", test_ok));
         end
-        report(failed_before);
+        report();
 
-        name = "second";
-        failed_before = failures;
+        begin_case("second");
         repeat (2) @(posedge tck);
         run_sequence(0, 1'b1);
-        report(failed_before);
+        report();
 
         // each after a passing sequence, so that a stale test_ok shows
         for (int step = 1; step <= TAPS; step++) begin
-            name = $sformatf("low_in_step_%0d", step);
-            failed_before = failures;
+            begin_case($sformatf("low_in_step_%0d", step));
             run_sequence(0, 1'b1);
             run_sequence(step, 1'b0);
             repeat (3) begin
                 @(posedge tck);
                 #5000 check(test_ok === 1'b0, $sformatf("test_ok %b after the sequence", test_ok));
             end
-            report(failed_before);
+            report();
         end
 
-        name = "enable_dropped";
-        failed_before = failures;
-        run_sequence(0, 1'b1);
-        start();
-        first_step();
-        repeat (2) @(posedge tck);
+        begin_case("enable_dropped");
+        into_step(3);
         #2300 test_en = 1'b0;
         #20 check(sel === 5'b0, $sformatf("sel %b just after test_en fell in step 3", sel));
-        repeat (10) begin
-            @(posedge tck);
-            #5000 idle("after test_en fell in step 3");
-        end
-        report(failed_before);
+        idle_periods(10, "after test_en fell in step 3");
+        report();
 
-        name = "clock_stopped";
-        failed_before = failures;
-        run_sequence(0, 1'b1);
-        start();
-        first_step();
-        repeat (2) @(posedge tck);
+        begin_case("clock_stopped");
+        into_step(3);
         @(negedge tck) running = 1'b0;
         repeat (10) begin
             #(PERIOD);
@@ -219,30 +223,20 @@ module eb_seq_tb;
         test_en = 1'b0;
         #20 check(sel === 5'b0, $sformatf("sel %b just after test_en fell with the clock stopped", sel));
         #3000 running = 1'b1;
-        repeat (10) begin
-            @(posedge tck);
-            #5000 idle("after the clock restarted with test_en low");
-        end
-        report(failed_before);
+        idle_periods(10, "after the clock restarted with test_en low");
+        report();
 
-        name = "reset_in_step";
-        failed_before = failures;
-        run_sequence(0, 1'b1);
-        start();
-        first_step();
-        @(posedge tck);
+        begin_case("reset_in_step");
+        into_step(2);
         #3400 rst_n = 1'b0;
         #20 idle("just after rst_n fell in step 2");
-        repeat (3) begin
-            @(posedge tck);
-            #5000 idle("with rst_n low");
-        end
+        idle_periods(3, "with rst_n low");
         #2900 rst_n = 1'b1;
         first_step();
         steps(0, 1'b1);
         hold(1'b1);
         stop();
-        report(failed_before);
+        report();
 
         $display("failures = %0d", failures);
         $finish;
