@@ -33,18 +33,11 @@ set hd_spice [file join $pdk sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc
 set tnom 27.0
 set block_temps {-45 27 90}
 
-# signoff's own ngspice settings
-set spiceinit {set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa}
-
 # a committed deck in its own folder under SIGNOFF_DIR: its title line, the includes, then the
 # rest of the deck, with its includes of the project's files (relative to benches/) made
 # absolute; an include that is no project file is one that the script writes into the folder
 proc model_deck {name deck includes {osdi {}}} {
-    global root dir spiceinit
+    global root dir
     set folder [file join $dir $name]
     file mkdir $folder
     set source [file join $root benches $deck]
@@ -62,11 +55,7 @@ proc model_deck {name deck includes {osdi {}}} {
         lappend out $line
     }
     fileutil::writeFile [file join $folder run.sp] "[join $out \n]\n"
-    set init $spiceinit
-    if {$osdi ne ""} {
-        append init "\nosdi $osdi"
-    }
-    fileutil::writeFile [file join $folder .spiceinit] "$init\n"
+    fileutil::writeFile [file join $folder .spiceinit] [model_spiceinit $osdi]
     return $folder
 }
 

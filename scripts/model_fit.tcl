@@ -11,6 +11,16 @@ set model_ratio 8.0
 # the parameters of eb_bias.va that the bench fits, in the order of its .model card
 set model_names {tnom is0 n xti eg r1 r1_tc1 r1_tc2 r2 r2_tc1 r2_tc2 m}
 
+# signoff's own ngspice settings, for a deck that a script runs itself, with the compiled
+# model where one is given
+proc model_spiceinit {{osdi {}}} {
+    set lines {{set num_threads=1} {set ng_nomodcheck} {set norefvalue} {set numdgt=10} {set ngbehavior=hsa}}
+    if {$osdi ne ""} {
+        lappend lines "osdi $osdi"
+    }
+    return "[join $lines \n]\n"
+}
+
 # a plain decimal or exponent number; tcl's own double also takes nan, inf and hex
 proc model_number {text what} {
     if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]} {

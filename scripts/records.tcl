@@ -77,7 +77,7 @@ foreach corner [corner_names $config] {
     file mkdir $folder
     file copy -force $params_file [file join $folder model_params.spice]
     file copy -force benches/model_sweep.sp [file join $folder run.sp]
-    fileutil::writeFile [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nosdi [file join $root build model eb_bias.osdi]\n"
+    fileutil::writeFile [file join $folder .spiceinit] [model_spiceinit [file join $root build model eb_bias.osdi]]
     if {[catch {exec sh -c {cd "$1" && ngspice -b run.sp > run.log 2>&1} sh $folder} message]} {
         lappend lines "| $corner | failed | | | | $err_pct |"
         lappend sweep_notes "- $corner: ngspice failed on the sweep: $message"

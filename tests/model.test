@@ -160,8 +160,7 @@ test compiled "the model compiled by openvaf gives its equations' current in ngs
     set work [file join $root build tests model]
     file mkdir $work
     exec openvaf [file join $root models eb_bias.va] -o [file join $work eb_bias.osdi] 2>@1
-    fileutil::writeFile [file join $work .spiceinit] \
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nosdi [file join $work eb_bias.osdi]\n"
+    fileutil::writeFile [file join $work .spiceinit] [model_spiceinit [file join $work eb_bias.osdi]]
     fileutil::writeFile [file join $work run.sp] "* eb_bias at one temperature
 [model_card ebm $known]
 nbias out 0 ebm
