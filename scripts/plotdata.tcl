@@ -1,9 +1,5 @@
-# readings of bench logs for the datasheet's curves
-
-# tcl takes nan and inf for doubles
-proc is_number {value} {
-    expr {[string is double -strict $value] && $value == $value && abs($value) < inf}
-}
+# readings of bench logs for the datasheet's curves; numbers are checked by model_number
+# of scripts/model_fit.tcl
 
 # "point 27 C: i0 i1 i2 i3 A" lines of tempco and line; a point off its
 # operating point, a garbled line or a log with none is an error
@@ -20,7 +16,7 @@ proc log_points {text unit} {
             error "garbled point: $line"
         }
         foreach value [list $x $i0 $i1 $i2 $i3] {
-            if {![is_number $value]} {
+            if {[catch {model_number $value point}]} {
                 error "not a number in: $line"
             }
         }
@@ -58,7 +54,7 @@ proc sample_values {folder name} {
     set values {}
     foreach log [lsort -dictionary $logs] {
         if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" [fileutil::cat $log] -> value]
-                || ![is_number $value]} {
+                || [catch {model_number $value $name}]} {
             error "no $name in $log"
         }
         lappend values $value

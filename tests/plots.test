@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 package require fileutil
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts model_fit.tcl]
 source [file join $root scripts plotdata.tcl]
 set cases [file join $root tests cases]
 file mkdir [file join $root build tests]
