@@ -1,5 +1,7 @@
 # escort-bias: netlists, synthesis, simulation copies and the checks
 
+.SECONDEXPANSION:
+
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -62,23 +64,25 @@ records: netlists layout build/model/eb_bias.osdi
 crossings: netlists
 	tclsh scripts/crossings.tcl
 
-# drawn core: Magic writes build/layout, and a failed script leaves no GDS
+# drawn blocks: Magic writes build/layout, and a failed script leaves no GDS
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+DRAWN := eb_core
 
 .PHONY: layout
-layout: build/layout/eb_core.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/eb_core.gds: layout/eb_core.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1
-	@test -s $@ || { tail -20 build/layout.log; echo "no layout from $<"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout_$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout_$*.log; echo "no layout from $<"; exit 1; }
 
-# the drawn core as the whole-circuit benches simulate it: signoff's own extraction,
-# with the kit's fixed-width res_xhigh_po renamed to the restored resistor
-build/extracted/eb_core.spice: build/layout/eb_core.gds build/xschem/eb_core.spice signoff/core.toml
-	signoff extract signoff/core.toml eb_core
+# signoff's own extraction of a drawn block, from its configuration (eb_core in signoff/core.toml)
+build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/$$(subst eb_,,$$*).toml
+	signoff extract signoff/$(subst eb_,,$*).toml $*
 
+# the drawn core as the whole-circuit benches simulate it: signoff's extraction, with the
+# kit's fixed-width res_xhigh_po renamed to the restored resistor
 $(EXTRACTED): build/extracted/eb_core.spice scripts/simnet.tcl
 	@mkdir -p $(dir $@)
 	tclsh scripts/simnet.tcl -extracted $< $@
