@@ -19,7 +19,6 @@ T {the pfet of the dump gate never turns on with INP at VSS.
 it is kept so that the five cells stay identical.} 1120 1140 0 0 0.25 0.25 {}
 T {both gates of a cell conduct briefly at a SEL edge (no break-before-make),
 so OUT and ATEST see a few fC of switching charge.} 1120 1210 0 0 0.25 0.25 {}
-T {estimated wire loads on every input and output and on ATEST} 1120 1280 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -70 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 1860 1450 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 40 150 0 0 {name=p3 lab=SEL0}
@@ -43,73 +42,54 @@ C {sky130_fd_pr/nfet3_01v8.sym} 260 150 0 0 {name=MN_OUT0 W=1 L=0.15 body=VSS nf
 C {sky130_fd_pr/pfet3_01v8.sym} 490 150 0 1 {name=MP_OUT0 W=1 L=0.25 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 600 150 0 0 {name=MN_AT0 W=1 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 830 150 0 1 {name=MP_AT0 W=1 L=0.25 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 545 70 0 0 {name=C_IN0 m=1 value=5f}
-C {devices/capa.sym} 375 280 0 0 {name=C_OUT0 m=1 value=5f}
 C {sky130_fd_pr/pfet3_01v8.sym} 1060 100 0 0 {name=MP_INV1 W=0.84 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1060 200 0 0 {name=MN_INV1 W=0.42 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1220 150 0 0 {name=MN_OUT1 W=1 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 1450 150 0 1 {name=MP_OUT1 W=1 L=0.25 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1560 150 0 0 {name=MN_AT1 W=1 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 1790 150 0 1 {name=MP_AT1 W=1 L=0.25 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 1505 70 0 0 {name=C_IN1 m=1 value=5f}
-C {devices/capa.sym} 1335 280 0 0 {name=C_OUT1 m=1 value=5f}
 C {sky130_fd_pr/pfet3_01v8.sym} 100 600 0 0 {name=MP_INV2 W=0.84 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 100 700 0 0 {name=MN_INV2 W=0.42 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 260 650 0 0 {name=MN_OUT2 W=1 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 490 650 0 1 {name=MP_OUT2 W=1 L=0.25 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 600 650 0 0 {name=MN_AT2 W=1 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 830 650 0 1 {name=MP_AT2 W=1 L=0.25 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 545 570 0 0 {name=C_IN2 m=1 value=5f}
-C {devices/capa.sym} 375 780 0 0 {name=C_OUT2 m=1 value=5f}
 C {sky130_fd_pr/pfet3_01v8.sym} 1060 600 0 0 {name=MP_INV3 W=0.84 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1060 700 0 0 {name=MN_INV3 W=0.42 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1220 650 0 0 {name=MN_OUT3 W=1 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 1450 650 0 1 {name=MP_OUT3 W=1 L=0.25 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1560 650 0 0 {name=MN_AT3 W=1 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 1790 650 0 1 {name=MP_AT3 W=1 L=0.25 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 1505 570 0 0 {name=C_IN3 m=1 value=5f}
-C {devices/capa.sym} 1335 780 0 0 {name=C_OUT3 m=1 value=5f}
 C {sky130_fd_pr/pfet3_01v8.sym} 100 1100 0 0 {name=MP_INV4 W=0.84 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 100 1200 0 0 {name=MN_INV4 W=0.42 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 260 1150 0 0 {name=MN_DUMP W=1 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 490 1150 0 1 {name=MP_DUMP W=1 L=0.25 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 600 1150 0 0 {name=MN_AT4 W=1 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 830 1150 0 1 {name=MP_AT4 W=1 L=0.25 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 545 1070 0 0 {name=C_INP m=1 value=5f}
-C {devices/capa.sym} 1920 1420 0 0 {name=C_ATEST m=1 value=20f}
 C {devices/lab_pin.sym} 120 260 0 1 {name=l1 lab=VSS}
 C {devices/lab_wire.sym} 200 150 0 0 {name=l2 lab=SEL0_N}
 C {devices/lab_wire.sym} 560 150 0 0 {name=l3 lab=SEL0}
 C {devices/lab_pin.sym} 850 150 0 1 {name=l4 lab=SEL0_N}
-C {devices/lab_pin.sym} 545 100 0 0 {name=l5 lab=VSS}
-C {devices/lab_pin.sym} 375 310 0 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 1080 50 0 1 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 1080 260 0 1 {name=l8 lab=VSS}
 C {devices/lab_wire.sym} 1160 150 0 0 {name=l9 lab=SEL1_N}
 C {devices/lab_wire.sym} 1520 150 0 0 {name=l10 lab=SEL1}
 C {devices/lab_pin.sym} 1810 150 0 1 {name=l11 lab=SEL1_N}
-C {devices/lab_pin.sym} 1505 100 0 0 {name=l12 lab=VSS}
-C {devices/lab_pin.sym} 1335 310 0 0 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 120 550 0 1 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 120 760 0 1 {name=l15 lab=VSS}
 C {devices/lab_wire.sym} 200 650 0 0 {name=l16 lab=SEL2_N}
 C {devices/lab_wire.sym} 560 650 0 0 {name=l17 lab=SEL2}
 C {devices/lab_pin.sym} 850 650 0 1 {name=l18 lab=SEL2_N}
-C {devices/lab_pin.sym} 545 600 0 0 {name=l19 lab=VSS}
-C {devices/lab_pin.sym} 375 810 0 0 {name=l20 lab=VSS}
 C {devices/lab_pin.sym} 1080 550 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 1080 760 0 1 {name=l22 lab=VSS}
 C {devices/lab_wire.sym} 1160 650 0 0 {name=l23 lab=SEL3_N}
 C {devices/lab_wire.sym} 1520 650 0 0 {name=l24 lab=SEL3}
 C {devices/lab_pin.sym} 1810 650 0 1 {name=l25 lab=SEL3_N}
-C {devices/lab_pin.sym} 1505 600 0 0 {name=l26 lab=VSS}
-C {devices/lab_pin.sym} 1335 810 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 120 1050 0 1 {name=l28 lab=VDD}
 C {devices/lab_pin.sym} 120 1260 0 1 {name=l29 lab=VSS}
 C {devices/lab_wire.sym} 200 1150 0 0 {name=l30 lab=SEL4_N}
 C {devices/lab_wire.sym} 560 1150 0 0 {name=l31 lab=SEL4}
 C {devices/lab_pin.sym} 850 1150 0 1 {name=l32 lab=SEL4_N}
-C {devices/lab_pin.sym} 545 1100 0 0 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 375 1250 0 0 {name=l34 lab=VSS}
 N 0 -70 120 -70 {}
 N 120 -70 120 70 {}
@@ -133,7 +113,6 @@ N 280 180 280 220 {}
 N 280 220 470 220 {}
 N 470 220 470 180 {}
 N 470 220 520 220 {}
-N 375 220 375 250 {}
 N 620 180 620 220 {}
 N 620 220 810 220 {}
 N 810 220 810 180 {}
@@ -159,7 +138,6 @@ N 1240 180 1240 220 {}
 N 1240 220 1430 220 {}
 N 1430 220 1430 180 {}
 N 1430 220 1480 220 {}
-N 1335 220 1335 250 {}
 N 1580 180 1580 220 {}
 N 1580 220 1770 220 {}
 N 1770 220 1770 180 {}
@@ -185,7 +163,6 @@ N 280 680 280 720 {}
 N 280 720 470 720 {}
 N 470 720 470 680 {}
 N 470 720 520 720 {}
-N 375 720 375 750 {}
 N 620 680 620 720 {}
 N 620 720 810 720 {}
 N 810 720 810 680 {}
@@ -211,7 +188,6 @@ N 1240 680 1240 720 {}
 N 1240 720 1430 720 {}
 N 1430 720 1430 680 {}
 N 1430 720 1480 720 {}
-N 1335 720 1335 750 {}
 N 1580 680 1580 720 {}
 N 1580 720 1770 720 {}
 N 1770 720 1770 680 {}
@@ -248,6 +224,4 @@ N 1675 860 1920 860 {}
 N 715 1360 1920 1360 {}
 N 1920 360 1920 860 {}
 N 1920 860 1920 1360 {}
-N 1920 1360 1920 1390 {}
-N 1920 1450 1860 1450 {}
 N 1920 1360 1980 1360 {}
