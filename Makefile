@@ -42,7 +42,8 @@ tests:
 	tclsh tests/all.tcl
 
 # every configuration in signoff/; the *.limits.toml files are their locked parts
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# crossings.toml is left out: its sweep takes hours whole, so `make crossings` runs its short benches
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
 signoff: netlists layout build/model/eb_bias.osdi
 	@cat signoff/pending
@@ -59,10 +60,31 @@ build/model/eb_bias.osdi: models/eb_bias.va
 records: netlists layout build/model/eb_bias.osdi
 	tclsh scripts/records.tcl
 
-# each block's shortest bench at the crossings of the specification's ranges, outside CI
+# each block's shortest bench at the crossings of signoff/crossings.toml, outside CI; the
+# tool's own output is the record, and the target fails after writing it if a run failed
+CROSSINGS := tt,ss_cold,ff_hot,ff_cold_rhigh,ss_cold_typ,ss_cold_rlow,ff_hot_1v6,ff_hot_1v6_typ,ff_rhigh_1v6,tt_rlow,tt_rhigh,sf_cold,fs_cold,sf_hot,fs_hot
+TOP_CROSSINGS := ss_cold_typ,ff_hot_1v6,sf_cold,fs_cold
+CROSSING_JOBS ?= $(shell nproc)
+
 .PHONY: crossings
 crossings: netlists
-	tclsh scripts/crossings.tcl
+	@mkdir -p build/crossings
+	signoff sim signoff/crossings.toml op tempco line lstb startup okthr --corner $(CROSSINGS) \
+		--samples 0 -j $(CROSSING_JOBS) --out build/crossings/benches > build/crossings/benches.log 2>&1; \
+		echo $$? > build/crossings/benches.status
+	signoff sim signoff/crossings.toml top --corner $(TOP_CROSSINGS) \
+		--samples 0 -j $(CROSSING_JOBS) --out build/crossings/top > build/crossings/top.log 2>&1; \
+		echo $$? > build/crossings/top.status
+	{ echo 'This file is written by `make crossings` from signoff/crossings.toml, and edits by hand are lost on its next run.'; \
+	  echo; echo '# Crossings'; echo; \
+	  echo '`signoff sim signoff/crossings.toml op tempco line lstb startup okthr --corner $(CROSSINGS) --samples 0`,' \
+	       'exit status '"$$(cat build/crossings/benches.status)"':'; \
+	  echo; echo '```'; cat build/crossings/benches.log; echo '```'; echo; \
+	  echo '`signoff sim signoff/crossings.toml top --corner $(TOP_CROSSINGS) --samples 0`,' \
+	       'exit status '"$$(cat build/crossings/top.status)"':'; \
+	  echo; echo '```'; cat build/crossings/top.log; echo '```'; } > doc/crossings.md
+	@test "$$(cat build/crossings/benches.status build/crossings/top.status | tr -d '\n')" = 00 || \
+		{ echo "make crossings: a signoff sim run failed, see doc/crossings.md"; exit 1; }
 
 # drawn blocks: Magic writes build/layout, and a failed script leaves no GDS
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
