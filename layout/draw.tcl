@@ -326,3 +326,20 @@ proc pnp_array {names x0 y0 nx ny} {
     }
     return [list $x1 $y1 $x2 $y2]
 }
+
+# the source of a short device leaves through a metal1 jog past the left side of its ring
+proc source_out {name chan net} {
+    geometry $name
+    set x [expr {$cx - $ringx - 0.6}]
+    rect metal1 [expr {$x - 0.16}] [expr {$cy - 0.16}] [expr {$cx - $sd + 0.115}] [expr {$cy + 0.16}]
+    riser $x $cy $chan $net
+}
+
+# the ring's left side to a track, above a source jog
+proc tie_high {name chan net} {
+    geometry $name
+    set x [expr {$cx - $ringx}]
+    set y [expr {$cy + 0.5}]
+    mcon $x $y
+    riser $x $y $chan $net
+}
