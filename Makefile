@@ -89,7 +89,7 @@ crossings: netlists
 # drawn blocks: Magic writes build/layout, and a failed script leaves no GDS
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-DRAWN := eb_core
+DRAWN := eb_core eb_mux
 
 .PHONY: layout
 layout: $(DRAWN:%=build/layout/%.gds)
@@ -112,9 +112,12 @@ $(EXTRACTED): build/extracted/eb_core.spice scripts/simnet.tcl
 doc/eb_core_layout.png: build/layout/eb_core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@ 1200
 
+doc/eb_mux_layout.png: build/layout/eb_mux.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ 1200
+
 # pictures for the documents, outside CI; rsvg-convert is Debian's librsvg2-bin
 .PHONY: pictures
-pictures: $(CELLS:%=doc/%_schematic.png) doc/eb_core_layout.png
+pictures: $(CELLS:%=doc/%_schematic.png) doc/eb_core_layout.png doc/eb_mux_layout.png
 .PRECIOUS: build/pictures/%_schematic.svg
 
 build/pictures/%_schematic.svg: xschem/%.sch
