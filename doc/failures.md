@@ -57,3 +57,11 @@ The block simulation of the mirror ratio first held VG with a feedback loop that
 ## Sequencer flow stuck on one spacing error
 
 At CORE_UTILIZATION = 35 the stock flow's detailed router spent 20 iterations (60 to 80 s) on one met3 spacing error between VSS and the pin of done. At 30 the router is clean after 3 iterations (7 s), so the flow uses 30.
+
+## Mux layout under metal1's least area
+
+The first layout of eb_mux failed DRC with 30 errors of m1.6 in KLayout and 90 of met1.6 in Magic (`signoff run signoff/mux.toml --only drc,lvs`). The kit's generator gives each device a gate contact at the top and at the bottom, and at L of 0.15 to 0.35 um the metal1 of a contact is 0.29 by 0.23 um (0.067 um2, against 0.083). The bottom contacts lay under a via1 pad and passed, the top ones, which carry no wire, did not. Each top contact now gets a metal1 patch 0.4 um wide, which leaves 0.16 um to the source and drain strips.
+
+## Mux bench with no figure
+
+The first benches/mux_ron.sp measured `avg par('v(in0) - v(atest)')` inside its control block, where ngspice has no par() and reported "no such vector", so every corner gave no value and signoff failed the row as an error. The drop is now a vector of its own (`let vdrop`) that meas averages.
