@@ -17,7 +17,7 @@ EXTRACTED := build/sim/eb_core_extracted.spice
 all: netlists
 	signoff sim signoff/bias.toml top --corner tt
 
-netlists: $(SCHEMATICS) $(SIMNETS) $(SEQ) $(EXTRACTED)
+netlists: $(SCHEMATICS) $(SIMNETS) $(SEQ) $(EXTRACTED) build/extracted/eb_mux.spice
 
 # xschem exits 1 with no netlist where HOME has no .xschem
 build/xschem/%.spice: xschem/%.sch
