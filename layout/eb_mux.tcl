@@ -11,6 +11,8 @@ set tap_y 24.5
 set at_y 10.3
 set pitch 4.0
 
+# each cell's own tracks lie at the same heights as its neighbours' and stay
+# within its width; metal3 is not in the build's spacing check, so DRC holds them apart
 channel tap 20.5 {VDD VSS}
 channel at 5.5 {VDD VSS ATEST}
 for {set i 0} {$i < 4} {incr i} {
