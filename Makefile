@@ -42,7 +42,7 @@ tests:
 	tclsh tests/all.tcl
 
 # every configuration in signoff/; the *.limits.toml files are their locked parts
-# crossings.toml is left out: its sweep takes hours whole, so `make crossings` runs its short benches
+# crossings.toml is left out: the crossings are a sweep run once outside CI, by `make crossings`
 CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
 signoff: netlists layout build/model/eb_bias.osdi
