@@ -19,6 +19,9 @@ T {gating} 1180 -100 0 0 0.45 0.45 {}
 T {long l raises the b threshold} 1280 340 0 0 0.25 0.25 {}
 T {lvt so out holds low at low vdd} 1600 370 0 0 0.25 0.25 {}
 T {threshold and replica} 0 720 0 0 0.45 0.45 {}
+T {a copy of an output's steering switch,
+so the replica loses its current with the
+outputs when the supply sags} 240 680 0 0 0.25 0.25 {}
 T {rrep, four units
 as the core's r2a} 170 1130 0 0 0.25 0.25 {}
 T {one small pnp runs at about ten times
@@ -31,7 +34,7 @@ C {devices/iopin.sym} 0 -100 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 600 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 500 345 0 0 {name=p3 lab=IB}
 C {devices/ipin.sym} 300 820 0 0 {name=p4 lab=IV}
-C {devices/ipin.sym} 60 820 0 0 {name=p5 lab=IREP}
+C {devices/ipin.sym} 60 700 0 0 {name=p5 lab=IREP}
 C {devices/ipin.sym} 1140 480 0 0 {name=p6 lab=EN}
 C {devices/opin.sym} 1680 200 0 0 {name=p7 lab=OUT}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 260 100 0 1 {name=M2 W=2 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -61,6 +64,11 @@ C {sky130_fd_pr/res_xhigh_po.sym} 620 990 0 0 {name=R2 W=0.35 L=68 model=res_xhi
 C {sky130_fd_pr/res_xhigh_po.sym} 620 1090 0 0 {name=R3 W=0.35 L=1529 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 800 970 0 0 {name=M16 W=0.42 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 920 1070 0 0 {name=M17 W=0.42 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 120 760 0 0 {name=MS1 W=1 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 220 760 0 1 {name=MS2 W=1 L=0.25 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 100 760 0 0 {name=l36 lab=VDD}
+C {devices/lab_pin.sym} 240 760 0 1 {name=l37 lab=VSS}
+C {devices/lab_wire.sym} 170 820 0 0 {name=l38 lab=REP}
 C {devices/capa.sym} 1180 860 0 0 {name=C1 m=1 value=20f}
 C {devices/capa.sym} 1300 860 0 0 {name=C2 m=1 value=10f}
 C {devices/capa.sym} 1420 860 0 0 {name=C3 m=1 value=5f}
@@ -71,7 +79,7 @@ C {devices/capa.sym} 1420 1030 0 0 {name=C7 m=1 value=5f}
 C {devices/capa.sym} 1540 1030 0 0 {name=C8 m=1 value=5f}
 C {devices/lab_wire.sym} 210 190 0 0 {name=l1 lab=TAIL}
 C {devices/lab_pin.sym} 80 250 0 0 {name=l2 lab=VTH}
-C {devices/lab_pin.sym} 400 250 0 1 {name=l3 lab=IREP}
+C {devices/lab_pin.sym} 400 250 0 1 {name=l3 lab=REP}
 C {devices/lab_wire.sym} 190 330 0 0 {name=l4 lab=ND}
 C {devices/lab_wire.sym} 740 170 0 0 {name=l5 lab=PB}
 C {devices/lab_wire.sym} 460 320 0 0 {name=l6 lab=A}
@@ -179,7 +187,13 @@ N 120 1030 100 1030 {}
 N 140 990 140 1000 {}
 N 120 1100 100 1100 {}
 N 140 1060 140 1070 {}
-N 60 820 140 820 {}
+N 60 700 140 700 {}
+N 140 700 200 700 {}
+N 140 700 140 730 {}
+N 200 700 200 730 {}
+N 140 790 140 820 {}
+N 200 790 200 820 {}
+N 140 820 200 820 {}
 N 140 820 140 860 {}
 N 140 1130 140 1180 {}
 N 100 890 100 1180 {}
