@@ -326,3 +326,33 @@ proc pnp_array {names x0 y0 nx ny} {
     }
     return [list $x1 $y1 $x2 $y2]
 }
+
+# the source of a short device leaves through a metal1 jog past the left of its ring,
+# where a tie at the ring's side would short it, so such a device is tied with tie_top
+proc source_out {name chan net} {
+    geometry $name
+    set x [expr {$cx - $ringx - 0.6}]
+    rect metal1 [expr {$x - 0.16}] [expr {$cy - 0.16}] [expr {$cx - $sd + 0.115}] [expr {$cy + 0.16}]
+    riser $x $cy $chan $net
+}
+
+# the ring's top left corner to a track
+proc tie_top {name chan net} {
+    geometry $name
+    set x [expr {$cx - $ringx}]
+    set y [expr {$cy + $ringy}]
+    mcon $x $y
+    riser $x $y $chan $net
+}
+
+# the kit's small pnp cell, 3.98 um square, emitter pad centred at 1.99 um; a locali
+# strap at the middle of the left side joins the base ring to the collector ring
+set pnp_small_size 3.98
+
+proc pnp_small {name x0 y0} {
+    box values [grid $x0]um [grid $y0]um [grid $x0]um [grid $y0]um
+    getcell sky130_fd_pr__rf_pnp_05v5_W0p68L0p68
+    identify $name
+    select clear
+    rect locali [expr {$x0 + 0.6}] [expr {$y0 + 1.7}] [expr {$x0 + 0.98}] [expr {$y0 + 2.3}]
+}
