@@ -29,7 +29,6 @@ the core diode density, so k x vbe
 follows the ptat part of the core current} 300 1020 0 0 0.25 0.25 {}
 T {top segment trims the rising trip} 660 850 0 0 0.25 0.25 {}
 T {1 and 22.5 units set the hysteresis} 660 1140 0 0 0.25 0.25 {}
-T {wire loads} 1120 720 0 0 0.45 0.45 {}
 C {devices/iopin.sym} 0 -100 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 600 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 500 345 0 0 {name=p3 lab=IB}
@@ -69,14 +68,6 @@ C {sky130_fd_pr/pfet3_01v8.sym} 220 760 0 1 {name=MS2 W=1 L=0.25 body=VDD nf=1 m
 C {devices/lab_pin.sym} 100 760 0 0 {name=l36 lab=VDD}
 C {devices/lab_pin.sym} 240 760 0 1 {name=l37 lab=VSS}
 C {devices/lab_wire.sym} 170 820 0 0 {name=l38 lab=REP}
-C {devices/capa.sym} 1180 860 0 0 {name=C1 m=1 value=20f}
-C {devices/capa.sym} 1300 860 0 0 {name=C2 m=1 value=10f}
-C {devices/capa.sym} 1420 860 0 0 {name=C3 m=1 value=5f}
-C {devices/capa.sym} 1540 860 0 0 {name=C4 m=1 value=5f}
-C {devices/capa.sym} 1180 1030 0 0 {name=C5 m=1 value=5f}
-C {devices/capa.sym} 1300 1030 0 0 {name=C6 m=1 value=5f}
-C {devices/capa.sym} 1420 1030 0 0 {name=C7 m=1 value=5f}
-C {devices/capa.sym} 1540 1030 0 0 {name=C8 m=1 value=5f}
 C {devices/lab_wire.sym} 210 190 0 0 {name=l1 lab=TAIL}
 C {devices/lab_pin.sym} 80 250 0 0 {name=l2 lab=VTH}
 C {devices/lab_pin.sym} 400 250 0 1 {name=l3 lab=REP}
@@ -96,22 +87,6 @@ C {devices/lab_wire.sym} 680 1040 0 0 {name=l16 lab=TAPF}
 C {devices/lab_pin.sym} 780 970 0 0 {name=l17 lab=C}
 C {devices/lab_pin.sym} 900 1070 0 0 {name=l18 lab=OUT}
 C {devices/lab_wire.sym} 980 1015 0 0 {name=l19 lab=VTH}
-C {devices/lab_pin.sym} 1180 830 0 0 {name=l20 lab=IREP}
-C {devices/lab_pin.sym} 1180 920 0 0 {name=l21 lab=VSS}
-C {devices/lab_pin.sym} 1300 830 0 0 {name=l22 lab=IV}
-C {devices/lab_pin.sym} 1300 920 0 0 {name=l23 lab=VSS}
-C {devices/lab_pin.sym} 1420 830 0 0 {name=l24 lab=VTH}
-C {devices/lab_pin.sym} 1420 920 0 0 {name=l25 lab=VSS}
-C {devices/lab_pin.sym} 1540 830 0 0 {name=l26 lab=A}
-C {devices/lab_pin.sym} 1540 920 0 0 {name=l27 lab=VSS}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=l28 lab=B}
-C {devices/lab_pin.sym} 1180 1090 0 0 {name=l29 lab=VSS}
-C {devices/lab_pin.sym} 1300 1000 0 0 {name=l30 lab=PB}
-C {devices/lab_pin.sym} 1300 1090 0 0 {name=l31 lab=VSS}
-C {devices/lab_pin.sym} 1420 1000 0 0 {name=l32 lab=IB}
-C {devices/lab_pin.sym} 1420 1090 0 0 {name=l33 lab=VSS}
-C {devices/lab_pin.sym} 1540 1000 0 0 {name=l34 lab=ND}
-C {devices/lab_pin.sym} 1540 1090 0 0 {name=l35 lab=VSS}
 N 0 -100 0 0 {}
 N 240 130 240 190 {}
 N 120 220 120 190 {}
@@ -218,11 +193,3 @@ N 940 1100 940 1130 {}
 N 940 1130 1000 1130 {}
 N 1000 1130 1000 1015 {}
 N 40 1180 620 1180 {}
-N 1180 890 1180 920 {}
-N 1300 890 1300 920 {}
-N 1420 890 1420 920 {}
-N 1540 890 1540 920 {}
-N 1180 1060 1180 1090 {}
-N 1300 1060 1300 1090 {}
-N 1420 1060 1420 1090 {}
-N 1540 1060 1540 1090 {}

@@ -1,0 +1,221 @@
+# run from the project root; writes build/layout only
+
+source layout/draw.tcl
+begin_cell eb_cmp
+
+# floorplan (um): the resistors stand at the left between their two channels, the
+# trunks run beside them, and four rows of devices at the right each sit above
+# their own channel
+set res_y 68.0
+set row_x 57.0
+set row1_y 124.0
+set row2_y 109.0
+set row3_y 89.5
+set row4_y 70.0
+set gap 2.5
+
+channel res_top 135.0 {REP IV TAPR VSS}
+channel res_bottom 4.0 {TAPF VSS}
+channel bias 120.0 {VDD PB TAIL B REP IREP VSS}
+channel pair 105.0 {TAIL ND A VTH REP IV VSS C B EN OUT VDD}
+channel load 86.0 {VSS ND A IB PB B}
+channel logic 62.0 {VSS B OUT C TAPR TAPF VTH REP IREP VDD X EN}
+
+# resistor heads: metal1 joins two neighbouring units, risers take the ends out
+proc join_units {x1 x2 y half} {
+    rect metal1 [expr {$x1 - $half}] [expr {$y - 0.9}] [expr {$x2 + $half}] [expr {$y + 0.9}]
+}
+
+proc ring_tie {x end} {
+    global res_y
+    set y [expr {$res_y - $end + 4.0}]
+    mcon $x $y
+    riser $x $y res_bottom VSS
+}
+
+# RREP: four units of the core's R2 unit between two dummies, D A B C D D
+set rep_x 8.0
+set rep_pitch 1.89
+set rep_end [expr {116.25 / 2 + 0.9975}]
+device RREP sky130_fd_pr__res_xhigh_po_1p41 $rep_x $res_y w 1.41 l 116.25 nx 6 guard 1
+for {set k 0} {$k < 6} {incr k} {
+    set rx($k) [expr {$rep_x + ($k - 2.5) * $rep_pitch}]
+}
+set top [expr {$res_y + $rep_end}]
+set bottom [expr {$res_y - $rep_end}]
+foreach k {0 5} {
+    riser $rx($k) $top res_top VSS
+    riser $rx($k) $bottom res_bottom VSS
+}
+riser $rx(1) $top res_top REP
+join_units $rx(1) $rx(2) $bottom 0.3
+join_units $rx(2) $rx(3) $top 0.3
+join_units $rx(3) $rx(4) $bottom 0.3
+riser $rx(4) $top res_top VSS
+ring_tie [expr {$rep_x - 2.5 * $rep_pitch - 1.27}] $rep_end
+
+# threshold divider, 0.35 um wide: R1 of four units, R2 of one, R3 of thirteen,
+# each chained at alternate ends; the series units add up to the schematic's lengths
+set div_pitch 0.83
+foreach {name cx l n} {R1 17.6 116 4 R2 22.0 68 1 R3 30.1 117.615 13} {
+    device $name sky130_fd_pr__res_xhigh_po_0p35 $cx $res_y w 0.35 l $l nx $n guard 1
+    set end($name) [expr {$l / 2 + 0.9975}]
+    for {set k 0} {$k < $n} {incr k} {
+        set ux($name,$k) [expr {$cx + ($k - ($n - 1) / 2.0) * $div_pitch}]
+    }
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set y [expr {$res_y + ($k % 2 == 0 ? 1 : -1) * $end($name)}]
+        if {$name eq "R1"} { set y [expr {2 * $res_y - $y}] }
+        join_units $ux($name,$k) $ux($name,[expr {$k + 1}]) $y 0.125
+    }
+    ring_tie [expr {$cx - ($n - 1) / 2.0 * $div_pitch - 0.74}] $end($name)
+}
+riser $ux(R1,0) [expr {$res_y + $end(R1)}] res_top IV
+riser $ux(R1,3) [expr {$res_y + $end(R1)}] res_top TAPR
+riser $ux(R2,0) [expr {$res_y + $end(R2)}] res_top TAPR
+riser $ux(R2,0) [expr {$res_y - $end(R2)}] res_bottom TAPF
+riser $ux(R3,0) [expr {$res_y - $end(R3)}] res_bottom TAPF
+riser $ux(R3,12) [expr {$res_y + $end(R3)}] res_top VSS
+
+# a row of devices: name type w l drain gate source, with the body from the type;
+# a source on the body is strapped, short devices leave sideways
+proc row {chan y devices} {
+    global row_x gap
+    set x $row_x
+    foreach {name type w l d g s} $devices {
+        set pfet [string match *pfet* $type]
+        set body [expr {$pfet ? "VDD" : "VSS"}]
+        if {[string match M7* $name] || [string match M8* $name]} { set body TAIL }
+        set short [expr {$l < 1}]
+        set side [expr {$short && $s ne $body}]
+        if {$side} { set x [expr {$x + 0.8}] }
+        set cx [expr {$x + [ring_width $l] / 2.0}]
+        mos $name $type $w $l $cx [expr {$y + $w / 2.0 + ($pfet ? 0.83 : 0.785)}]
+        if {$side} {
+            tie_top $name $chan $body
+            source_out $name $chan $s
+        } else {
+            tie $name $chan $body
+            if {$s eq $body} {
+                strap $name left
+            } else {
+                source $name $chan $s
+            }
+        }
+        if {$short} {
+            drain_out $name $chan $d
+            set x [expr {$x + 0.8}]
+        } else {
+            drain $name $chan $d
+        }
+        if {$g eq "strap"} {
+            strap_gate $name
+        } else {
+            gate $name $chan $g
+        }
+
+        # the gate contacts of a short device hold too little metal1 on their own
+        if {$short} {
+            geometry $name
+            foreach side {-1 1} {
+                square metal1 $cx [expr {$cy + $side * ($gate + 0.045)}] 0.16
+            }
+        }
+        set x [expr {$x + [ring_width $l] + $gap}]
+    }
+    return $x
+}
+
+# bias mirror and the replica switch's pfet
+row bias [expr {$row1_y - 1.5}] {
+    M1  sky130_fd_pr__pfet_01v8_lvt 1 8    PB   PB  VDD
+    M2  sky130_fd_pr__pfet_01v8_lvt 2 8    TAIL PB  VDD
+    M3  sky130_fd_pr__pfet_01v8_lvt 1 8    B    PB  VDD
+    MS2 sky130_fd_pr__pfet_01v8     1 0.25 REP  VSS IREP
+}
+
+# input pair in common centroid, M7 M8 M8 M7, each finger in its own well on TAIL;
+# then Q1 in its ring and the gating pfets
+set x [row pair [expr {$row2_y - 2.0}] {
+    M7_0 sky130_fd_pr__pfet_01v8_lvt 2 2 ND VTH TAIL
+    M8_0 sky130_fd_pr__pfet_01v8_lvt 2 2 A  REP TAIL
+    M8_1 sky130_fd_pr__pfet_01v8_lvt 2 2 A  REP TAIL
+    M7_1 sky130_fd_pr__pfet_01v8_lvt 2 2 ND VTH TAIL
+}]
+set q_x [expr {$x + 1.0}]
+set q_y [expr {$row2_y - $pnp_small_size / 2.0}]
+pnp_small Q1 $q_x $q_y
+set ring_x1 [expr {$q_x - $pnp_ring}]
+set ring_x2 [expr {$q_x + $pnp_small_size + $pnp_ring}]
+tap_ring $ring_x1 [expr {$q_y - $pnp_ring}] $ring_x2 [expr {$q_y + $pnp_small_size + $pnp_ring}]
+rect locali [expr {$ring_x1 - 0.085}] [expr {$q_y + 1.7}] [expr {$q_x + 0.4}] [expr {$q_y + 2.3}]
+mcon $ring_x1 [expr {$q_y + 2.0}]
+riser $ring_x1 [expr {$q_y + 2.0}] pair VSS
+riser [expr {$q_x + 1.99}] [expr {$q_y + 1.99}] pair IV
+set row_x [expr {$ring_x2 + $gap}]
+row pair [expr {$row2_y - 2.0}] {
+    M4 sky130_fd_pr__pfet_01v8 0.84 0.15 C   B  VDD
+    M5 sky130_fd_pr__pfet_01v8 0.84 0.15 C   EN VDD
+    M6 sky130_fd_pr__pfet_01v8 0.42 0.15 OUT C  VDD
+}
+set row_x 57.0
+
+# first-stage load in common centroid, M10 M11 M11 M10, then the bias diodes and M12
+row load [expr {$row3_y - 1.0}] {
+    M10_0 sky130_fd_pr__nfet_01v8     1 4 ND ND VSS
+    M11_0 sky130_fd_pr__nfet_01v8     1 4 A  ND VSS
+    M11_1 sky130_fd_pr__nfet_01v8     1 4 A  ND VSS
+    M10_1 sky130_fd_pr__nfet_01v8     1 4 ND ND VSS
+    M9    sky130_fd_pr__nfet_01v8     2 4 IB IB VSS
+    M15   sky130_fd_pr__nfet_01v8     1 4 PB IB VSS
+    M12   sky130_fd_pr__nfet_01v8_lvt 2 4 B  A  VSS
+}
+
+# pull-down, gating, output, hysteresis switches and the replica switch's nfet
+row logic [expr {$row4_y - 5.0}] {
+    M13 sky130_fd_pr__nfet_01v8_lvt 10   0.15 B    strap VSS
+    M14 sky130_fd_pr__nfet_01v8_lvt 1    0.15 OUT  C     VSS
+    M16 sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 TAPR C     VTH
+    M17 sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 TAPF OUT   VTH
+    MS1 sky130_fd_pr__nfet_01v8     1    0.15 IREP VDD   REP
+    M18 sky130_fd_pr__nfet_01v8     0.42 1    C    B     X
+    M19 sky130_fd_pr__nfet_01v8     0.42 1    X    EN    VSS
+}
+
+# trunks between channels
+set x 39.0
+foreach {net chans} {
+    VSS  {res_top bias pair load logic res_bottom}
+    VDD  {bias pair logic}
+    REP  {res_top bias pair logic}
+    IV   {res_top pair}
+    TAPR {res_top logic}
+    TAPF {logic res_bottom}
+    IREP {bias logic}
+    PB   {bias load}
+    TAIL {bias pair}
+    B    {bias pair load logic}
+    C    {pair logic}
+    EN   {pair logic}
+    OUT  {pair logic}
+    ND   {pair load}
+    A    {pair load}
+    VTH  {pair logic}
+} {
+    trunk $net $x $chans
+    set x [expr {$x + 1.0}]
+}
+
+draw_tracks
+
+# ports in the schematic's order, and nets worth probing
+set index 1
+foreach {chan net} {bias VDD load VSS load IB pair IV bias IREP logic EN logic OUT} {
+    label_track $chan $net $index
+    incr index
+}
+foreach {chan net} {pair VTH pair REP pair A pair B pair C} {
+    label_track $chan $net
+}
+
+end_cell eb_cmp
