@@ -18,10 +18,10 @@ to the 0.25 unit load} 940 130 0 0 0.25 0.25 {}
 T {gating} 1180 -100 0 0 0.45 0.45 {}
 T {long l raises the b threshold} 1280 340 0 0 0.25 0.25 {}
 T {lvt so out holds low at low vdd} 1600 370 0 0 0.25 0.25 {}
-T {threshold and replica} 0 720 0 0 0.45 0.45 {}
+T {threshold and replica} 0 620 0 0 0.45 0.45 {}
 T {a copy of an output's steering switch,
 so the replica loses its current with the
-outputs when the supply sags} 240 680 0 0 0.25 0.25 {}
+outputs when the supply sags} 400 690 0 0 0.25 0.25 {}
 T {rrep, four units
 as the core's r2a} 170 1130 0 0 0.25 0.25 {}
 T {one small pnp runs at about ten times
@@ -63,11 +63,11 @@ C {sky130_fd_pr/res_xhigh_po.sym} 620 990 0 0 {name=R2 W=0.35 L=68 model=res_xhi
 C {sky130_fd_pr/res_xhigh_po.sym} 620 1090 0 0 {name=R3 W=0.35 L=1529 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 800 970 0 0 {name=M16 W=0.42 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 920 1070 0 0 {name=M17 W=0.42 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 120 760 0 0 {name=MS1 W=1 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 220 760 0 1 {name=MS2 W=1 L=0.25 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 100 760 0 0 {name=l36 lab=VDD}
-C {devices/lab_pin.sym} 240 760 0 1 {name=l37 lab=VSS}
-C {devices/lab_wire.sym} 170 820 0 0 {name=l38 lab=REP}
+C {sky130_fd_pr/nfet3_01v8.sym} 100 760 0 0 {name=MS1 W=1 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 320 760 0 1 {name=MS2 W=1 L=0.25 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 760 0 0 {name=l36 lab=VDD}
+C {devices/lab_pin.sym} 340 760 0 1 {name=l37 lab=VSS}
+C {devices/lab_wire.sym} 220 805 0 0 {name=l38 lab=REP}
 C {devices/lab_wire.sym} 210 190 0 0 {name=l1 lab=TAIL}
 C {devices/lab_pin.sym} 80 250 0 0 {name=l2 lab=VTH}
 C {devices/lab_pin.sym} 400 250 0 1 {name=l3 lab=REP}
@@ -162,14 +162,15 @@ N 120 1030 100 1030 {}
 N 140 990 140 1000 {}
 N 120 1100 100 1100 {}
 N 140 1060 140 1070 {}
-N 60 700 140 700 {}
-N 140 700 200 700 {}
-N 140 700 140 730 {}
-N 200 700 200 730 {}
-N 140 790 140 820 {}
-N 200 790 200 820 {}
-N 140 820 200 820 {}
-N 140 820 140 860 {}
+N 60 700 120 700 {}
+N 120 700 300 700 {}
+N 120 700 120 730 {}
+N 300 700 300 730 {}
+N 120 790 120 805 {}
+N 300 790 300 805 {}
+N 120 805 140 805 {}
+N 140 805 300 805 {}
+N 140 805 140 860 {}
 N 140 1130 140 1180 {}
 N 100 890 100 1180 {}
 N 300 820 400 820 {}
