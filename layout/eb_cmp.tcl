@@ -16,10 +16,10 @@ set gap 2.5
 
 channel res_top 135.0 {REP IV TAPR VSS}
 channel res_bottom 4.0 {TAPF VSS}
-channel bias 120.0 {VDD PB TAIL B REP IREP VSS}
-channel pair 105.0 {TAIL ND A VTH REP IV VSS C B EN OUT VDD}
-channel load 86.0 {VSS ND A IB PB B}
-channel logic 62.0 {VSS B OUT C TAPR TAPF VTH REP IREP VDD X EN}
+channel bias 120.0 {VDD PB TAIL REP IREP VSS B}
+channel pair 105.0 {TAIL ND A VTH REP IV C EN OUT VDD VSS B}
+channel load 86.0 {PB IB A ND VSS B}
+channel logic 62.0 {B VSS OUT C TAPR TAPF VTH REP IREP VDD X EN}
 
 # resistor heads: metal1 joins two neighbouring units, risers take the ends out
 proc join_units {x1 x2 y half} {
@@ -182,9 +182,11 @@ row logic [expr {$row4_y - 5.0}] {
     M19 sky130_fd_pr__nfet_01v8     0.42 1    X    EN    VSS
 }
 
-# trunks between channels
-set x 39.0
+# trunks between channels; B floats while the comparator has no bias, so its tracks
+# and trunk lie beside VSS and away from the nets that follow the supply on a ramp
+set x 38.0
 foreach {net chans} {
+    B    {bias pair load logic}
     VSS  {res_top bias pair load logic res_bottom}
     VDD  {bias pair logic}
     REP  {res_top bias pair logic}
@@ -194,7 +196,6 @@ foreach {net chans} {
     IREP {bias logic}
     PB   {bias load}
     TAIL {bias pair}
-    B    {bias pair load logic}
     C    {pair logic}
     EN   {pair logic}
     OUT  {pair logic}
