@@ -57,3 +57,15 @@ The block simulation of the mirror ratio first held VG with a feedback loop that
 ## Sequencer flow stuck on one spacing error
 
 At CORE_UTILIZATION = 35 the stock flow's detailed router spent 20 iterations (60 to 80 s) on one met3 spacing error between VSS and the pin of done. At 30 the router is clean after 3 iterations (7 s), so the flow uses 30.
+
+## BIAS_OK held high through a supply dip
+
+After a 1 ms ramp, the bench dip held the supply at 0.9 V for 50 us or at 1.0 V for 1 ms. The outputs fell to 7% (ss_cold, 0.9 V), 34% (ss_cold, 1.0 V), 17% (ff_cold_rhigh, 0.9 V) and 42% (tt, 0.9 V) of their value before the dip, and the buffered BIAS_OK stayed at the rail for the whole dip at each of these points (dip.false_ok_us 50.1 to 50.4 us for the short dip, 1000.4 us for the long one at ss_cold). The mirror and the comparator's bias copies did not collapse: at ss_cold and 1.0 V the replica node stood at 0.75 V against 0.80 V before the dip and the bias diode's gate (IB) at 0.67 V against 0.68 V, while each output's mirror node rose to 0.98 V, 20 mV under the supply, with the pin at 0.50 V. The outputs lost their current in the steering switches of eb_mux, whose gates see only the sagging supply, and the replica, which reached RREP with no switch, kept its current. The comparator's first stage had no headroom either (its tail node at the supply), so A stayed low and the flag high. The replica now reaches RREP through MS1 and MS2, a copy of an output's steering switch with its gates on the rails, so it loses its current with the outputs. The input pair's gate then falls, the pair regains headroom and the flag falls. On the extracted comparator the flag stays high for at most 0.7 us while an output is under 60% (rows ok_in_dip and ok_in_long_dip, `signoff sim signoff/bias.toml dip --corner tt,ss_cold,ff_hot,ff_cold_rhigh`).
+
+## BIAS_OK lifted on a ramp by the drawn B net
+
+The first extraction of eb_cmp failed ok_held_off at ss_cold with 0.34 V on the buffered BIAS_OK just after the supply passed 0.9 V (bench ok_off), against under 0.01 mV on the schematic. With the core held off, B floats, held down only by the leakage of M13. Its tracks lay beside C, PB and TAIL, which follow the supply on a ramp, and coupled 25 fF to them against 16 fF to VSS, so B rose to 0.2 to 0.45 V. The pull-up M4 then lagged, C stayed under the output inverter's threshold until the supply reached about 1.0 V, and BIAS_OK floated at a third of the supply. B's tracks and trunk now lie beside VSS (42 fF to VSS, 8 fF to every other net), and ok_held_off reads 0.03 mV at ss_cold on the extraction.
+
+## Metal1 under its minimum area on short devices
+
+The first DRC of eb_cmp (`signoff run signoff/cmp.toml`) found metal1 under 0.083 um2 (m1.6 in KLayout, met1.6 in Magic) at the gate contacts of every device of L 0.15 and 0.25 um that no riser reaches, and at both of M13's, whose gate is strapped in locali. The block script puts a 0.32 um square of metal1 on both gate contacts of every short device.
