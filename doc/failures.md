@@ -64,7 +64,7 @@ After a 1 ms ramp, the bench dip held the supply at 0.9 V for 50 us or at 1.0 V 
 
 ## BIAS_OK lifted on a ramp by the drawn B net
 
-The first extraction of eb_cmp failed ok_held_off at ss_cold with 0.34 V on the buffered BIAS_OK just after the supply passed 0.9 V (bench ok_off), against under 0.01 mV on the schematic. With the core held off, B floats, held down only by the leakage of M13. Its tracks lay beside C, PB and TAIL, which follow the supply on a ramp, and coupled 25 fF to them against 16 fF to VSS, so B rose to 0.2 to 0.45 V. The pull-up M4 then lagged, C stayed under the output inverter's threshold until the supply reached about 1.0 V, and BIAS_OK floated at a third of the supply. B's tracks and trunk now lie beside VSS (42 fF to VSS, 8 fF to every other net), and ok_held_off reads 0.03 mV at ss_cold on the extraction.
+The first extraction of eb_cmp failed ok_held_off at ss_cold with 0.34 V on the buffered BIAS_OK just after the supply passed 0.9 V (bench ok_off), against under 0.01 mV on the schematic. With the core held off, B floats, held down only by the leakage of M13. Its tracks lay beside C, PB and TAIL, which follow the supply on a ramp, and coupled 25 fF to them against 16 fF to VSS, so B rose to 0.2 to 0.45 V. The pull-up M4 then lagged, C stayed under the output inverter's threshold until the supply reached about 1.0 V, and BIAS_OK floated at a third of the supply. B's tracks and trunk now lie beside VSS (42 fF to VSS, 8 fF to all other nets together), and ok_held_off reads 0.03 mV at ss_cold on the extraction.
 
 ## Metal1 under its minimum area on short devices
 
