@@ -44,4 +44,11 @@ test drawn-core "the simulated core equals signoff's extraction except for the r
     list [regexp -all {res_xhigh_po_tc} $copy] [expr {[kit_names $copy] eq $extraction}]
 } -match glob -result {1? 1}
 
+test drawn-cmp "the simulated comparator equals signoff's extraction except for the resistor's name" -body {
+    set extraction [fileutil::cat [file join $root build extracted eb_cmp.spice]]
+    set copy [fileutil::cat [file join $root build sim eb_cmp_extracted.spice]]
+    set copy [join [lrange [split $copy \n] 1 end] \n]
+    list [regexp -all {res_xhigh_po_tc} $copy] [expr {[kit_names $copy] eq $extraction}]
+} -result {24 1}
+
 cleanupTests
