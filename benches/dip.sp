@@ -45,7 +45,8 @@ let step = time[1,last] - time[0,last - 1]
 let false_ok_us = mean(step * low[1,last] * ok_high[1,last]) * last * 1e6
 let ok_not_low_us = mean(step * low[1,last] * ok_not_low[1,last]) * last * 1e6
 let low_us = mean(step * low[1,last]) * last * 1e6
+let ok_low_us = mean(step * after[1,last] * (1 - ok_high[1,last])) * last * 1e6
 let dip_min_pct = 100 * vecmin(least + 10 * (1 - after))
-print false_ok_us ok_not_low_us low_us dip_min_pct
+print false_ok_us ok_not_low_us low_us ok_low_us dip_min_pct
 .endc
 .end
