@@ -33,7 +33,7 @@ proc ring_tie {x end} {
     riser $x $y res_bottom VSS
 }
 
-# RREP: four units of the core's R2 unit between two dummies, D A B C D D
+# RREP: R4A to R4D, units of the core's R2, between two dummies
 set rep_x 8.0
 set rep_pitch 1.89
 set rep_end [expr {116.25 / 2 + 0.9975}]
