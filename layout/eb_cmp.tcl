@@ -117,8 +117,8 @@ proc row {chan y devices} {
         # the gate contacts of a short device hold too little metal1 on their own
         if {$short} {
             geometry $name
-            foreach side {-1 1} {
-                square metal1 $cx [expr {$cy + $side * ($gate + 0.045)}] 0.16
+            foreach sign {-1 1} {
+                square metal1 $cx [expr {$cy + $sign * ($gate + 0.045)}] 0.16
             }
         }
         set x [expr {$x + [ring_width $l] + $gap}]
