@@ -240,11 +240,16 @@ proc strap_gate {name} {
 }
 
 # the ring's left side to a track
-proc tie {name chan net} {
+# rise lifts the tie above a source jog, by um or to the ring's top corner (top)
+proc tie {name chan net {rise 0}} {
     geometry $name
+    if {$rise eq "top"} {
+        set rise $ringy
+    }
     set x [expr {$cx - $ringx}]
-    mcon $x $cy
-    riser $x $cy $chan $net
+    set y [expr {$cy + $rise}]
+    mcon $x $y
+    riser $x $y $chan $net
 }
 
 proc ring_width {l} { return [expr {$l + 1.43}] }
@@ -327,7 +332,8 @@ proc pnp_array {names x0 y0 nx ny} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# the source of a short device leaves through a metal1 jog past the left side of its ring
+# the source of a short device leaves through a metal1 jog past the left side of its ring,
+# where a tie at the middle of the side would short it, so such a device is tied higher up
 proc source_out {name chan net} {
     geometry $name
     set x [expr {$cx - $ringx - 0.6}]
@@ -335,11 +341,14 @@ proc source_out {name chan net} {
     riser $x $cy $chan $net
 }
 
-# the ring's left side to a track, above a source jog
-proc tie_high {name chan net} {
-    geometry $name
-    set x [expr {$cx - $ringx}]
-    set y [expr {$cy + 0.5}]
-    mcon $x $y
-    riser $x $y $chan $net
+# the kit's small pnp cell, 3.98 um square, emitter pad centred at 1.99 um; a locali
+# strap at the middle of the left side joins the base ring to the collector ring
+set pnp_small_size 3.98
+
+proc pnp_small {name x0 y0} {
+    box values [grid $x0]um [grid $y0]um [grid $x0]um [grid $y0]um
+    getcell sky130_fd_pr__rf_pnp_05v5_W0p68L0p68
+    identify $name
+    select clear
+    rect locali [expr {$x0 + 0.6}] [expr {$y0 + 1.7}] [expr {$x0 + 0.98}] [expr {$y0 + 2.3}]
 }

@@ -57,14 +57,14 @@ for {set i 0} {$i < 5} {incr i} {
 
     set x [expr {$x + $pitch}]
     mos $out_n sky130_fd_pr__nfet_01v8 1 0.15 $x $tap_y
-    tie_high $out_n tap VSS
+    tie $out_n tap VSS 0.5
     source_out $out_n tap$i $input
     drain_out $out_n $out_chan $output
     gate $out_n tap$i $seln
 
     set x [expr {$x + $pitch}]
     mos $out_p sky130_fd_pr__pfet_01v8 1 0.25 $x $tap_y
-    tie_high $out_p tap VDD
+    tie $out_p tap VDD 0.5
     source_out $out_p tap$i $input
     drain_out $out_p $out_chan $output
     gate $out_p tap$i $sel
@@ -72,14 +72,14 @@ for {set i 0} {$i < 5} {incr i} {
     # ATEST side: the gate to ATEST
     set x [expr {$x0 + 6.0}]
     mos $at_n sky130_fd_pr__nfet_01v8 1 0.15 $x $at_y
-    tie_high $at_n at VSS
+    tie $at_n at VSS 0.5
     source_out $at_n at$i $input
     drain_out $at_n at ATEST
     gate $at_n at$i $sel
 
     set x [expr {$x + $pitch}]
     mos $at_p sky130_fd_pr__pfet_01v8 1 0.25 $x $at_y
-    tie_high $at_p at VDD
+    tie $at_p at VDD 0.5
     source_out $at_p at$i $input
     drain_out $at_p at ATEST
     gate $at_p at$i $seln

@@ -18,7 +18,10 @@ to the 0.25 unit load} 940 130 0 0 0.25 0.25 {}
 T {gating} 1180 -100 0 0 0.45 0.45 {}
 T {long l raises the b threshold} 1280 340 0 0 0.25 0.25 {}
 T {lvt so out holds low at low vdd} 1600 370 0 0 0.25 0.25 {}
-T {threshold and replica} 0 720 0 0 0.45 0.45 {}
+T {threshold and replica} 0 620 0 0 0.45 0.45 {}
+T {a copy of an output's steering switch,
+so the replica loses its current with the
+outputs when the supply sags} 400 690 0 0 0.25 0.25 {}
 T {rrep, four units
 as the core's r2a} 170 1130 0 0 0.25 0.25 {}
 T {one small pnp runs at about ten times
@@ -26,12 +29,11 @@ the core diode density, so k x vbe
 follows the ptat part of the core current} 300 1020 0 0 0.25 0.25 {}
 T {top segment trims the rising trip} 660 850 0 0 0.25 0.25 {}
 T {1 and 22.5 units set the hysteresis} 660 1140 0 0 0.25 0.25 {}
-T {wire loads} 1120 720 0 0 0.45 0.45 {}
 C {devices/iopin.sym} 0 -100 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 600 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 500 345 0 0 {name=p3 lab=IB}
 C {devices/ipin.sym} 300 820 0 0 {name=p4 lab=IV}
-C {devices/ipin.sym} 60 820 0 0 {name=p5 lab=IREP}
+C {devices/ipin.sym} 60 700 0 0 {name=p5 lab=IREP}
 C {devices/ipin.sym} 1140 480 0 0 {name=p6 lab=EN}
 C {devices/opin.sym} 1680 200 0 0 {name=p7 lab=OUT}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 260 100 0 1 {name=M2 W=2 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -61,17 +63,14 @@ C {sky130_fd_pr/res_xhigh_po.sym} 620 990 0 0 {name=R2 W=0.35 L=68 model=res_xhi
 C {sky130_fd_pr/res_xhigh_po.sym} 620 1090 0 0 {name=R3 W=0.35 L=1529 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 800 970 0 0 {name=M16 W=0.42 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 920 1070 0 0 {name=M17 W=0.42 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/capa.sym} 1180 860 0 0 {name=C1 m=1 value=20f}
-C {devices/capa.sym} 1300 860 0 0 {name=C2 m=1 value=10f}
-C {devices/capa.sym} 1420 860 0 0 {name=C3 m=1 value=5f}
-C {devices/capa.sym} 1540 860 0 0 {name=C4 m=1 value=5f}
-C {devices/capa.sym} 1180 1030 0 0 {name=C5 m=1 value=5f}
-C {devices/capa.sym} 1300 1030 0 0 {name=C6 m=1 value=5f}
-C {devices/capa.sym} 1420 1030 0 0 {name=C7 m=1 value=5f}
-C {devices/capa.sym} 1540 1030 0 0 {name=C8 m=1 value=5f}
+C {sky130_fd_pr/nfet3_01v8.sym} 100 760 0 0 {name=MS1 W=1 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 320 760 0 1 {name=MS2 W=1 L=0.25 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 760 0 0 {name=l36 lab=VDD}
+C {devices/lab_pin.sym} 340 760 0 1 {name=l37 lab=VSS}
+C {devices/lab_wire.sym} 220 805 0 0 {name=l38 lab=REP}
 C {devices/lab_wire.sym} 210 190 0 0 {name=l1 lab=TAIL}
 C {devices/lab_pin.sym} 80 250 0 0 {name=l2 lab=VTH}
-C {devices/lab_pin.sym} 400 250 0 1 {name=l3 lab=IREP}
+C {devices/lab_pin.sym} 400 250 0 1 {name=l3 lab=REP}
 C {devices/lab_wire.sym} 190 330 0 0 {name=l4 lab=ND}
 C {devices/lab_wire.sym} 740 170 0 0 {name=l5 lab=PB}
 C {devices/lab_wire.sym} 460 320 0 0 {name=l6 lab=A}
@@ -88,22 +87,6 @@ C {devices/lab_wire.sym} 680 1040 0 0 {name=l16 lab=TAPF}
 C {devices/lab_pin.sym} 780 970 0 0 {name=l17 lab=C}
 C {devices/lab_pin.sym} 900 1070 0 0 {name=l18 lab=OUT}
 C {devices/lab_wire.sym} 980 1015 0 0 {name=l19 lab=VTH}
-C {devices/lab_pin.sym} 1180 830 0 0 {name=l20 lab=IREP}
-C {devices/lab_pin.sym} 1180 920 0 0 {name=l21 lab=VSS}
-C {devices/lab_pin.sym} 1300 830 0 0 {name=l22 lab=IV}
-C {devices/lab_pin.sym} 1300 920 0 0 {name=l23 lab=VSS}
-C {devices/lab_pin.sym} 1420 830 0 0 {name=l24 lab=VTH}
-C {devices/lab_pin.sym} 1420 920 0 0 {name=l25 lab=VSS}
-C {devices/lab_pin.sym} 1540 830 0 0 {name=l26 lab=A}
-C {devices/lab_pin.sym} 1540 920 0 0 {name=l27 lab=VSS}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=l28 lab=B}
-C {devices/lab_pin.sym} 1180 1090 0 0 {name=l29 lab=VSS}
-C {devices/lab_pin.sym} 1300 1000 0 0 {name=l30 lab=PB}
-C {devices/lab_pin.sym} 1300 1090 0 0 {name=l31 lab=VSS}
-C {devices/lab_pin.sym} 1420 1000 0 0 {name=l32 lab=IB}
-C {devices/lab_pin.sym} 1420 1090 0 0 {name=l33 lab=VSS}
-C {devices/lab_pin.sym} 1540 1000 0 0 {name=l34 lab=ND}
-C {devices/lab_pin.sym} 1540 1090 0 0 {name=l35 lab=VSS}
 N 0 -100 0 0 {}
 N 240 130 240 190 {}
 N 120 220 120 190 {}
@@ -179,8 +162,15 @@ N 120 1030 100 1030 {}
 N 140 990 140 1000 {}
 N 120 1100 100 1100 {}
 N 140 1060 140 1070 {}
-N 60 820 140 820 {}
-N 140 820 140 860 {}
+N 60 700 120 700 {}
+N 120 700 300 700 {}
+N 120 700 120 730 {}
+N 300 700 300 730 {}
+N 120 790 120 805 {}
+N 300 790 300 805 {}
+N 120 805 140 805 {}
+N 140 805 300 805 {}
+N 140 805 140 860 {}
 N 140 1130 140 1180 {}
 N 100 890 100 1180 {}
 N 300 820 400 820 {}
@@ -204,11 +194,3 @@ N 940 1100 940 1130 {}
 N 940 1130 1000 1130 {}
 N 1000 1130 1000 1015 {}
 N 40 1180 620 1180 {}
-N 1180 890 1180 920 {}
-N 1300 890 1300 920 {}
-N 1420 890 1420 920 {}
-N 1540 890 1540 920 {}
-N 1180 1060 1180 1090 {}
-N 1300 1060 1300 1090 {}
-N 1420 1060 1420 1090 {}
-N 1540 1060 1540 1090 {}
