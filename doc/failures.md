@@ -48,7 +48,7 @@ The first models/eb_bias.va held the area ratio N = 8 as a localparam. OpenVAF s
 
 ## Model bench run at 1.8 V at every corner
 
-The transistor deck of the bench model (benches/model_circuit.sp) first kept the `.param vdd=1.8` of the tempco deck it was taken from. signoff drops that line from a deck bench, but a command bench includes its own deck as written, so the line overrode the corner's supply and ss and ff ran at 1.8 V, which showed as a 0.56% difference at ss_cold. The deck now takes vdd from the corner's header alone.
+The transistor deck of the bench model (benches/model_circuit.sp) first kept the `.param vdd=1.8` of the tempco deck it was taken from. In a deck bench signoff writes the corner's own line after the deck's, so the corner's value holds there, but a command bench includes its own deck as written, so the line overrode the corner's supply and ss and ff ran at 1.8 V, which showed as a 0.56% difference at ss_cold. The deck now takes vdd from the corner's header alone.
 
 ## Mirror block bench at a false solution
 
