@@ -3,13 +3,14 @@
 source layout/draw.tcl
 begin_cell eb_core
 
-# floorplan (um): the resistor array at the left, the core row on top at its
-# right, and under that the OTA and bipolar row, the start-up row and the long
-# devices, each row above its own channel
+# floorplan (um): the resistor array at the left, the two core rows on top at
+# its right, and under them the OTA and bipolar row, the start-up row and the
+# long devices, each row above its own channel
 set res_x 12.9
 set res_y 69.0
 set core_x 32.0
-set core_y 128.9
+set core_y 135.15
+set upper_y 169.35
 set row2_y 76.3
 set row3_y 57.3
 set row3_x 80.0
@@ -18,31 +19,44 @@ set rp_y 36.0
 set gap 2.5
 
 channel res_top 136.0 {VA VB VSS RA2 RB2 RC2}
+channel upper 155.0 {VDD VG MA MB MSC MPS}
 channel core 121.0 {VDD VG SC PS VA VB}
 channel ota 75.0 {VDD VSS VA VB Q8 O1 VGO TAIL ITAIL}
 channel start 56.0 {VDD VSS VG VREF SOD SO SC ST VA VGO INJ SON PS PSN PRESENT}
 channel long 33.0 {VDD SO PS VSS}
 channel res_bottom 6.5 {RA1 RA3 RB1 RB3 RC1 Q8 VSS}
 
-# core pair and its copies: one row of unit fingers with dummies at both ends
+# core pair and its copies: each unit finger a stack of two devices, the upper
+# row on VDD and the lower row on the drains, in columns with dummies at both ends
 set core_units {D P A B B A S S A B B A P D}
 array set core_net {A VA B VB S SC P PS}
+array set mid_net {A MA B MB S MSC P MPS}
 array set count {A 0 B 0 S 0 P 0 D 0}
 array set core_prefix {A MP1 B MP2 S MS1 P MP3 D MDC}
 set pitch [ring_width 20]
 set x [expr {$core_x + $pitch / 2.0}]
 foreach unit $core_units {
-    set name "$core_prefix($unit)_$count($unit)"
+    set index $count($unit)
     incr count($unit)
-    mos $name sky130_fd_pr__pfet_01v8_lvt 12.5 20 $x $core_y
-    strap $name left
-    tie $name core VDD
+    set upper "$core_prefix($unit)U_$index"
+    set lower "$core_prefix($unit)_$index"
+    mos $upper sky130_fd_pr__pfet_01v8_lvt 25 20 $x $upper_y
+    mos $lower sky130_fd_pr__pfet_01v8_lvt 25 20 $x $core_y
+    strap $upper left
+    tie $upper upper VDD
+    tie $lower core VDD
     if {$unit eq "D"} {
-        strap $name right
-        strap_gate $name
+        strap $lower left
+        foreach name [list $upper $lower] {
+            strap $name right
+            strap_gate $name
+        }
     } else {
-        drain $name core $core_net($unit)
-        gate $name core VG
+        drain $upper upper $mid_net($unit)
+        gate $upper upper VG
+        source $lower upper $mid_net($unit)
+        drain $lower core $core_net($unit)
+        gate $lower core VG
     }
     set x [expr {$x + $pitch}]
 }
@@ -124,7 +138,7 @@ foreach name {MN1_0 MN2_0 MN2_1 MN1_1} net {O1 VGO VGO O1} input {VB VA VA VB} {
 
 # tail and its diode, apart from the pair
 set x [expr {$x + $gap}]
-foreach {name w drain} {MNT 1 TAIL MND 2 ITAIL} {
+foreach {name w drain} {MNT 2 TAIL MND 2 ITAIL} {
     set cx [expr {$x + [ring_width 8] / 2.0}]
     mos $name sky130_fd_pr__nfet_01v8 $w 8 $cx [expr {$row2_y + $w / 2.0 + 0.785}]
     strap $name left
@@ -226,9 +240,9 @@ trunk VSS 27.0 {res_top ota start long res_bottom}
 trunk Q8 28.0 {ota res_bottom}
 trunk VA 29.0 {res_top core ota start}
 trunk VB 30.0 {res_top core ota}
-trunk VDD 31.0 {core ota start long}
+trunk VDD 31.0 {upper core ota start long}
 set x 262.0
-foreach {net chans} {VG {core start} SC {core start} PS {core start long} VGO {ota start} SO {start long}} {
+foreach {net chans} {VG {upper core start} SC {core start} PS {core start long} VGO {ota start} SO {start long}} {
     trunk $net $x $chans
     set x [expr {$x + 1.0}]
 }

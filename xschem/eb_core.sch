@@ -4,20 +4,22 @@ K {}
 V {}
 S {}
 E {}
-T {core} 0 -10 0 0 0.45 0.45 {}
-T {1000 um2 each, split error
-0.3% sigma at ss, -40 C} 620 100 0 0 0.25 0.25 {}
+T {core} 0 -90 0 0 0.45 0.45 {}
+T {each finger a stack of two 25/20 devices,
+4000 um2 a side, which halves the split
+that sets the drift tail at ss, -40 C} 620 100 0 0 0.25 0.25 {}
 T {r2a and r2b are 4 units each and r1 is 3,
 in one unit of 164 um2, with the ratio
 set for equal drift at -40 and 85 C} 860 255 0 0 0.25 0.25 {}
 T {diodes 1:8, with q1 in the
 centre of the 3x3 array} 860 405 0 0 0.25 0.25 {}
-T {ota} 1490 -10 0 0 0.45 0.45 {}
+T {ota} 1490 -90 0 0 0.45 0.45 {}
 T {load w/l is above half that of the tail copy, so
 vgo can rise at any overdrive, and the load has
 120 um2 per side for offset
 pair of two 32 um2 units per side against
-the ota's offset, tail at half the 0.5 uA copy} 1450 490 0 0 0.25 0.25 {}
+the ota's offset, tail at the whole 0.5 uA copy
+so that it slews the large gate of the core pair} 1450 490 0 0 0.25 0.25 {}
 T {injector drive} 1490 585 0 0 0.45 0.45 {}
 T {mi pulls vg down from the rail until va passes vref,
 about 5 uA, and the two inverters hold it fully off
@@ -35,14 +37,16 @@ tail overrides them once it flows} 1040 845 0 0 0.25 0.25 {}
 T {bias present} 1470 945 0 0 0.45 0.45 {}
 T {1/2 unit into 6 Mohm,
 trips near 0.3 of nominal} 1680 950 0 0 0.25 0.25 {}
-C {devices/iopin.sym} 0 80 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} 0 0 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 760 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 350 200 0 0 {name=p3 lab=VG}
 C {devices/opin.sym} 1910 215 0 0 {name=p4 lab=VGO}
 C {devices/ipin.sym} 1450 350 0 0 {name=p5 lab=ITAIL}
 C {devices/opin.sym} 1960 1125 0 0 {name=p6 lab=PRESENT}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 300 150 0 1 {name=MP1[3:0] W=12.5 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 480 150 0 0 {name=MP2[3:0] W=12.5 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 300 150 0 1 {name=MP1[3:0] W=25 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 300 60 0 1 {name=MP1U[3:0] W=25 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 480 150 0 0 {name=MP2[3:0] W=25 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 480 60 0 0 {name=MP2U[3:0] W=25 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_xhigh_po.sym} 100 280 0 0 {name=R2A1 W=1.41 L=116.25 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po.sym} 100 350 0 0 {name=R2A2 W=1.41 L=116.25 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po.sym} 100 420 0 0 {name=R2A3 W=1.41 L=116.25 model=res_xhigh_po spiceprefix=X mult=1}
@@ -67,7 +71,7 @@ C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1590 150 0 1 {name=ML1[1:0] W=3 L=20 body=VD
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1750 150 0 0 {name=ML2[1:0] W=3 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1550 280 0 0 {name=MN1[1:0] W=4 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1790 280 0 1 {name=MN2[1:0] W=4 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1650 400 0 0 {name=MNT W=1 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1650 400 0 0 {name=MNT W=2 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1550 400 0 1 {name=MND W=2 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 1530 695 0 0 {name=MV1P W=0.42 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1530 795 0 0 {name=MV1N W=0.42 L=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -79,7 +83,8 @@ C {sky130_fd_pr/pnp_05v5.sym} 100 1140 0 0 {name=QR1 model=pnp_05v5_W3p40L3p40 m
 C {sky130_fd_pr/pnp_05v5.sym} 265 1140 0 0 {name=QR2 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 100 1260 0 0 {name=QR3 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 265 1260 0 0 {name=QR4 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 490 1010 0 0 {name=MS1[1:0] W=12.5 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 490 1010 0 0 {name=MS1U[1:0] W=25 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 490 1100 0 0 {name=MS1[1:0] W=25 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 530 1260 0 1 {name=MSD W=1 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 730 1010 0 1 {name=MSPD W=1 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 890 1010 0 0 {name=MSPO W=1 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -96,7 +101,8 @@ C {sky130_fd_pr/pfet3_01v8.sym} 1150 1080 0 1 {name=MSU7 W=0.42 L=20 body=VDD nf
 C {sky130_fd_pr/pfet3_01v8.sym} 1150 1150 0 1 {name=MSU8 W=0.42 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 1150 1220 0 1 {name=MSU9 W=0.42 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 1150 1290 0 1 {name=MSU10 W=0.42 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1550 1070 0 0 {name=MP3[1:0] W=12.5 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1550 1030 0 0 {name=MP3U[1:0] W=25 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1550 1090 0 0 {name=MP3[1:0] W=25 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_xhigh_po.sym} 1570 1160 0 0 {name=RP1 W=0.35 L=203 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po.sym} 1570 1230 0 0 {name=RP2 W=0.35 L=203 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po.sym} 1570 1300 0 0 {name=RP3 W=0.35 L=203 model=res_xhigh_po spiceprefix=X mult=1}
@@ -147,7 +153,8 @@ C {devices/lab_pin.sym} 1290 960 0 0 {name=l39 lab=VDD}
 C {devices/lab_wire.sym} 1010 1075 0 0 {name=l40 lab=SO}
 C {devices/lab_pin.sym} 120 940 0 0 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 40 1360 0 0 {name=l42 lab=VSS}
-C {devices/lab_pin.sym} 1530 1070 0 0 {name=l43 lab=VG}
+C {devices/lab_pin.sym} 1530 1030 0 0 {name=l43 lab=VG}
+C {devices/lab_pin.sym} 1530 1090 0 0 {name=l52 lab=VG}
 C {devices/lab_wire.sym} 1570 1190 0 0 {name=l44 lab=RP1 hide_texts=true}
 C {devices/lab_wire.sym} 1570 1260 0 0 {name=l45 lab=RP2 hide_texts=true}
 C {devices/lab_wire.sym} 1570 1330 0 0 {name=l46 lab=RP3 hide_texts=true}
@@ -222,12 +229,16 @@ N 1090 680 1090 760 {}
 N 1130 710 1130 760 {}
 N 1255 680 1255 760 {}
 N 1295 710 1295 760 {}
-N 280 120 280 80 {}
-N 500 120 500 80 {}
+N 280 120 280 90 {}
+N 280 30 280 0 {}
+N 320 60 460 60 {}
+N 390 60 390 150 {}
+N 500 120 500 90 {}
+N 500 30 500 0 {}
 N 0 760 1420 760 {}
 N 1610 150 1730 150 {}
-N 1570 120 1570 80 {}
-N 1770 120 1770 80 {}
+N 1570 120 1570 0 {}
+N 1770 120 1770 0 {}
 N 1570 180 1570 210 {}
 N 1640 150 1640 210 {}
 N 1640 210 1570 210 {}
@@ -246,7 +257,7 @@ N 1530 430 1530 470 {}
 N 1530 470 1670 470 {}
 N 1670 470 1670 430 {}
 N 1770 215 1910 215 {}
-N 0 80 1770 80 {}
+N 0 0 1770 0 {}
 N 1510 695 1510 795 {}
 N 1550 725 1550 765 {}
 N 1550 665 1550 635 {}
@@ -283,7 +294,8 @@ N 80 1260 80 1360 {}
 N 120 1290 120 1360 {}
 N 245 1260 245 1360 {}
 N 285 1290 285 1360 {}
-N 510 1040 510 1230 {}
+N 510 1040 510 1070 {}
+N 510 1130 510 1230 {}
 N 750 1010 870 1010 {}
 N 710 1040 710 1110 {}
 N 780 1010 780 1075 {}
@@ -336,7 +348,7 @@ N 40 1360 1210 1360 {}
 N 1570 1190 1570 1200 {}
 N 1570 1260 1570 1270 {}
 N 1570 1330 1570 1340 {}
-N 1570 1100 1570 1130 {}
+N 1570 1120 1570 1130 {}
 N 1570 1400 1570 1420 {}
 N 1550 1160 1520 1160 {}
 N 1550 1230 1520 1230 {}
@@ -354,6 +366,10 @@ N 1920 1210 1920 1420 {}
 N 1570 1125 1730 1125 {}
 N 1770 1125 1880 1125 {}
 N 1920 1125 1960 1125 {}
-N 1570 1040 1570 1000 {}
 N 1570 1000 1920 1000 {}
 N 1520 1420 1920 1420 {}
+C {devices/lab_wire.sym} 280 105 0 0 {name=l53 lab=MA}
+C {devices/lab_wire.sym} 500 105 0 0 {name=l54 lab=MB}
+C {devices/lab_wire.sym} 510 1055 0 0 {name=l55 lab=MSC}
+C {devices/lab_pin.sym} 1570 1060 0 1 {name=l56 lab=MPS}
+C {devices/lab_pin.sym} 470 1100 0 0 {name=l57 lab=VG}
