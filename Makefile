@@ -10,7 +10,7 @@ CELLS := eb_core eb_mirror eb_ptat eb_cmp eb_mux
 SCHEMATICS := $(CELLS:%=build/xschem/%.spice)
 SIMNETS := $(CELLS:%=build/sim/%.spice)
 SEQ := build/seq/eb_seq.spice
-EXTRACTED := build/sim/eb_core_extracted.spice
+EXTRACTED := build/sim/eb_core_extracted.spice build/extracted/eb_mirror.spice
 
 .PHONY: all netlists check tests signoff clean
 
@@ -67,7 +67,7 @@ crossings: netlists
 # drawn blocks: Magic writes build/layout, and a failed script leaves no GDS
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-DRAWN := eb_core
+DRAWN := eb_core eb_mirror
 
 .PHONY: layout
 layout: $(DRAWN:%=build/layout/%.gds)
@@ -82,17 +82,18 @@ build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/$$(subs
 	signoff extract signoff/$(subst eb_,,$*).toml $*
 
 # the drawn core as the whole-circuit benches simulate it: signoff's extraction, with the
-# kit's fixed-width res_xhigh_po renamed to the restored resistor
-$(EXTRACTED): build/extracted/eb_core.spice scripts/simnet.tcl
+# kit's fixed-width res_xhigh_po renamed to the restored resistor; the mirror has no resistor
+# and is simulated as signoff extracts it
+build/sim/eb_core_extracted.spice: build/extracted/eb_core.spice scripts/simnet.tcl
 	@mkdir -p $(dir $@)
 	tclsh scripts/simnet.tcl -extracted $< $@
 
-doc/eb_core_layout.png: build/layout/eb_core.gds layout/picture.py
+doc/%_layout.png: build/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@ 1200
 
 # pictures for the documents, outside CI; rsvg-convert is Debian's librsvg2-bin
 .PHONY: pictures
-pictures: $(CELLS:%=doc/%_schematic.png) doc/eb_core_layout.png
+pictures: $(CELLS:%=doc/%_schematic.png) $(DRAWN:%=doc/%_layout.png)
 .PRECIOUS: build/pictures/%_schematic.svg
 
 build/pictures/%_schematic.svg: xschem/%.sch

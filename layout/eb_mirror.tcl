@@ -1,0 +1,118 @@
+# run from the project root; writes build/layout only
+
+source layout/draw.tcl
+begin_cell eb_mirror
+
+# floorplan (um): the matched row of unit copies on top, their cascodes under it,
+# and the OTA tail copy with the cascode bias at the bottom, each row above its
+# own channel; the trunks run at the left edge
+set row_x 6.0
+set copy_y 72.15
+set cascode_y 44.5
+set bias_y 19.3
+set gap 2.5
+
+channel copy 58.0 {VDD VG D0 D1 D2 D3 DR DB DV MVM}
+channel cascode 40.1 {VDD VCAS IOUT0 IOUT1 IOUT2 IOUT3 IREP ICMPB ICMPV}
+channel bias 18.0 {VDD VSS VG VCAS NB DT ITAIL}
+
+# outputs, replica and comparator copies in one common-centroid row of the core's
+# 25/20 device, every group centred on the middle unit, with a dummy at each end;
+# the VBE branch copy is a stack of two units, as the core pair is
+set units {D O0 O1 O2 O3 R VU B VL R O3 O2 O1 O0 D}
+array set drain_net {O0 D0 O1 D1 O2 D2 O3 D3 R DR B DB VU MVM VL DV}
+array set prefix {O0 M0 O1 M1 O2 M2 O3 M3 R MR B MB VU MVU VL MV D MD}
+array set count {O0 0 O1 0 O2 0 O3 0 R 0 B 0 VU 0 VL 0 D 0}
+
+set pitch [ring_width 20]
+set x [expr {$row_x + $pitch / 2.0}]
+foreach unit $units {
+    set name "$prefix($unit)_$count($unit)"
+    incr count($unit)
+    mos $name sky130_fd_pr__pfet_01v8_lvt 25 20 $x $copy_y
+    tie $name copy VDD
+    if {$unit eq "D"} {
+        strap $name left
+        strap $name right
+        strap_gate $name
+    } else {
+        if {$unit eq "VL"} {
+            source $name copy MVM
+        } else {
+            strap $name left
+        }
+        drain $name copy $drain_net($unit)
+        gate $name copy VG
+    }
+    set x [expr {$x + $pitch}]
+}
+
+# cascodes in the same order, one 5/1 unit under each copy and a dummy under
+# the lower half of the stack; each source rises to its copy's drain track
+set cascodes {D O0 O1 O2 O3 R V B D R O3 O2 O1 O0 D}
+array set source_net {O0 D0 O1 D1 O2 D2 O3 D3 R DR B DB V DV}
+array set out_net {O0 IOUT0 O1 IOUT1 O2 IOUT2 O3 IOUT3 R IREP B ICMPB V ICMPV}
+array set prefix {V MV}
+array set count {O0 0 O1 0 O2 0 O3 0 R 0 B 0 V 0 D 0}
+set pitch [ring_width 1]
+set x [expr {$row_x + $pitch / 2.0}]
+foreach unit $cascodes {
+    set name "C$prefix($unit)_$count($unit)"
+    incr count($unit)
+    mos $name sky130_fd_pr__pfet_01v8_lvt 5 1 $x $cascode_y
+    tie $name cascode VDD
+    if {$unit eq "D"} {
+        strap $name left
+        strap $name right
+        strap_gate $name
+    } else {
+        source $name copy $source_net($unit)
+        drain $name cascode $out_net($unit)
+        gate $name cascode VCAS
+    }
+    set x [expr {$x + $pitch}]
+}
+
+# OTA tail copy and cascode bias, apart from the matched rows
+set bias {
+    MT   sky130_fd_pr__pfet_01v8_lvt 10 8  DT    VG   VDD
+    MCT  sky130_fd_pr__pfet_01v8_lvt 5  1  ITAIL VCAS DT
+    MBP  sky130_fd_pr__pfet_01v8_lvt 5  8  NB    VG   VDD
+    MBC  sky130_fd_pr__pfet_01v8_lvt 1  20 VCAS  VCAS VDD
+    MBD  sky130_fd_pr__nfet_01v8     1  8  NB    NB   VSS
+    MBS  sky130_fd_pr__nfet_01v8     1  8  VCAS  NB   VSS
+}
+set x $row_x
+foreach {name type w l d g s} $bias {
+    set body [expr {[string match *nfet* $type] ? "VSS" : "VDD"}]
+    set margin [expr {$body eq "VSS" ? 0.785 : 0.83}]
+    set cx [expr {$x + [ring_width $l] / 2.0}]
+    mos $name $type $w $l $cx [expr {$bias_y + $w / 2.0 + $margin}]
+    tie $name bias $body
+    if {$s eq $body} {
+        strap $name left
+    } else {
+        source $name bias $s
+    }
+    drain $name bias $d
+    gate $name bias $g
+    set x [expr {$x + [ring_width $l] + $gap}]
+}
+
+# trunks between channels
+trunk VDD 1.5 {copy cascode bias}
+trunk VG 2.5 {copy bias}
+trunk VCAS 3.5 {cascode bias}
+
+draw_tracks
+
+# ports in the schematic's order, and the cascode bias that the bench op probes
+set index 1
+foreach {chan net} {copy VDD bias VSS copy VG cascode IOUT0 cascode IOUT1 cascode IOUT2 \
+        cascode IOUT3 cascode IREP bias ITAIL cascode ICMPB cascode ICMPV} {
+    label_track $chan $net $index
+    incr index
+}
+label_track cascode VCAS
+
+end_cell eb_mirror
