@@ -112,7 +112,7 @@ N 0 150 160 150 {}
 N 160 150 1240 150 {}
 N 380 180 1240 180 {}
 N 0 0 1280 0 {}
-N 0 450 1280 450 {}
+N 0 450 380 450 {}
 N 200 770 200 700 {}
 N 160 800 160 850 {}
 N 160 950 160 880 {}
