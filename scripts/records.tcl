@@ -3,7 +3,6 @@
 package require fileutil
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-cd $root
 source [file join $root scripts model_fit.tcl]
 
 set config signoff/bias.toml
@@ -11,9 +10,13 @@ set work build/records
 set record doc/records.md
 set samples 300
 set jobs 3
+
+# bench, corner, the figure whose worst sample is named, and whether its worst is the greatest
 set populations {
-    {tempco tt}
-    {mc ss_cold}
+    {tempco tt drift_pct greatest}
+    {tempco ss_cold drift_pct greatest}
+    {tempco ff_hot drift_pct greatest}
+    {mc ss_cold iout_min_ua least}
 }
 
 # corner names of a configuration and of the files that it includes, in their order
@@ -48,6 +51,41 @@ proc sigma {values mean} {
     }
     return [expr {sqrt($sum / ([llength $values] - 1))}]
 }
+
+# pairs of sample and value: the worst pair, and the mean and sigma of the values
+proc population_summary {pairs direction} {
+    if {[llength $pairs] == 0} {
+        error "no samples"
+    }
+    if {$direction ni {greatest least}} {
+        error "unknown direction $direction"
+    }
+    set values {}
+    set worst {}
+    foreach pair $pairs {
+        lassign $pair sample value
+        if {![string is double -strict $value]} {
+            error "sample $sample: $value is not a number"
+        }
+        lappend values $value
+        if {$worst eq "" ||
+                ($direction eq "greatest" && $value > [lindex $worst 1]) ||
+                ($direction eq "least" && $value < [lindex $worst 1])} {
+            set worst $pair
+        }
+    }
+    set total 0.0
+    foreach value $values {
+        set total [expr {$total + $value}]
+    }
+    set mean [expr {$total / [llength $values]}]
+    return [list {*}$worst $mean [sigma $values $mean]]
+}
+
+if {[info script] ne $::argv0} {
+    return
+}
+cd $root
 
 set started [clock seconds]
 set lines {}
@@ -120,9 +158,9 @@ if {$sweep_notes ne ""} {
 # b. mismatch populations
 
 lappend lines "## Mismatch populations of the transistors" "" \
-    "The model has no mismatch, so the mismatch populations are run on the transistors (eb_core extracted, the other cells schematics), $samples samples each with signoff's fixed seeds. Each figure that the bench prints is summarised over the samples that printed it; a sample fails where its run printed none of the bench's figures or signoff's run log of it holds an error." ""
+    "The model has no mismatch, so the mismatch populations are run on the transistors (eb_core and eb_mirror extracted, the other cells schematics), $samples samples each with signoff's fixed seeds. Each figure that the bench prints is summarised over the samples that printed it; a sample fails where its run printed none of the bench's figures or signoff's run log of it holds an error." ""
 foreach population $populations {
-    lassign $population bench corner
+    lassign $population bench corner main direction
     set out [file join $work ${bench}_$corner]
     set command "signoff sim $config $bench --corner $corner --samples $samples -j $jobs --out $out"
     set begun [clock seconds]
@@ -130,6 +168,7 @@ foreach population $populations {
     set minutes [expr {([clock seconds] - $begun) / 60.0}]
     lappend lines "### $bench at $corner" "" "\`$command\`: exit $code, [format %.1f $minutes] min." ""
     set values {}
+    set mains {}
     set failed {}
     set runs [lsort -dictionary [glob -nocomplain -directory [file join $out spec $bench] -type d "${corner}_sample_*"]]
     foreach run $runs {
@@ -141,6 +180,10 @@ foreach population $populations {
                     continue
                 }
                 dict lappend values $name $number
+                if {$name eq $main} {
+                    regexp {_sample_(\d+)$} $run -> sample
+                    lappend mains [list $sample $number]
+                }
                 incr found
             }
         }
@@ -149,6 +192,13 @@ foreach population $populations {
         }
     }
     lappend lines "[llength $runs] sample runs, [llength $failed] failed[expr {$failed eq {} ? {} : ": [join $failed {, }]"}]." ""
+    if {[catch {population_summary $mains $direction} summary]} {
+        lappend lines "$main: $summary." ""
+    } else {
+        lassign $summary sample worst mean spread
+        lappend lines [format "%s: worst %.4g in sample %s (%s), mean %.4g, sigma %.4g over %d samples." \
+            $main $worst $sample [file join $out spec $bench ${corner}_sample_$sample] $mean $spread [llength $mains]] ""
+    }
     lappend lines "| Figure | Samples | Least | Greatest | Mean | Sigma |" "|---|---|---|---|---|---|"
     dict for {name list} $values {
         set sum 0.0
@@ -168,6 +218,8 @@ foreach population $populations {
     lappend lines "```" ""
 }
 
+lappend lines "## Cause of the drift tail" "" \
+    "The drift of a mismatch sample is worst at -40 C, and its tail is set by the split between the two sides of the core pair. At ss, -40 C the 1x diode carries about 60 nA of a branch of 0.86 uA, so a split of 1% of the branch moves the diode current by about 14% and the PTAT part with it. The two worst samples of \`signoff sim signoff/bias.toml tempco --corner ss_cold --samples 300\` on the core of single 12.5/20 fingers (samples 101 and 33, 4.30% and 2.99%) were measured and rerun on the nominal circuit with one error at a time. Their core pairs were split by 1.16% and 1.39%, which alone gave 2.84% and 3.12% against 2.08% nominal. The OTA offset of sample 101 (2.85 mV) alone gave 1.87%, its R2a to R2b error (0.38%) 2.12%, and the pnp mismatch of the kit is under 0.1 mV. The offset compounds the split, so that all three together gave 4.12%. Each finger of the core pair is now a stack of two 25/20 devices, four times the area at the same W/L, which halves the split (doc/failures.md has the runs)." ""
 lappend lines "Whole run: [format %.1f [expr {([clock seconds] - $started) / 60.0}]] min."
 fileutil::writeFile $record "[join $lines \n]\n"
 puts "wrote $record"
