@@ -1,5 +1,5 @@
 * model_mirror: eb_mirror's outputs into 0.5 V against a copy of the core device MP1
-* The copy (four pfet_01v8_lvt fingers of W=12.5 L=20, as MP1[3:0] of eb_core) has its drain
+* The copy (four stacks of two pfet_01v8_lvt of W=25 L=20, as MP1U[3:0] over MP1[3:0] of eb_core) has its drain
 * held at the core's VA and shares VG with eb_mirror; VG is swept and each current read where
 * the copy carries the core's branch current. scripts/model.tcl writes model_mirror_point.spice
 * with the temperature tpoint, VA (va) and the branch current (ib), from the diode and resistor
@@ -18,13 +18,21 @@ votail otail 0 0.5
 vocmpb ocmpb 0 0.5
 vocmpv ocmpv 0 0.5
 
-xmp1[3] d vg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=12.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xmp1u[3] m vg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=25 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xmp1[2] d vg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=12.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xmp1[3] d vg m vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=25 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xmp1[1] d vg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=12.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xmp1u[2] m vg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=25 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xmp1[0] d vg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=12.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xmp1[2] d vg m vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=25 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmp1u[1] m vg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=25 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmp1[1] d vg m vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=25 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmp1u[0] m vg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=25 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmp1[0] d vg m vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=25 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 vd d 0 {va}
 
