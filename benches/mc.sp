@@ -10,11 +10,12 @@ xdut vdd 0 ibias0 ibias1 ibias2 ibias3 atest sel0 sel1 sel2 sel3 sel4 ok eb_anal
 .include outputs.spice
 .include taps_off.spice
 
-* r1 again, three units at 1 uA, for its value at this corner and temperature
+* r1 again, three units and the 14 um piece at 1 uA, for its value at this corner and temperature
 ir1 0 rr0 dc 1u
 xr1a rr0 rr1 0 res_xhigh_po_tc w=1.41 l=116.25
 xr1b rr1 rr2 0 res_xhigh_po_tc w=1.41 l=116.25
-xr1c rr2 0 0 res_xhigh_po_tc w=1.41 l=116.25
+xr1c rr2 rr3 0 res_xhigh_po_tc w=1.41 l=116.25
+xr1d rr3 0 0 res_xhigh_po_tc w=1.41 l=14
 bvt vt 0 v = 8.617333e-5 * (temper + 273.15)
 
 .save i(vl0) i(vl1) i(vl2) i(vl3) v(okb) v(xdut.xcore.va) v(xdut.xcore.vb) v(xdut.xcore.vref)

@@ -1,11 +1,12 @@
-* model_res: R1 (three units) and R2 (four units) of eb_core, res_xhigh_po_tc W=1.41 L=116.25
+* model_res: R1 (three units and a 14 um piece) and R2 (four units) of eb_core, res_xhigh_po_tc W=1.41 L=116.25
 * with its body at VSS, each at about its voltage in the core; scripts/model.tcl fits R0,
 * tc1 and tc2 of each from the printed values
 
 vr1 r1top 0 0.054
 xr11 rc1 r1top 0 res_xhigh_po_tc W=1.41 L=116.25 mult=1 m=1
 xr12 rc2 rc1 0 res_xhigh_po_tc W=1.41 L=116.25 mult=1 m=1
-xr13 0 rc2 0 res_xhigh_po_tc W=1.41 L=116.25 mult=1 m=1
+xr13 rc3 rc2 0 res_xhigh_po_tc W=1.41 L=116.25 mult=1 m=1
+xr14 0 rc3 0 res_xhigh_po_tc W=1.41 L=14 mult=1 m=1
 
 vr2 r2top 0 0.6
 xr2a1 ra1 r2top 0 res_xhigh_po_tc W=1.41 L=116.25 mult=1 m=1

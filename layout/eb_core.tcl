@@ -24,7 +24,7 @@ channel core 121.0 {VDD VG SC PS VA VB}
 channel ota 75.0 {VDD VSS VA VB Q8 O1 VGO TAIL ITAIL}
 channel start 56.0 {VDD VSS VG VREF SOD SO SC ST VA VGO INJ SON PS PSN PRESENT}
 channel long 33.0 {VDD SO PS VSS}
-channel res_bottom 6.5 {RA1 RA3 RB1 RB3 RC1 Q8 VSS}
+channel res_bottom 6.5 {RA1 RA3 RB1 RB3 RC1 Q8 VSS RC3}
 
 # core pair and its copies: each unit finger a stack of two devices, the upper
 # row on VDD and the lower row on the drains, in columns with dummies at both ends
@@ -67,7 +67,7 @@ set res_end 59.1225
 set res_ring 12.61
 set res_units {D A1 B1 C1 A2 B2 C2 B3 A3 C3 B4 A4 D}
 array set res_top {D VSS A1 VA A2 RA2 A3 RA2 A4 VSS B1 VB B2 RB2 B3 RB2 B4 VSS C1 VB C2 RC2 C3 RC2}
-array set res_bottom {D VSS A1 RA1 A2 RA1 A3 RA3 A4 RA3 B1 RB1 B2 RB1 B3 RB3 B4 RB3 C1 RC1 C2 RC1 C3 Q8}
+array set res_bottom {D VSS A1 RA1 A2 RA1 A3 RA3 A4 RA3 B1 RB1 B2 RB1 B3 RB3 B4 RB3 C1 RC1 C2 RC1 C3 RC3}
 device R2 sky130_fd_pr__res_xhigh_po_1p41 $res_x $res_y w 1.41 l 116.25 nx 13 guard 1
 set k 0
 foreach unit $res_units {
@@ -80,6 +80,21 @@ set x [expr {$res_x - $res_ring}]
 set y [expr {$res_y - $res_end + 4.0}]
 mcon $x $y
 riser $x $y res_bottom VSS
+
+# the rest of R1, a 14 um piece of the same width lying under the core's channels,
+# which sets the ratio between whole units
+set r14_x 45.0
+set r14_y 14.0
+set r14_end 7.9975
+device R14 sky130_fd_pr__res_xhigh_po_1p41 $r14_x $r14_y w 1.41 l 14 nx 1 guard 1
+select cell R14
+rotate 90
+centre R14 $r14_x $r14_y
+riser [expr {$r14_x - $r14_end}] $r14_y res_bottom RC3
+riser [expr {$r14_x + $r14_end}] $r14_y res_bottom Q8
+set x [expr {$r14_x - $r14_end - 1.6475}]
+mcon $x $r14_y
+riser $x $r14_y res_bottom VSS
 
 # Q1 in the centre of the eight Q8 units, in a ring of sixteen dummies
 set q_x 34.5
