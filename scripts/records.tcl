@@ -106,10 +106,14 @@ foreach corner [corner_names $config] {
     set params_file [file join $out spec model $corner model_params.spice]
     set err_pct "none"
     regexp {err_pct=([^,\s]+)} $output -> err_pct
-    if {$code || ![file exists $params_file]} {
+    if {![file exists $params_file]} {
         lappend lines "| $corner | failed | | | | $err_pct |"
-        lappend sweep_notes "- $corner: the bench model failed (exit $code): [lindex [split [string trim $output] \n] end]"
+        lappend sweep_notes "- $corner: the bench model left no fit (exit $code): [lindex [split [string trim $output] \n] end]"
         continue
+    }
+    if {$code} {
+        set missed [lsearch -all -inline -glob [split $output \n] "row *"]
+        lappend sweep_notes "- $corner: signoff sim exited $code: [join $missed {; }]"
     }
     set folder [file join $work sweep_$corner]
     file mkdir $folder

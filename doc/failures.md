@@ -57,3 +57,27 @@ The block simulation of the mirror ratio first held VG with a feedback loop that
 ## Sequencer flow stuck on one spacing error
 
 At CORE_UTILIZATION = 35 the stock flow's detailed router spent 20 iterations (60 to 80 s) on one met3 spacing error between VSS and the pin of done. At 30 the router is clean after 3 iterations (7 s), so the flow uses 30.
+
+## Drift tail under mismatch: the split of the core pair
+
+Over 300 mismatch samples of tempco at ss_cold (`signoff sim signoff/bias.toml tempco --corner ss_cold --samples 300 -j 3`, core of single 12.5/20 fingers) the drift spread from 1.66 to 4.30%, mean 2.26% and sigma 0.26%, with sample 101 at 4.30% and sample 33 at 2.99%. Both samples were rerun from signoff's own decks and seeds with zero-volt probes in a copy of the extracted core, which leaves the random draws in place. Sample 101 had its core pair split by 1.16% (MP2 over MP1), an OTA offset of 2.85 mV and R2b 0.38% above R2a, and its 1x diode carried 21 nA at -40 C against 60 nA nominal. Sample 33 had a split of 1.39%, an offset of -0.55 mV and R2b 0.15% under R2a. Each error was then put alone into the nominal circuit, the split as a gate offset on MP2 (0.92 and 1.10 mV, from the pair's gm/ID of 12.7 per V at 27 C and 15.4 per V at -40 C), the offset as a source at the OTA input and the R2 error as a longer R2b. Against 2.08% nominal, the split alone gave 2.84% (sample 101) and 3.12% (sample 33), the offset alone 1.87%, the R2 error alone 2.12% and 2.07%, and all three together 4.12% and 2.99%, which reproduces the common move of the samples' outputs. The kit's pnp mismatch (0.22% of IS a unit) is worth under 0.1 mV. The split dominates, and the offset compounds it once the diode current at -40 C is small: the split of sample 101 halved with its full offset gave 2.49%, the offset halved with the full split 3.35%. The pair works at moderate inversion, and the kit's pfet_01v8_lvt ends at L = 20 um, so only more area at the same W/L halves the split.
+
+## Drift tail, attempt 1: stacked core pair
+
+Each unit finger of the core pair and its copies became a stack of two 25/20 devices, four times the area at the same W/L, drawn as two rows in the same columns. With the OTA tail at 0.25 uA the larger gate took the loop about 30 us longer to settle after the start-up, and the outputs were still 0.7% off their final value in tempco's window at 50 to 60 us, so the tail now takes the whole 0.5 uA copy. With the mirror schematic of that time, 300 samples at ss_cold spread from 1.68 to 2.69%, mean 2.22% and sigma 0.17%, at a nominal drift of 2.07% (`signoff sim signoff/bias.toml tempco --corner ss_cold --samples 300 -j 3`).
+
+## Mirror units of 7.5/12 against the stacked core
+
+The first drawn mirror built every output from four 7.5/12 units, the W/L of the old copies. Its outputs came out 3.8% under a copy of the stacked core's side at ss_cold (bench mirror_ratio), and the nominal drift at ss_cold rose to 2.47% (bench tempco), because the ratio of narrow units to the stack falls by 0.2% at -40 C where a 30/12 device rises by 0.2%. Units of the core's own 25/20 device, two to an output, follow the old 30/12 within 0.01% at ss, -40 C, and gave 1.16%, 2.11% and 1.55% at tt, ss_cold and ff_hot.
+
+## Drift tail, attempt 2: stacked core with the drawn mirror
+
+With the drawn mirror of 25/20 units, 300 samples at ss_cold spread from 1.78 to 2.78%, mean 2.20% and sigma 0.14% (`signoff sim signoff/bias.toml tempco --corner ss_cold --samples 300 -j 3`), so one sample stayed over 2.7%. That sample (24) had its stacked pair split by 1.03% at 27 C, about three sigma of the new pair, an offset of 0.43 mV and no R2 error, and its outputs spread by 0.3% at -40 C. The stacked pair and its copies also lift the hot end of the bow by about 1% at every corner (nominal -2.11% at -40 C and +0.96% at 85 C at ss_cold), so the cold end at ss_cold binds while the hot end has room.
+
+## Model agreement with the stacked core
+
+The bench model misses its 1% row at every corner (1.07% at ff_hot to 1.44% at ss_cold, at 85 C) on the stacked core with the 25/20 mirror units (`signoff sim signoff/bias.toml model -j 3`). The model holds the mirror ratio at its 27 C value, and the ratio of the 25/20 outputs to the stacked core's side now rises by 0.14 to 0.20% at -45 C and by 0.7 to 0.9% at 90 C (bench model_mirror), where single devices on both sides kept it within 0.1%. About a third of the error at ss_cold is the loop still settling at 85 C in the 50 to 60 us window of the transistor deck (0.43% from its value at 200 us). Stacked output units would follow the core within 0.3% but move the nominal drift at ss_cold up by about 0.4%, so the outputs stay single 25/20 devices and the model needs the ratio's own temperature dependence.
+
+## Drift tail, attempt 3: R1 4% longer
+
+R1 became three units and a 14 um piece of the same width, 4% longer, which tilts the bow back by the lift of the stacked pair. The nominal drift is 0.97% at tt, 1.92% at ss_cold and 1.77% at ff_hot (bench tempco), against 1.40%, 2.08% and 2.44% for the core of single fingers. Over 300 samples (`make records`) the worst drift is 1.41% at tt, 2.44% at ss_cold and 2.12% at ff_hot, so every sample is within 2.7%, and sample 24 of ss_cold, the worst of attempt 2, moved from 2.78% to 2.44%.
