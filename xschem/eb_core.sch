@@ -10,9 +10,9 @@ T {each finger a stack of two 25/20 devices,
 that sets the drift tail at ss, -40 C} 620 100 0 0 0.25 0.25 {}
 T {r2a and r2b are 4 units each and r1 is 3 and
 a 14 um piece, in one unit of 164 um2, with
-the ratio set for equal drift at -40 and 85 C} 860 255 0 0 0.25 0.25 {}
+the ratio set for equal drift at -40 and 85 C} 920 255 0 0 0.25 0.25 {}
 T {diodes 1:8, with q1 in the
-centre of the 3x3 array} 860 405 0 0 0.25 0.25 {}
+centre of the 3x3 array} 920 405 0 0 0.25 0.25 {}
 T {ota} 1490 -90 0 0 0.45 0.45 {}
 T {load w/l is above half that of the tail copy, so
 vgo can rise at any overdrive, and the load has
@@ -59,7 +59,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 500 490 0 0 {name=R2B4 W=1.41 L=116.25 model=r
 C {sky130_fd_pr/res_xhigh_po.sym} 700 280 0 0 {name=R11 W=1.41 L=116.25 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po.sym} 700 350 0 0 {name=R12 W=1.41 L=116.25 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po.sym} 700 420 0 0 {name=R13 W=1.41 L=116.25 model=res_xhigh_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po.sym} 760 420 0 0 {name=R14 W=1.41 L=14 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 820 420 0 0 {name=R14 W=1.41 L=14 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pnp_05v5.sym} 780 560 0 0 {name=Q8A model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 945 560 0 0 {name=Q8B model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 1110 560 0 0 {name=Q8C model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
@@ -202,11 +202,11 @@ N 680 420 650 420 {}
 N 650 280 650 760 {}
 N 700 450 720 450 {}
 N 720 450 720 370 {}
-N 720 370 760 370 {}
-N 760 370 760 390 {}
-N 760 450 760 500 {}
-N 730 500 760 500 {}
-N 760 500 1295 500 {}
+N 720 370 820 370 {}
+N 820 370 820 390 {}
+N 820 450 820 500 {}
+N 730 500 820 500 {}
+N 820 500 1295 500 {}
 N 800 500 800 530 {}
 N 965 500 965 530 {}
 N 1130 500 1130 530 {}
@@ -379,5 +379,5 @@ C {devices/lab_wire.sym} 500 105 0 0 {name=l54 lab=MB}
 C {devices/lab_wire.sym} 510 1055 0 0 {name=l55 lab=MSC}
 C {devices/lab_pin.sym} 1570 1060 0 1 {name=l56 lab=MPS}
 C {devices/lab_pin.sym} 470 1100 0 0 {name=l57 lab=VG}
-C {devices/lab_pin.sym} 740 420 0 0 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 800 420 0 0 {name=l58 lab=VSS}
 C {devices/lab_wire.sym} 720 410 0 0 {name=l59 lab=RC3 hide_texts=true}
