@@ -17,7 +17,7 @@ EXTRACTED := build/sim/eb_core_extracted.spice build/sim/eb_cmp_extracted.spice
 all: netlists
 	signoff sim signoff/bias.toml top --corner tt
 
-netlists: $(SCHEMATICS) $(SIMNETS) $(SEQ) $(EXTRACTED) build/extracted/eb_mux.spice
+netlists: $(SCHEMATICS) $(SIMNETS) $(SEQ) $(EXTRACTED) build/extracted/eb_mirror.spice build/extracted/eb_mux.spice
 
 # xschem exits 1 with no netlist where HOME has no .xschem
 build/xschem/%.spice: xschem/%.sch
@@ -89,7 +89,7 @@ crossings: netlists
 # drawn blocks: Magic writes build/layout, and a failed script leaves no GDS
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-DRAWN := eb_core eb_cmp eb_mux
+DRAWN := eb_core eb_mirror eb_cmp eb_mux
 
 .PHONY: layout
 layout: $(DRAWN:%=build/layout/%.gds)
