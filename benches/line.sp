@@ -15,16 +15,17 @@ set points_off = 0
 foreach s 1.6 1.8 1.98
   alterparam vsup = $s
   reset
-  tran 0.2u 60u
-  meas tran i0 avg i(vl0) from=50u to=60u
-  meas tran i1 avg i(vl1) from=50u to=60u
-  meas tran i2 avg i(vl2) from=50u to=60u
-  meas tran i3 avg i(vl3) from=50u to=60u
-  meas tran va avg v(xdut.xcore.va) from=50u to=60u
-  meas tran vref avg v(xdut.xcore.vref) from=50u to=60u
-  meas tran vinj avg v(xdut.xcore.inj) from=50u to=60u
-  meas tran vg avg v(xdut.vg) from=50u to=60u
-  meas tran vsupply avg v(vdd) from=50u to=60u
+  * read late: at 85 C the loop of the stacked core pair is still 0.5% off at 50 us
+  tran 0.2u 150u
+  meas tran i0 avg i(vl0) from=140u to=150u
+  meas tran i1 avg i(vl1) from=140u to=150u
+  meas tran i2 avg i(vl2) from=140u to=150u
+  meas tran i3 avg i(vl3) from=140u to=150u
+  meas tran va avg v(xdut.xcore.va) from=140u to=150u
+  meas tran vref avg v(xdut.xcore.vref) from=140u to=150u
+  meas tran vinj avg v(xdut.xcore.inj) from=140u to=150u
+  meas tran vg avg v(xdut.vg) from=140u to=150u
+  meas tran vsupply avg v(vdd) from=140u to=150u
   * a false state shows as va under the release level, the injector on or the ota at a rail
   let ok = (va - vref gt 0.005) & (vinj lt 0.1) & (vg gt 0.1) & (vg lt vsupply - 0.1) & (i0 gt 0.3u) & (i1 gt 0.3u) & (i2 gt 0.3u) & (i3 gt 0.3u)
   if ok = 0

@@ -7,7 +7,8 @@
 //     VBE(I, T) = n VT ln(I / Is(T) + 1)
 //     Is(T)     = Is0 (T/T0)^(xti/n) exp(eg / (n VT) (T/T0 - 1))
 //     R(T)      = R0 (1 + tc1 dT + tc2 dT^2),  dT = T - T0
-//     Iout(T)   = m I(T)                                 m, the output mirror's ratio
+//     Iout(T)   = M(T) I(T)                              M, the output mirror's ratio
+//     M(T)      = m (1 + m_tc1 dT + m_tc2 dT^2)
 // Iout is sourced out of pin out, through the load, back into pin ref; T is $temperature.
 // Every parameter is fitted by scripts/model.tcl from block simulations of one pnp unit,
 // of R1 and R2, and of the output mirror against a copy of the core device; the defaults
@@ -42,9 +43,11 @@ module eb_bias(out, ref);
     parameter real r2_tc1 = -2.5e-3;
     parameter real r2_tc2 = 2.7e-6;
 
-    // output mirror, an output's current over the core device's: a constant, since its
-    // move over temperature (0.21% at most from -45 to 90 C, at ff_cold_rhigh) is not needed
+    // output mirror, an output's current over the core device's; the single 25/20 outputs
+    // against the stacked core device move by up to 0.9% from 27 to 90 C
     parameter real m = 1.0 from (0:inf);
+    parameter real m_tc1 = 0.0;                      // 1/K
+    parameter real m_tc2 = 0.0;                      // 1/K^2
 
     real t, t0, dt, vt, is_t, r1_t, r2_t, i_d, vbe, i_core, i_out;
 
@@ -61,7 +64,7 @@ module eb_bias(out, ref);
         i_d = n * vt * ln(`N) / r1_t;
         vbe = n * vt * ln(i_d / is_t + 1.0);
         i_core = i_d + vbe / r2_t;
-        i_out = m * i_core;
+        i_out = m * (1.0 + m_tc1 * dt + m_tc2 * dt * dt) * i_core;
 
         I(ref, out) <+ i_out;
     end

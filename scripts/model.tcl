@@ -124,6 +124,8 @@ if {[catch {
     dict set params r2_tc1 $r2_tc1
     dict set params r2_tc2 $r2_tc2
     dict set params m 1.0
+    dict set params m_tc1 0.0
+    dict set params m_tc2 0.0
 } message]} {
     fail "fit of the diode and resistors: $message"
 }
@@ -154,22 +156,18 @@ foreach temp $block_temps {
     }
     lappend mirror [list $temp [expr {$sum / 4.0 / $icore}]]
 }
-# the model's ratio is the one at tnom; its move over the block temperatures is printed
-set m {}
-foreach point $mirror {
-    lassign $point temp ratio
-    if {$temp == $tnom} {
-        set m $ratio
-    }
+# the ratio and its move over temperature, quadratic through the three block temperatures
+if {[catch {model_fit_tc $mirror $tnom} fit]} {
+    fail "fit of the mirror ratio: $fit"
 }
-if {$m eq ""} {
-    fail "no mirror ratio at $tnom C"
-}
+lassign $fit m m_tc1 m_tc2
 set m_move 0.0
 foreach point $mirror {
     set m_move [expr {max($m_move, 100.0 * abs([lindex $point 1] / $m - 1.0))}]
 }
 dict set params m $m
+dict set params m_tc1 $m_tc1
+dict set params m_tc2 $m_tc2
 
 set card [model_card ebm $params]
 fileutil::writeFile [file join $dir model_params.spice] "* eb_bias fitted at corner $corner by scripts/model.tcl\n$card\n"

@@ -9,7 +9,7 @@ set model_kelvin 273.15
 # the design's ratio of Q8's emitter area to Q1's
 set model_ratio 8.0
 # the parameters of eb_bias.va that the bench fits, in the order of its .model card
-set model_names {tnom is0 n xti eg r1 r1_tc1 r1_tc2 r2 r2_tc1 r2_tc2 m}
+set model_names {tnom is0 n xti eg r1 r1_tc1 r1_tc2 r2 r2_tc1 r2_tc2 m m_tc1 m_tc2}
 
 # signoff's own ngspice settings, for a deck that a script runs itself, with the compiled
 # model where one is given
@@ -222,7 +222,8 @@ proc model_point {params temp_c} {
     set i_d [expr {$n * $vt * log($model_ratio) / $r1_t}]
     set vbe [expr {$n * $vt * log($i_d / $is_t + 1.0)}]
     set i_core [expr {$i_d + $vbe / $r2_t}]
-    return [dict create i_d $i_d vbe $vbe i_core $i_core i_out [expr {$m * $i_core}]]
+    set ratio [expr {$m * (1.0 + $m_tc1 * $dt + $m_tc2 * $dt * $dt)}]
+    return [dict create i_d $i_d vbe $vbe i_core $i_core i_out [expr {$ratio * $i_core}]]
 }
 
 proc model_current {params temp_c} {

@@ -12,7 +12,7 @@ proc near {value expected tolerance} {
 
 # typical parameters of the kind that the bench fits
 set known [dict create tnom 27.0 is0 5.7e-18 n 1.015 xti 5.67 eg 1.108 \
-    r1 512.7e3 r1_tc1 -2.47e-3 r1_tc2 2.70e-6 r2 683.7e3 r2_tc1 -2.47e-3 r2_tc2 2.70e-6 m 0.9908]
+    r1 512.7e3 r1_tc1 -2.47e-3 r1_tc2 2.70e-6 r2 683.7e3 r2_tc1 -2.47e-3 r2_tc2 2.70e-6 m 0.9908 m_tc1 1.1e-4 m_tc2 4.0e-7]
 
 # VBE of the model's diode law, as the diode bench would print it
 proc synthetic_vbe {params temp current} {
@@ -97,6 +97,13 @@ test equations "the branch current is VT ln 8 n / R1 plus VBE / R2, times m" -bo
         [near [dict get $point i_out] [expr {0.9908 * [dict get $point i_core]}] 1e-12] \
         [near [dict get $point vbe] [expr {[synthetic_vbe $known 27.0 $i_d]}] 1e-9]
 } -result {1 1 1 1}
+
+test equations-ratio "the mirror ratio moves with temperature as m (1 + m_tc1 dT + m_tc2 dT^2)" -body {
+    set point [model_point $known 90.0]
+    set ratio [expr {0.9908 * (1.0 + 1.1e-4 * 63.0 + 4.0e-7 * 63.0 * 63.0)}]
+    list [near [dict get $point i_out] [expr {$ratio * [dict get $point i_core]}] 1e-12] \
+        [expr {[dict get $point i_out] > 1.008 * 0.9908 * [dict get $point i_core]}]
+} -result {1 1}
 
 # the comparison
 

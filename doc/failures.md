@@ -101,3 +101,7 @@ The bench model misses its 1% row at every corner (1.07% at ff_hot to 1.44% at s
 ## Drift tail, attempt 3: R1 4% longer
 
 R1 became three units and a 14 um piece of the same width, 4% longer, which tilts the bow back by the lift of the stacked pair. The nominal drift is 0.97% at tt, 1.92% at ss_cold and 1.77% at ff_hot (bench tempco), against 1.40%, 2.08% and 2.44% for the core of single fingers. Over 300 samples (`make records`) the worst drift is 1.41% at tt, 2.44% at ss_cold and 2.12% at ff_hot, so every sample is within 2.7%, and sample 24 of ss_cold, the worst of attempt 2, moved from 2.78% to 2.44%.
+
+## Drift and model read before the stacked core had settled
+
+With the stacked core pair on VG, the loop settles slowly at 85 C: at 50 to 60 us after the 10 us ramp, the window of tempco, line and the model's transistor deck, the outputs still stood 0.23% (ff_hot) to 0.49% (ss_cold) over their value at 400 us, with VB 1.1 mV over VA against 0.3 mV settled; by 140 us they were within 0.0001% (a deck reading IBIAS0 in three windows at -40, 27 and 85 C at the four corners). So the 85 C points of tempco read high, and the model, which keeps its mirror ratio fixed, missed its 1% row at 85 C (0.46 to 0.66% once the ratio's slope was in the model). The three benches now run to 150 us and read from 140 us, and the model takes the mirror ratio's own temperature coefficients (m_tc1, m_tc2, fitted through the three block temperatures like the resistors). model_agreement is 0.25 to 0.29% and the nominal drift 0.96%, 1.88%, 1.98% and 1.82% at tt, ss_cold, ff_hot and ff_cold_rhigh (`signoff sim signoff/bias.toml tempco line model --samples 0`).
