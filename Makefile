@@ -55,7 +55,7 @@ build/model/eb_bias.osdi: models/eb_bias.va
 	openvaf $< -o $@
 
 # runs too long for CI: the model's fine sweep at every corner and mismatch populations of
-# the transistors, into doc/records.md
+# the transistors, into doc/records.md, on RECORDS_JOBS cores (3 by default)
 .PHONY: records
 records: netlists layout build/model/eb_bias.osdi
 	tclsh scripts/records.tcl

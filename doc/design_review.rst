@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation. A second reading of the plan added the cases SR1 to SR3, and the first simulations added N1 and N2. The first cut was then read as netlists and run at cases outside its three corners (R1 to R6), and the revised plan was read once more (R7 to R9). Closing those cases added N3 and N4, and the verification of the sequencer added N5. Each row gives the failing case, its severity, the fix, and the run or test that covers it. A run named BENCH is ``signoff run signoff/bias.toml``, which runs that bench at every corner its rows name; the rows are in signoff/bias.toml.
+The plan was reviewed before any circuit existed, by reading and hand calculation. A second reading of the plan added the cases SR1 to SR3, and the first simulations added N1 and N2. The first cut was then read as netlists and run at cases outside its three corners (R1 to R6), and the revised plan was read once more (R7 to R9). Closing those cases added N3 and N4, and the verification of the sequencer added N5. The circuit with its core drawn and its model was then run at cases outside its locked rows (R10 to R12). Each row gives the failing case, its severity, the fix, and the run or test that covers it. A run named BENCH is ``signoff run signoff/bias.toml``, which runs that bench at every corner its rows name; the rows are in signoff/bias.toml.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,18 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The whole-circuit benches simulate the sequencer as synth/eb_seq.tcl synthesises it, with TEST_OK driven by a bare flop into the 1 pF of the bench top, while the rows flow_violations, flow_setup and flow_hold judge the netlist that the stock flow synthesises, buffers and routes from the same RTL. The routed netlist is never simulated, and the two netlists are not compared.
      - None in this step. Both come from rtl/eb_seq.sv, and seq runs the bench and the reset test on the netlist of synth/eb_seq.tcl.
      - seq on the RTL and on the gate netlist of synth/eb_seq.tcl; flow on the stock flow's own netlist
+   * - R10
+     - high
+     - After a 1 ms ramp, a supply dip to 0.9 or 1.0 V took the outputs to 7 to 51% of their final value while the buffered BIAS_OK stayed at the supply rail. The runs of the dip showed that the comparator keeps its bias there (at ss_cold and 1.0 V its bias node sits at 0.67 V against 0.68 V before the dip). The outputs fall at their steering switches in eb_mux, whose gates lose their drive as the supply sags, while the replica reaches RREP through no switch and keeps its full current.
+     - The replica passes through a copy of an output's steering switch (MS1 and MS2, the sizes of eb_mux's output gates), so the comparator sees the current that the outputs deliver. Where the bias itself is lost (below about 0.8 V at ss_cold), the bias-present gate, which takes no bias from the mirror, pulls BIAS_OK down.
+     - dip at every corner, a dip to 0.9 V for 50 us and to 1.0 V for 1 ms (rows ok_in_dip and ok_in_long_dip, at most 5 us of BIAS_OK high while an output is under 60%); the planted fault replica_switch; okthr, ok_off and startup at every corner
+   * - R11
+     - high
+     - R11_CASE
+     - R11_FIX
+     - R11_COVER
+   * - R12
+     - low
+     - scripts/crossings.tcl wrote its own configuration of the crossings, ran ``signoff sim`` and read the printed rows back with its own TOML reader, so it repeated the tool and could misread it.
+     - signoff/crossings.toml includes signoff/bias.toml and adds the eleven crossings that it does not hold as corners. ``make crossings`` runs ``signoff sim`` on it and keeps the tool's printed output as doc/crossings.md. The script, its tests and their cases are gone.
+     - ``make crossings`` (doc/crossings.md)

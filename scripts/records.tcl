@@ -9,7 +9,7 @@ set config signoff/bias.toml
 set work build/records
 set record doc/records.md
 set samples 300
-set jobs 3
+set jobs [expr {[info exists env(RECORDS_JOBS)] ? $env(RECORDS_JOBS) : 3}]
 
 # bench, corner, the figure whose worst sample is named, and whether its worst is the greatest
 set populations {
@@ -162,7 +162,7 @@ if {$sweep_notes ne ""} {
 # b. mismatch populations
 
 lappend lines "## Mismatch populations of the transistors" "" \
-    "The model has no mismatch, so the mismatch populations are run on the transistors (eb_core and eb_mirror extracted, the other cells schematics), $samples samples each with signoff's fixed seeds. Each figure that the bench prints is summarised over the samples that printed it; a sample fails where its run printed none of the bench's figures or signoff's run log of it holds an error." ""
+    "The model has no mismatch, so the mismatch populations are run on the transistors (eb_core, eb_mirror, eb_cmp and eb_mux extracted, eb_ptat as its schematic), $samples samples each with signoff's fixed seeds. Each figure that the bench prints is summarised over the samples that printed it; a sample fails where its run printed none of the bench's figures or signoff's run log of it holds an error." ""
 foreach population $populations {
     lassign $population bench corner main direction
     set out [file join $work ${bench}_$corner]
