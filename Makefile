@@ -138,3 +138,19 @@ flow:
 
 clean:
 	rm -rf build
+
+# the whole circuit with eb_mirror, eb_cmp and eb_mux as their schematics (build/sim), the core
+# still extracted: the benches that drawing can move, against the same benches in make check;
+# outside CI, and the configuration is written from signoff/bias.toml each time
+.PHONY: schematics
+schematics: netlists layout build/schematics.toml
+	signoff sim build/schematics.toml op tempco line startup okthr --samples 0 \
+		--corner tt,ss_cold,ff_hot,ff_cold_rhigh -j $(CROSSING_JOBS) --out build/schematics/benches
+	signoff sim build/schematics.toml mc -j $(CROSSING_JOBS) --out build/schematics/mc
+
+build/schematics.toml: signoff/bias.toml
+	sed -e 's#^netlist = "build/extracted/\(eb_mirror\|eb_mux\)\.spice"#netlist = "build/sim/\1.spice"#' \
+	    -e 's#^netlist = "build/sim/eb_cmp_extracted\.spice"#netlist = "build/sim/eb_cmp.spice"#' \
+	    -e '/^layout = "build\/layout\/eb_\(mirror\|mux\|cmp\)\.mag"/d' $< > $@
+	@test "$$(grep -c '^netlist = "build/sim/eb_\(mirror\|cmp\|mux\)\.spice"' $@)" = 3 || \
+		{ echo "build/schematics.toml: the three drawn leaves were not all replaced"; exit 1; }
