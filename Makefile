@@ -141,12 +141,13 @@ clean:
 
 # the whole circuit with eb_mirror, eb_cmp and eb_mux as their schematics (build/sim), the core
 # still extracted: the benches that drawing can move, against the same benches in make check;
-# outside CI, and the configuration is written from signoff/bias.toml each time
+# outside CI, and the configuration is written from signoff/bias.toml each time; a missed row
+# is printed and the second run still goes, since the figures are what is wanted here
 .PHONY: schematics
 schematics: netlists layout build/schematics.toml
-	signoff sim build/schematics.toml op tempco line startup okthr --samples 0 \
+	-signoff sim build/schematics.toml op tempco line startup okthr --samples 0 \
 		--corner tt,ss_cold,ff_hot,ff_cold_rhigh -j $(CROSSING_JOBS) --out build/schematics/benches
-	signoff sim build/schematics.toml mc -j $(CROSSING_JOBS) --out build/schematics/mc
+	-signoff sim build/schematics.toml mc -j $(CROSSING_JOBS) --out build/schematics/mc
 
 build/schematics.toml: signoff/bias.toml
 	sed -e 's#^netlist = "build/extracted/\(eb_mirror\|eb_mux\)\.spice"#netlist = "build/sim/\1.spice"#' \
