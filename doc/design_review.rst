@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation. A second reading of the plan added the cases SR1 to SR3, and the first simulations added N1 and N2. The first cut was then read as netlists and run at cases outside its three corners (R1 to R6), and the revised plan was read once more (R7 to R9). Closing those cases added N3 and N4, and the verification of the sequencer added N5. The circuit with its core drawn and its model was then run at cases outside its locked rows (R10 to R12). Each row gives the failing case, its severity, the fix, and the run or test that covers it. A run named BENCH is ``signoff run signoff/bias.toml``, which runs that bench at every corner its rows name; the rows are in signoff/bias.toml.
+The plan was reviewed before any circuit existed, by reading and hand calculation. A second reading of the plan added the cases SR1 to SR3, and the first simulations added N1 and N2. The first cut was then read as netlists and run at cases outside its three corners (R1 to R6), and the revised plan was read once more (R7 to R9). Closing those cases added N3 and N4, and the verification of the sequencer added N5. The circuit with its core drawn and its model was then run at cases outside its locked rows (R10 to R12), and running the newly drawn leaves as their schematics added N6. Each row gives the failing case, its severity, the fix, and the run or test that covers it. A run named BENCH is ``signoff run signoff/bias.toml``, which runs that bench at every corner its rows name; the rows are in signoff/bias.toml.
 
 .. list-table::
    :header-rows: 1
@@ -149,11 +149,16 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - dip at every corner, a dip to 0.9 V for 50 us and to 1.0 V for 1 ms (rows ok_in_dip and ok_in_long_dip, at most 5 us of BIAS_OK high while an output is under 60%); the planted fault replica_switch; okthr, ok_off and startup at every corner
    * - R11
      - high
-     - R11_CASE
-     - R11_FIX
-     - R11_COVER
+     - 300 mismatch samples of tempco at ss_cold drifted 1.58 to 3.24%, two over the 3% row, each worst at -40 C. Rerun from signoff's own decks with one error at a time, the two worst samples showed that the split of the core pair dominates (1.16% and 1.39% alone gave 2.84% and 3.12% against 2.08% nominal), and that the OTA offset compounds it once the 1x diode carries little current (21 nA at -40 C in the worst sample, against 60 nA). R2a against R2b and the pnps weigh little.
+     - Each finger of the core pair and its copies is a stack of two 25/20 devices, four times the area at the same W/L, and the OTA tail takes the whole 0.5 uA copy so the larger gate still settles. R1 is three units and a 14 um piece, 4% longer, to re-centre the bow that the stacked pair tilts. The mirror's copies are the core's 25/20 device.
+     - ``make records``: tempco over 300 samples at tt, ss_cold and ff_hot, each population's worst sample, mean and sigma and the cause (doc/records.md); drift_samples over 30 samples at four corners
    * - R12
      - low
      - scripts/crossings.tcl wrote its own configuration of the crossings, ran ``signoff sim`` and read the printed rows back with its own TOML reader, so it repeated the tool and could misread it.
      - signoff/crossings.toml includes signoff/bias.toml and adds the eleven crossings that it does not hold as corners. ``make crossings`` runs ``signoff sim`` on it and keeps the tool's printed output as doc/crossings.md. The script, its tests and their cases are gone.
      - ``make crossings`` (doc/crossings.md)
+   * - N6
+     - medium
+     - With eb_mirror, eb_cmp and eb_mux simulated as their schematics, which lost their estimated wire loads when they were drawn, okthr at tt shows a glitch of BIAS_OK at the falling threshold (four edges, the last rise read at 74.7%), and at ff_hot BIAS_OK rises at 76.9%. The extracted comparator, whose wiring adds its own capacitance, shows two edges and rises at 78.9 to 81.2% at every corner.
+     - None in this step. The extracted blocks are what signoff/bias.toml judges, so every row is met there, but the hysteresis of the comparator depends on capacitance that its schematic no longer carries, and a change of its wiring can bring the glitch back.
+     - ``make schematics`` (okthr with the drawn leaves as schematics); okthr at every corner on the extraction (rows ok_rise, ok_fall, ok_edges)
