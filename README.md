@@ -22,97 +22,128 @@ escort-bias is a temperature-stable 1 uA bias current reference in SKY130 for th
 
 ## Results
 
-Every figure below is the worst over the corners that its row names. The whole-circuit figures come from `signoff run signoff/bias.toml`, in which eb_core is the drawn core's extracted netlist (`signoff extract`, with the restored resistor) and the other blocks are schematics with estimated wire loads. The core's own row comes from `signoff run signoff/core.toml` on the same extraction with the kit's resistor. Both runs are part of `make check`; their tables are build/signoff/bias/spec/table.md and build/signoff/core/spec/table.md, and the bench that made each figure is named. signoff's tables say "on the schematic" for every row of bias.toml, because a configuration of kind models does not know that eb_core's configured netlist is an extraction; its note "run with the configured netlist" names the netlists that were run.
+Every figure below is the worst over the corners that its row names. The whole-circuit figures come from `signoff run signoff/bias.toml`, in which eb_core, eb_mirror, eb_cmp and eb_mux are the extracted netlists of their drawn layouts (`signoff extract`, with the restored resistor in eb_core and eb_cmp) and eb_ptat is its schematic with estimated wire loads. Each drawn block's own row comes from `signoff run` on its configuration (signoff/core.toml, mirror.toml, cmp.toml and mux.toml), on the same extraction with the kit's resistor. Every run is part of `make check`, its table is build/signoff/NAME/spec/table.md, and the bench that made each figure is named. signoff's tables say "on the schematic" for every row of bias.toml, because a configuration of kind models does not know that its configured netlists are extractions. Its note "run with the configured netlist" names the netlists that were run.
 
-doc/datasheet.md is the reference manual of the IP, with its pins, electrical characteristics, curves, schematics, layout, model and tester procedure; its figures come from the same runs as the tables below.
+doc/datasheet.md is the reference manual of the IP, with its pins, electrical characteristics, curves, schematics, layouts, model and tester procedure. Its figures come from the same runs as the tables below.
 
 Corners: tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 85 C, low) and the project's own ff_cold_rhigh (ff, 1.98 V, -40 C, high), where the start-up's release comparator stood closest to its injector's threshold.
 
-| Row | Limit | Figure | Where | Netlist of eb_core | Bench |
+| Row | Limit | Figure | Where | Netlist | Bench |
 |---|---|---|---|---|---|
 | Taps read through ATEST | 5 of 5 | 5 | every corner | extracted | top |
 | TEST_OK after the sequence | high | high | every corner | extracted | top |
-| Least output | 0.6 uA | 0.848 uA | ff_cold_rhigh | extracted | op |
-| Greatest output | 1.6 uA | 1.147 uA | ff_hot | extracted | op |
-| Drift from 27 C, -40 to 85 C | 3% | 2.44% | ff_hot | extracted | tempco |
-| Drift, stretch | 1.5% | 2.44%, unmet | ff_hot | extracted | tempco |
-| Line, 1.6 to 1.98 V | 2% | 0.96% | ss_cold | extracted | line |
-| Phase margin, core loop | 45 deg | 70.8 deg | ss_cold | extracted | lstb |
-| Phase margin, core loop, core alone | 45 deg | 71.5 deg | ss_cold | extracted, kit resistor | core_loop |
+| Least output | 0.6 uA | 0.845 uA | ss_cold | extracted | op |
+| Greatest output | 1.6 uA | 1.160 uA | ff_hot | extracted | op |
+| Drift from 27 C, -40 to 85 C | 3% | 1.98% | ff_hot | extracted | tempco |
+| Drift, stretch | 1.5% | 1.98%, unmet | ff_hot | extracted | tempco |
+| Line, 1.6 to 1.98 V | 2% | 0.66% | ss_cold | extracted | line |
+| Phase margin, core loop | 45 deg | 77.6 deg | ss_cold | extracted | lstb |
+| Phase margin, core loop, core alone | 45 deg | 77.9 deg | ss_cold | extracted, kit resistor | core_loop (core.toml) |
 | Phase margin, PTAT loop | 45 deg | 79.3 deg | ff_hot | extracted | lstb |
-| Start-up at 1.6 V, 90% after the ramp | 20 us | 4.99 us | ss_cold | extracted | startup |
-| BIAS_OK at 1.6 V, from the ramp's start | 30 us | 15.2 us | ss_cold | extracted | startup |
-| BIAS_OK after outputs at 60% | 0 us or later | 0.18 us | ff_cold_rhigh | extracted | startup |
-| Start-up at 1.5 V, stretch | 20 us | 6.69 us | ss_cold | extracted | startup |
-| BIAS_OK at 1.5 V, stretch | 30 us | 16.9 us | ss_cold | extracted | startup |
-| Mismatch, every sample starts | 20 us | 5.05 us | ss_cold, 30 samples | extracted | mc |
-| Mismatch, least output | 0.6 uA | 0.818 uA | ss_cold, 30 samples | extracted | mc |
-| Mismatch, greatest output | 1.6 uA | 0.891 uA | ss_cold, 30 samples | extracted | mc |
-| Mismatch, sigma of output pair | 2% | 0.85% | ss_cold, 30 samples | extracted | mc |
-| Mismatch, sigma of output pair, 300 samples | 2% | 1.13% | ss_cold, 300 samples | extracted | mc in `make records` |
-| Supply current | 24 uA | 12.0 uA | tt | extracted | op |
-| DRC (KLayout and Magic), LVS | zero errors, match | zero, match | | drawn core | core.toml |
-| Model against the transistors, -40 to 85 C | 1% | 0.27% | ss_cold | extracted, and the model | model |
+| Start-up at 1.6 V, 90% after the ramp | 20 us | 8.94 us | ss_cold | extracted | startup |
+| BIAS_OK at 1.6 V, from the ramp's start | 30 us | 19.4 us | ss_cold | extracted | startup |
+| BIAS_OK after outputs at 60% | 0 us or later | 0.41 us | ff_cold_rhigh | extracted | startup |
+| Start-up at 1.5 V, stretch | 20 us | 11.5 us | ss_cold | extracted | startup |
+| BIAS_OK at 1.5 V, stretch | 30 us | 22.0 us | ss_cold | extracted | startup |
+| Mismatch, every sample starts | 20 us | 9.04 us | ss_cold, 30 samples | extracted | mc |
+| Mismatch, least output | 0.6 uA | 0.823 uA | ss_cold, 30 samples | extracted | mc |
+| Mismatch, greatest output | 1.6 uA | 0.868 uA | ss_cold, 30 samples | extracted | mc |
+| Mismatch, sigma of output pair | 2% | 0.57% | ss_cold, 30 samples | extracted | mc |
+| Mismatch, sigma of output pair, 300 samples | 2% | 0.65% | ss_cold, 300 samples | extracted | mc in `make records` |
+| Supply current | 24 uA | 12.2 uA | tt | extracted | op |
+| DRC (KLayout and Magic), LVS | zero errors, match | zero, match | | eb_core, eb_mirror, eb_cmp, eb_mux | core.toml, mirror.toml, cmp.toml, mux.toml |
+| Model against the transistors, -40 to 85 C | 1% | 0.29% | ff_cold_rhigh | extracted, and the model | model |
 | Sequencer bench, failed checks | 0 | 0 | no corner | none (RTL and gates in Icarus) | seq |
 | Sequencer outputs unknown after reset | 0 | 0 | no corner | none (RTL and gates in Icarus) | seq |
 | Sequencer flow, routing and DRC violations | 0 | 0 | no corner | none (stock OpenROAD flow) | flow |
 | Sequencer setup slack, 5% derate | 0 ns or more | 598.6 ns | ss, 1.6 V, -40 C Liberty | none | flow |
 | Sequencer hold slack, 5% derate | 0 ns or more | 0.208 ns | ff, 1.95 V, -40 C Liberty | none | flow |
 
-The project's own rows, from the same run of bias.toml, on the extracted core:
+The project's own rows, from the same runs, on the extracted blocks:
 
 | Row | Limit | Figure | Where | Bench |
 |---|---|---|---|---|
-| VG above the OTA's tail node | 150 mV | 585 mV | ss_cold | op |
-| Cascode bias VCAS | 0.1 V | 0.555 V | ss_cold | op |
+| VG above the OTA's tail node | 150 mV | 614 mV | ss_cold | op |
+| Cascode bias VCAS | 0.1 V | 0.558 V | ss_cold | op |
 | Gate of the start-up injector at the operating point | 50 mV | under 0.1 mV | every corner | op |
-| Drift in each of 30 mismatch samples | 3% | 2.76% | ff_cold_rhigh, 30 samples | tempco |
-| Drift in each of 300 mismatch samples | 3% | 2.86% | tt, 300 samples | tempco in `make records` |
-| Least current in the core's 1x diode | 10 nA | 36.4 nA | ss_cold, 30 samples | mc |
-| Least margin of VA over the release level | 10 mV | 37.7 mV | ss_cold, 30 samples | mc |
-| From a false state at half of nominal, least output | 0.6 uA | 0.848 uA | ff_cold_rhigh | false_state |
-| From the core gates at ground, greatest and least output | 1.6 and 0.6 uA | 1.147 and 0.848 uA | ff_hot, ff_cold_rhigh | overdrive |
-| 10 ms supply ramp, least output | 0.6 uA | 0.848 uA | ff_cold_rhigh | brownout |
-| Dip to 0.8 V for 50 us, 90% after the supply returns | 20 us | 0.59 us | ss_cold | brownout |
-| BIAS_OK with the core held off, above 0.9 V of supply | 0.2 V | under 0.01 mV | every corner | ok_off |
-| BIAS_OK rising threshold | 77 to 83% | 78.4 to 81.0% | every corner | okthr |
-| BIAS_OK falling threshold | 72 to 78% | 73.9 to 76.1% | every corner | okthr |
+| Drift in each of 30 mismatch samples | 3% | 2.37% | ss_cold, 30 samples | tempco |
+| Least current in the core's 1x diode | 10 nA | 47.6 nA | ss_cold, 30 samples | mc |
+| Least margin of VA over the release level | 10 mV | 43.0 mV | ss_cold, 30 samples | mc |
+| From a false state at half of nominal, least output | 0.6 uA | 0.845 uA | ss_cold | false_state |
+| From the core gates at ground, greatest and least output | 1.6 and 0.6 uA | 1.172 uA and 0.845 uA | ff_hot, ss_cold | overdrive |
+| 10 ms supply ramp, least output | 0.6 uA | 0.845 uA | ss_cold | brownout |
+| Dip to 0.8 V for 50 us, 90% after the supply returns | 20 us | 0.96 us | ss_cold | brownout |
+| BIAS_OK high while an output is under 60%, dip to 0.9 V for 50 us | 5 us | 0.65 us | ss_cold | dip |
+| BIAS_OK high while an output is under 60%, dip to 1.0 V for 1 ms | 5 us | 0.58 us | ss_cold | dip |
+| BIAS_OK with the core held off, above 0.9 V of supply | 0.2 V | under 0.1 mV | every corner | ok_off |
+| BIAS_OK rising threshold | 77 to 83% | 77.5 to 81.4% | every corner | okthr |
+| BIAS_OK falling threshold | 72 to 78% | 72.6 to 76.0% | every corner | okthr |
 | Edges of BIAS_OK over the threshold sweep | 2 | 2 | every corner | okthr |
-| Bias-present level | under 60% | 18 to 30% | every corner | okthr |
+| Bias-present level | under 60% | 21 to 29% | every corner | okthr |
+| Mirror outputs and replica against a copy of the core's side | 3% | 1.39% | ss_cold | mirror_ratio (mirror.toml) |
+| Comparator's falling threshold over its rising one | 0.91 to 0.97 | 0.943 to 0.946 | every corner | cmp_hyst (cmp.toml) |
+| On-resistance of a selected steering gate to ATEST at 0.5 V | 20 kohm | 3.34 kohm | ss_cold | mux_ron (mux.toml) |
 
-The leaf schematics were redrawn in this step and netlist their devices in another order, so signoff's fixed seeds fall on other devices and the figures of the 30-sample rows moved (the output pair's sigma from 1.32% to 0.85%, the worst drift sample from 2.82% to 2.76%). The 300-sample populations of `make records` (doc/records.md), run after the redraw, are the better estimates.
+The drift of every one of 300 mismatch samples (`make records`, doc/records.md) is 1.38% at most at tt, 2.37% at ss_cold and 2.40% at ff_hot. Before the core pair was stacked, the same populations reached 2.86% at tt and 4.30% at ss_cold (the cause is in doc/failures.md and the design review's R11).
 
-The drift stretch row is unmet. With R2/R1 set for equal ends of the bow, the curvature that is left (mostly the product of the VBE slope and the resistors' tc1) takes 1.4% at tt, and each resistor corner tilts it by about 1% at one end. Meeting 1.5% at every corner needs a correction of the tilt as well as of the bow, which a trim would give. Three attempts are recorded in doc/failures.md (the ratio for equal ends, a sweep of the ratio off the whole units, a curvature branch); the best, 2.13% at the worst corner on the schematic with the curvature branch, was not worth its six devices, so the design keeps 2.44%.
+The drift stretch row is unmet. With R2/R1 set for equal ends of the bow, the curvature that is left (mostly the product of the VBE slope and the resistors' tc1) takes about 1% at tt, and each resistor corner tilts it by about 1% at one end. Meeting 1.5% at every corner needs a correction of the tilt as well as of the bow, which a trim would give. Three attempts are recorded in doc/failures.md (the ratio for equal ends, a sweep of the ratio off the whole units, a curvature branch), and the design now reaches 1.98% at its worst corner.
 
-Each block's shortest bench was also run once at fifteen crossings of process, supply, temperature and passives (`make crossings`, outside CI); the results, misses included, are in doc/crossings.md.
+### Drawn against schematic
+
+The three leaves drawn in this step (eb_mirror, eb_cmp and eb_mux) were run once more as their schematics, with the core still extracted (`make schematics`, outside CI, which writes build/schematics.toml from signoff/bias.toml with those three netlists replaced by build/sim/CELL.spice). The schematics have lost their estimated wire loads, which the extraction now replaces. The figures after drawing are those of the tables above.
+
+| Row | Schematic | Drawn and extracted | Bench |
+|---|---|---|---|
+| Drift from 27 C, -40 to 85 C, worst corner | 1.98% (ff_hot) | 1.98% (ff_hot) | tempco |
+| Line, 1.6 to 1.98 V | 0.66% (ss_cold) | 0.66% (ss_cold) | line |
+| Start-up at 1.6 V, 90% after the ramp | 8.89 us (ss_cold) | 8.94 us (ss_cold) | startup |
+| BIAS_OK at 1.6 V, from the ramp's start | 19.2 us (ss_cold) | 19.4 us (ss_cold) | startup |
+| BIAS_OK after outputs at 60% | 0.28 us (tt) | 0.41 us (ff_cold_rhigh) | startup |
+| BIAS_OK rising threshold | 74.7% (tt) to 81.1% | 77.5% (ff_hot) to 81.4% | okthr |
+| BIAS_OK falling threshold | 72.6% (ff_hot) to 76.2% | 72.6% (ff_hot) to 76.0% | okthr |
+| Edges of BIAS_OK over the sweep | 4 (tt) | 2 | okthr |
+| Mismatch, sigma of output pair, 30 samples | 0.59% | 0.57% | mc |
+| Mismatch, every sample starts, 30 samples | 8.97 us | 9.04 us | mc |
+| Mismatch, least current in the 1x diode, 30 samples | 47.4 nA | 47.6 nA | mc |
+
+With the schematics, BIAS_OK glitches at its falling threshold at tt and rises at 76.9% at ff_hot, both outside the rows. The extracted comparator meets them at every corner, because its wiring adds capacitance that its schematic no longer carries. The design review keeps this as N6.
+
+Each block's shortest bench was also run once at fifteen crossings of process, supply, temperature and passives (`make crossings`, outside CI). The results, misses included, are in doc/crossings.md.
 
 ## What sets this design apart
 
-The core cancels the slope of its own resistors as well as that of VBE. In ngspice the kit's res_xhigh_po loses its tc1 and tc2, so a core centred on the kit's model as simulated would drift by about 15% in silicon. models/res_xhigh_po_tc.spice restores the body of the resistor as a linear, noisy resistor with the kit's own equations and coefficients, every simulated netlist uses it, and tests/res_model.test holds it to the kit's element at the card's tnom and to the card's slope at 27, -40 and 85 C at each resistor corner. The ratio of R2 to R1 (four units to three of one 1.41 by 116.25 um unit) was then set in simulation for equal ends of the remaining bow at -40 and 85 C.
+The core cancels the slope of its own resistors as well as that of VBE. In ngspice the kit's res_xhigh_po loses its tc1 and tc2, so a core centred on the kit's model as simulated would drift by about 15% in silicon. models/res_xhigh_po_tc.spice restores the body of the resistor as a linear, noisy resistor with the kit's own equations and coefficients, every simulated netlist uses it, and tests/res_model.test holds it to the kit's element at the card's tnom and to the card's slope at 27, -40 and 85 C at each resistor corner. The ratio of R2 to R1 (four units of 1.41 by 116.25 um against three units and a 14 um piece) was then set in simulation for equal ends of the remaining bow at -40 and 85 C.
 
-The start-up releases on diode conduction, not on a current level. It pulls the core gates down until VA passes the VBE of four pnps fed at 1/50 of the unit current, and its release comparator is biased from the mirror against a reference-free pull-up, so with no mirror current it can never release. The injector is driven through an inverter pair, so it is fully off at the operating point at every corner. BIAS_OK is gated by a separate bias-present signal that rises at 13 to 30% of nominal, so the comparator's own 80% threshold and its hysteresis are what the flag shows.
+The start-up releases on diode conduction, not on a current level. It pulls the core gates down until VA passes the VBE of four pnps fed at 1/50 of the unit current, and its release comparator is biased from the mirror against a reference-free pull-up, so with no mirror current it can never release. The injector is driven through an inverter pair, so it is fully off at the operating point at every corner. BIAS_OK is gated by a separate bias-present signal that rises at 13 to 30% of nominal, so the comparator's own 80% threshold and its hysteresis are what the flag shows. The replica reaches the comparator through a copy of an output's steering switch, so when a sagging supply starves the outputs at their switches, the replica loses its current with them and BIAS_OK falls.
 
 ## Blocks
 
 | Cell | View | Content |
 |---|---|---|
-| eb_core | xschem/eb_core.sch, layout/eb_core.tcl | core pair (pfet_01v8_lvt, four unit fingers of 12.5/20 um each), Q1 and Q8 (pnp_05v5, 1:8), R1 of three and R2a, R2b of four res_xhigh_po units of 1.41 by 116.25 um, OTA with an nfet_01v8_lvt pair, start-up with its release comparator and injector drive, bias-present detector |
-| eb_mirror | xschem/eb_mirror.sch | four outputs and a replica of 360 um2 each, cascodes in weak inversion, cascode bias, copies for the OTA tail (0.5 uA), the comparator (0.5 uA) and its VBE branch (0.25 uA) |
+| eb_core | xschem/eb_core.sch, layout/eb_core.tcl | core pair (pfet_01v8_lvt, four fingers a side, each a stack of two 25/20 um devices), Q1 and Q8 (pnp_05v5, 1:8), R2a and R2b of four res_xhigh_po units of 1.41 by 116.25 um, R1 of three units and a 14 um piece, OTA with an nfet_01v8_lvt pair and a 0.5 uA tail, start-up with its release comparator and injector drive, bias-present detector |
+| eb_mirror | xschem/eb_mirror.sch, layout/eb_mirror.tcl | four outputs and a replica of two 25/20 um units each, copies for the comparator (0.5 uA) and its VBE branch (0.25 uA), the OTA tail copy (0.5 uA), cascodes in weak inversion, cascode bias |
 | eb_ptat | xschem/eb_ptat.sch | PTAT tap: two pfet_01v8_lvt on small 1:8 pnps held by their own OTA, own start-up, 0.14 to 0.39 uA |
-| eb_cmp | xschem/eb_cmp.sch | two-stage comparator, replica across a res_xhigh_po against a fraction of a VBE, hysteresis by a switched divider tap, reference-free pull-down, gated by PRESENT |
-| eb_mux | xschem/eb_mux.sch | five steering cells of transmission gates with their own inverters |
+| eb_cmp | xschem/eb_cmp.sch, layout/eb_cmp.tcl | two-stage comparator, replica through a copy of a steering switch and across a res_xhigh_po against a fraction of a VBE, hysteresis by a switched divider tap, reference-free pull-down, gated by PRESENT |
+| eb_mux | xschem/eb_mux.sch, layout/eb_mux.tcl | five steering cells of transmission gates with their own inverters |
 | eb_seq | rtl/eb_seq.sv | tester sequencer, synthesised by synth/eb_seq.tcl to sky130_fd_sc_hd; testbench benches/eb_seq_tb.sv, reset test benches/eb_seq_reset.sv, stock flow flow/eb_seq |
 | eb_bias | models/eb_bias.va | Verilog-A model of one output against temperature, for OpenVAF |
 | eb_analog | spice/eb_analog.spice | core, mirror, PTAT tap, comparator and steering cells, wired |
 | eb_top | spice/eb_top.spice | eb_analog, the gate-level sequencer, the BIAS_OK buffer and the buffers of the tester inputs |
 
-## Drawn core
+## Drawn blocks
 
-layout/eb_core.tcl draws eb_core in Magic with the kit's own device generators and the kit's pnp cell, and wires it by explicit coordinates. The cell is 332 by 136 um. The resistors are one column of thirteen units at the left (D A B C A B C B A C B A D, C for R1, a dummy at each end), the core pair and its copies one row of unit fingers in common centroid (D P A B B A S S A B B A P D) along the top, Q1 in the centre of the eight Q8 units in a 5x5 array with a ring of dummies, the OTA pair and its load in common centroid, and the start-up and bias-present devices in a row apart from the matched groups. Every net that a bench probes (VA, VB, Q8, VREF, TAIL, SO, INJ, O1) is labelled in the top cell. doc/eb_core_layout.png shows the layout, and doc/CELL_schematic.png the schematic of each leaf cell (`make pictures`).
+Each drawn block is one Magic Tcl script in layout/ that places the kit's own devices with Magic's generators (and the kit's pnp cells) and wires them by explicit coordinates over metal2 and metal3 channels with metal4 trunks. layout/draw.tcl holds the drawing procedures that every block script sources. Every net that a bench probes is labelled in the top cell. doc/CELL_layout.png shows each layout and doc/CELL_schematic.png each leaf's schematic (`make pictures`).
 
-The leaf schematics are drawn as circuit diagrams, with wires on the signal path and the reasons for sizes as notes beside the devices. Each was typed out once by a placement script from the earlier schematics, whose devices were joined only by labels, and the netlist of each was compared with the earlier one (the same instances, parameters and nets). The script read those earlier files and is not kept, so the .sch files are the sources from now on and are edited in xschem.
+| Cell | Size | Matching |
+|---|---|---|
+| eb_core | 332 by 184 um | resistors in one column of thirteen units at the left (D A B C A B C B A C B A D, C for R1, a dummy at each end), the 14 um piece of R1 below it; the core pair and its copies in two rows of stacked unit fingers in common centroid (D P A B B A S S A B B A P D); Q1 in the centre of the eight Q8 units in a 5x5 array with a ring of dummies; OTA pair and load in common centroid; start-up and bias-present devices in a row apart |
+| eb_mirror | 327 by 74 um | outputs, replica and the comparator's copies in one common-centroid row of the core's 25/20 device (D O0 O1 O2 O3 R V B V R O3 O2 O1 O0 D, the VBE-branch copy a stack of two as the core's fingers are), their cascodes in the same order under them, the OTA tail copy and the cascode bias apart |
+| eb_cmp | 109 by 133 um | RREP of four units of the core's R2 between two dummies, the threshold divider beside it, input pair and its load each in common centroid (M7 M8 M8 M7, M10 M11 M11 M10), the small pnp in its own ring, the net B routed beside VSS |
+| eb_mux | 94 by 27 um | five steering cells side by side, the tap side on top and the ATEST side below, every device in its own ring, a substrate ring round each side of every cell and one round the whole ATEST side |
 
-signoff/core.toml checks the drawn core: DRC in KLayout and Magic, LVS in netgen, and the phase margin of its OTA loop (bench core_loop) on the extraction. That extraction keeps the kit's res_xhigh_po, which ngspice runs without its temperature coefficient, so only this row, which the resistors' slope hardly moves, is judged there. signoff/bias.toml runs every whole-circuit bench on the same extraction with the resistor renamed to the restored one (build/sim/eb_core_extracted.spice, by scripts/simnet.tcl), and tests/extracted.test holds that netlist equal to signoff's extraction except for the resistor. The extraction renumbers devices and ngspice reads a missing device vector as 0 with no warning, so every figure of the core is taken from node voltages; tests/benches.test shows that the bench op fails with no figure when a probed net is missing, and that an OTA offset of 6 mV either way is not taken for a false state.
+Each drawn block has a configuration of kind analog, which checks DRC in KLayout and Magic, LVS in netgen and one row of that block alone on its extraction: the core's OTA loop (core.toml), the mirror's outputs against a copy of the core's side (mirror.toml), the comparator's hysteresis (cmp.toml) and a steering gate's on-resistance (mux.toml). That extraction keeps the kit's res_xhigh_po, which ngspice runs without its temperature coefficient, so each of these rows is one that the resistors' slope hardly moves. signoff/bias.toml runs every whole-circuit bench on the same extractions, with the resistor of eb_core and eb_cmp renamed to the restored one (build/sim/CELL_extracted.spice, by scripts/simnet.tcl), and tests/extracted.test holds those netlists equal to signoff's extraction except for the resistor. The extraction renumbers devices and ngspice reads a missing device vector as 0 with no warning, so every figure of the core is taken from node voltages. tests/benches.test shows that the bench op fails with no figure when a probed net is missing, and that an OTA offset of 6 mV either way is not taken for a false state.
+
+The leaf schematics are drawn as circuit diagrams, with wires on the signal path and the reasons for sizes as notes beside the devices. Each was typed out once by a placement script from the earlier schematics, whose devices were joined only by labels, and the netlist of each was compared with the earlier one (the same instances, parameters and nets). The script read those earlier files and is not kept, so the .sch files are the sources from now on and are edited in xschem. The drawn leaves carry no estimated wire loads, since their extraction gives the wiring capacitance.
 
 ## Ports of eb_top
 
@@ -136,21 +167,25 @@ The sequencer has its own testbench, benches/eb_seq_tb.sv, around a behavioural 
 
 ## Model
 
-models/eb_bias.va states one output's current against temperature as I(T) = m (n VT ln 8 / R1(T) + VBE(I_D, T) / R2(T)), with I_D = n VT ln 8 / R1(T), VBE from a saturation current of the SPICE diode's form and each resistor quadratic in temperature. The bench model (scripts/model.tcl) fits its parameters at each corner from block simulations at that corner alone (one pnp unit at two currents and three temperatures, R1 and R2 at three temperatures, the mirror against a copy of the core device), runs the compiled model and the transistors at 27 temperatures from -40 to 85 C, and prints the largest difference as a share of the 27 C current (row model_agreement). The build compiles the model with OpenVAF into build/model. `make records` runs what is too long for CI and writes doc/records.md: the model in 1 C steps at every corner, and 300 mismatch samples of tempco at tt and of mc at ss_cold on the transistors, since the model has no mismatch.
+models/eb_bias.va states one output's current against temperature as I(T) = M(T) (n VT ln 8 / R1(T) + VBE(I_D, T) / R2(T)), with I_D = n VT ln 8 / R1(T), VBE from a saturation current of the SPICE diode's form, each resistor quadratic in temperature, and the mirror's ratio M(T) quadratic in temperature too (the single 25/20 outputs against the stacked core device move by up to 0.9% from 27 to 90 C). The bench model (scripts/model.tcl) fits its parameters at each corner from block simulations at that corner alone (one pnp unit at two currents and three temperatures, R1 and R2 at three temperatures, the mirror against a copy of the core device at three temperatures), runs the compiled model and the transistors at 27 temperatures from -40 to 85 C, and prints the largest difference as a share of the 27 C current (row model_agreement). The build compiles the model with OpenVAF into build/model. `make records` runs what is too long for CI and writes doc/records.md: the model in 1 C steps at every corner, 300 mismatch samples of tempco at tt, ss_cold and ff_hot, and 300 of mc at ss_cold, on the transistors, since the model has no mismatch.
 
 ## Build and check
 
     make
     make check
 
-`make` writes the xschem netlists, the layout of the core and its extraction, the simulated copies with the restored resistor (build/sim), the synthesised sequencer and its SPICE netlist, and runs the whole-circuit bench at typical. `make check` runs the Tcl tests and `signoff run` on each configuration in signoff/. `make crossings` runs each block's shortest bench at the crossings and writes doc/crossings.md, `make records` writes doc/records.md (about 15 min on 3 cores), `make plots` draws the datasheet's curves from signoff sim runs and from the records' mismatch samples, `make pictures` redraws the schematics and the layout picture, and `make flow` runs the sequencer's flow alone; none of them is run by CI. A whole `make check`, run by .ci/run in a fresh clone with an empty HOME, took 5 min 26 s of wall time and 30 min of processor time on this machine's 8 cores, since signoff spreads its runs over every core; on 2 cores it should take about 16 min (estimated from the processor time, not run). The bench model takes about 25 s a corner and the bench flow about 75 s on 2 cores. The sequencer runs in every whole-circuit bench as the kit's sky130_fd_sc_hd cells at transistor level; no co-simulation stands in for it.
+`make` writes the xschem netlists, the layouts of the drawn blocks and their extractions, the simulated copies with the restored resistor (build/sim), the synthesised sequencer and its SPICE netlist, and runs the whole-circuit bench at typical. `make check` runs the Tcl tests and `signoff run` on each sign-off configuration in signoff/ (bias, core, mirror, cmp and mux). signoff/crossings.toml is not one of them: it includes signoff/bias.toml and adds eleven crossings as corners, and `make crossings` runs each block's shortest bench on it with `signoff sim` and keeps the tool's printed output as doc/crossings.md. The specification places the crossings outside CI, so `make check` leaves that file out. `make records` writes doc/records.md (40 min on 5 cores), `make schematics` runs the benches that drawing can move with the drawn leaves as their schematics, `make plots` draws the datasheet's curves from signoff sim runs and from the records' mismatch samples, `make pictures` redraws the schematics and the layout pictures, and `make flow` runs the sequencer's flow alone. None of them is run by CI. A whole `make check`, run by .ci/run in a fresh clone with an empty HOME, took 8 min 8 s of wall time and 47 min of processor time on this machine's 8 cores, since signoff spreads its runs over every core. On 2 cores it should take about 25 min (estimated from the processor time, not run). The sequencer runs in every whole-circuit bench as the kit's sky130_fd_sc_hd cells at transistor level, and no co-simulation stands in for it.
 
 The project needs signoff, the sign-off tool installed on the machine, and its checks are signoff's own. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. It also needs ngspice 45, xschem, Magic, netgen, KLayout, Yosys with read_slang, OpenVAF, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, tclsh 8.6 with tcllib, and the SKY130 kit under $PDK_ROOT. The pictures need Debian's librsvg2-bin and the klayout Python module, and the plots Debian's gnuplot-nox. .ci/run installs the Debian packages it uses and stops with a clear message where a tool of the machine image is missing.
 
 ## Open items
 
-Every row, cell and fault of the specification is built. signoff/pending holds one row, under a key of the project's own: the drift stretch row (1.5%), unmet at 2.44% at ff_hot (tempco on the extracted core), out of reach after the three attempts in doc/failures.md. signoff prints it as a stretch row, which gates nothing, and refuses a pending row bias:spec:drift_stretch because nothing fails under it, so the row has a key without a colon.
+Every row, cell and fault of the specification is built. signoff/pending holds one row, under a key of the project's own: the drift stretch row (1.5%), unmet at 1.98% at ff_hot (tempco on the extracted blocks), out of reach after the three attempts in doc/failures.md. signoff prints it as a stretch row, which gates nothing, and refuses a pending row bias:spec:drift_stretch because nothing fails under it, so the row has a key without a colon.
 
-The four planted faults are patches in tests/cases that signoff applies to a copy of the project. The start-up injector driven from the wrong inverter of its drive, in the schematic and the layout, is caught by iout_min (bias.toml). Half of the Q8 array cut from its emitter ring, in the schematic and the layout alike so that LVS still matches, is caught by model_agreement (bias.toml). A cut in the metal ring that joins the Q8 emitters in the layout alone is caught by LVS (core.toml). TEST_OK taken without the last synchronised BIAS_OK sample in rtl/eb_seq.sv is caught by sequencer_bench (bias.toml).
+The five planted faults of bias.toml and core.toml are patches in tests/cases that signoff applies to a copy of the project. The start-up injector driven from the wrong inverter of its drive, in the schematic and the layout, is caught by iout_min (bias.toml). Half of the Q8 array cut from its emitter ring, in the schematic and the layout alike so that LVS still matches, is caught by model_agreement (bias.toml). A cut in the metal ring that joins the Q8 emitters in the layout alone is caught by LVS (core.toml). TEST_OK taken without the last synchronised BIAS_OK sample in rtl/eb_seq.sv is caught by sequencer_bench (bias.toml). The replica's steering switch taken out of eb_cmp, in the schematic and the layout, is caught by ok_in_dip (bias.toml).
+
+Below about 0.8 V of supply the comparator loses its own bias, and only the bias-present gate, which needs no bias from the mirror, pulls BIAS_OK down. In dips of 50 us and 1 ms beyond the rows (`signoff sim signoff/bias.toml dip --corner tt,ss_cold,ff_hot,ff_cold_rhigh --at dip_v=0.6,0.7,0.8`), BIAS_OK stayed high while an output was under 60% for at most 1.6 us at 0.8 V and 7.9 us at 0.7 V (both at ss_cold). At 0.6 V it stayed high for 2.4 us at ff_cold_rhigh and for the whole dip at ss_cold (50.8 and 93.7 us), where no gate of the kit switches. These points are outside the project's rows and are not gated.
+
+The comparator's hysteresis depends on the capacitance of its own wiring (N6 in doc/design_review.rst): as its schematic, without wire loads, it glitches at the falling threshold at tt. The extracted comparator meets every BIAS_OK row at every corner.
 
 The whole-circuit benches simulate the sequencer as synthesised by synth/eb_seq.tcl, while the flow rows judge the netlist that the stock flow synthesises, buffers and routes from the same RTL. The two netlists are not compared. Design failures met on the way are in doc/failures.md, and the review's findings with the runs that cover them in doc/design_review.rst.

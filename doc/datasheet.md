@@ -27,7 +27,7 @@ escort-bias is a bias current reference for the analog blocks of a low-power rad
 | eb_core | Banba core: OTA with an nfet_01v8_lvt pair, pnp_05v5 diodes of area ratio 8, R1 in series with the 8x diode, R2a and R2b across the two branches, start-up that releases on diode conduction, bias-present detector (PRESENT) |
 | eb_mirror | cascoded pfet_01v8_lvt mirror from VG: four outputs, a replica for the comparator, bias copies for the OTA tail and the comparator, cascode bias |
 | eb_ptat | PTAT tap of 0.14 to 0.39 uA for the tester, with its own OTA and start-up |
-| eb_cmp | two-stage comparator with hysteresis: the replica current across RREP against a fraction of a VBE, gated by PRESENT, with a reference-free pull-down |
+| eb_cmp | two-stage comparator with hysteresis: the replica current, through a copy of an output's steering switch, across RREP against a fraction of a VBE, gated by PRESENT, with a reference-free pull-down |
 | eb_mux | five steering cells of transmission gates |
 | eb_seq | tester sequencer in sky130_fd_sc_hd cells |
 
@@ -47,32 +47,33 @@ escort-bias is a bias current reference for the analog blocks of a low-power rad
 
 ## Electrical characteristics
 
-Every output is sunk into 0.5 V through 10 kohm, and no trim is applied. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 85 C, low) and ff_cold_rhigh (ff, 1.98 V, -40 C, high). Minimum and maximum are over those corners unless the conditions say otherwise, and typical is tt. The source column says which netlist of eb_core the figure comes from: "extracted" is the drawn core's extraction (the other blocks as schematics with estimated wire loads), "model" is models/eb_bias.va. The run column names the testbench of `signoff run signoff/bias.toml` (make check), or of the make target given.
+Every output is sunk into 0.5 V through 10 kohm, and no trim is applied. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 85 C, low) and ff_cold_rhigh (ff, 1.98 V, -40 C, high). Minimum and maximum are over those corners unless the conditions say otherwise, and typical is tt. The source column says which netlists the figure comes from: "extracted" is the extraction of every drawn block (eb_core, eb_mirror, eb_cmp and eb_mux, with eb_ptat as its schematic with estimated wire loads), "model" is models/eb_bias.va. The run column names the testbench of `signoff run signoff/bias.toml` (make check), or of the make target given.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Output current, each output | 27 C at tt, corner temperature elsewhere | 0.848 | 1.004 | 1.147 | uA | extracted | op |
-| Drift from the 27 C value | -40 to 85 C, largest move of any output | | 1.40 | 2.44 | % | extracted | tempco |
-| Drift, each of 30 mismatch samples | -40 to 85 C, tt, ss_cold, ff_hot, ff_cold_rhigh | | | 2.76 | % | extracted | tempco |
-| Line regulation | 1.6 to 1.98 V, largest move of any output | | 0.70 | 0.96 | % | extracted | line |
-| Output compliance | IBIAS0 from 0.5 to 1.0 V | | 0.03 | 0.06 | % | extracted | make plots (compliance) |
-| Output-to-output mismatch, sigma | IBIAS0 against IBIAS1, 1.6 V, ss, -40 C, 30 samples | | | 0.85 | % | extracted | mc |
-| Output-to-output mismatch, sigma | as above, 300 samples | | | 1.13 | % | extracted | make records (mc) |
-| Drift, 300 mismatch samples | -40 to 85 C, tt | 1.35 | 1.58 | 2.86 | % | extracted | make records (tempco) |
-| Supply current | outputs at 0.5 V, TEST_EN low | 9.9 | 12.0 | 14.4 | uA | extracted | op |
-| Start-up, last output at 90% | after a 10 us ramp from 0 to 1.6 V | | 1.72 | 4.99 | us | extracted | startup |
-| Start-up, 30 mismatch samples | as above, ss, -40 C | | | 5.05 | us | extracted | mc |
-| BIAS_OK asserted | from the start of the 10 us ramp to 1.6 V | 8.5 | 11.9 | 15.2 | us | extracted | startup |
-| BIAS_OK after every output passes 60% | same ramp | 0.18 | 0.25 | 0.42 | us | extracted | startup |
-| BIAS_OK rising threshold | mirror swept up, share of nominal current | 78.4 | 79.5 | 81.0 | % | extracted | okthr |
-| BIAS_OK falling threshold | mirror swept down | 73.9 | 74.5 | 76.1 | % | extracted | okthr |
-| Bias-present level | mirror swept up | 18.0 | 23.6 | 30.2 | % | extracted | okthr |
-| Phase margin, core loop | | 70.8 | 77.0 | 80.3 | deg | extracted | lstb |
+| Output current, each output | 27 C at tt, corner temperature elsewhere | 0.845 | 0.998 | 1.160 | uA | extracted | op |
+| Drift from the 27 C value | -40 to 85 C, largest move of any output | | 0.96 | 1.98 | % | extracted | tempco |
+| Drift, each of 30 mismatch samples | -40 to 85 C, tt, ss_cold, ff_hot, ff_cold_rhigh | | | 2.37 | % | extracted | tempco |
+| Drift, each of 300 mismatch samples | -40 to 85 C, at tt, ss_cold and ff_hot | | | 2.40 | % | extracted | make records (tempco) |
+| Line regulation | 1.6 to 1.98 V, largest move of any output | | 0.48 | 0.66 | % | extracted | line |
+| Output compliance | IBIAS0 from 0.5 to 1.0 V | | 0.03 | 0.07 | % | extracted | make plots (compliance) |
+| Output-to-output mismatch, sigma | IBIAS0 against IBIAS1, 1.6 V, ss, -40 C, 30 samples | | | 0.57 | % | extracted | mc |
+| Output-to-output mismatch, sigma | as above, 300 samples | | | 0.65 | % | extracted | make records (mc) |
+| Supply current | outputs at 0.5 V, TEST_EN low | 10.1 | 12.2 | 14.7 | uA | extracted | op |
+| Start-up, last output at 90% | after a 10 us ramp from 0 to 1.6 V | | 3.72 | 8.94 | us | extracted | startup |
+| Start-up, 30 mismatch samples | as above, ss, -40 C | | | 9.04 | us | extracted | mc |
+| BIAS_OK asserted | from the start of the 10 us ramp to 1.6 V | 11.7 | 13.8 | 19.4 | us | extracted | startup |
+| BIAS_OK after every output passes 60% | same ramp | 0.41 | 0.46 | 0.80 | us | extracted | startup |
+| BIAS_OK high while an output is under 60% | after a 1 ms ramp, a dip to 0.9 V for 50 us or to 1.0 V for 1 ms | | | 0.65 | us | extracted | dip |
+| BIAS_OK rising threshold | mirror swept up, share of nominal current | 77.5 | 79.8 | 81.4 | % | extracted | okthr |
+| BIAS_OK falling threshold | mirror swept down | 72.6 | 74.5 | 76.0 | % | extracted | okthr |
+| Bias-present level | mirror swept up | 21.3 | 22.4 | 29.2 | % | extracted | okthr |
+| Phase margin, core loop | | 77.6 | 82.3 | 84.8 | deg | extracted | lstb |
 | Phase margin, PTAT tap loop | | 79.3 | 79.9 | 80.8 | deg | extracted | lstb |
 | PTAT tap through ATEST | tester mode, ATEST at 0.5 V | 0.140 | 0.245 | 0.391 | uA | extracted | top |
-| Model against the transistors | -40 to 85 C, largest difference as a share of the 27 C current | | 0.21 | 0.27 | % | model and extracted | model |
+| Model against the transistors | -40 to 85 C, largest difference as a share of the 27 C current | | 0.25 | 0.29 | % | model and extracted | model |
 
-The start-up rows run at 1.6 V at every corner, so the typical start-up is tt at 1.6 V. Start-up at 1.5 V, a stretch row, takes 6.69 us at most (startup). The drift of 1.5% that the specification gives as a stretch is not met: the worst corner reaches 2.44%, and meeting 1.5% would need a trim of the tilt that each resistor corner gives the bow.
+The start-up rows run at 1.6 V at every corner, so the typical start-up is tt at 1.6 V. Start-up at 1.5 V, a stretch row, takes 11.5 us at most (startup). The drift of 1.5% that the specification gives as a stretch is not met: the worst corner reaches 1.98%, and meeting 1.5% would need a trim of the tilt that each resistor corner gives the bow.
 
 ## Typical characteristics
 
@@ -100,13 +101,15 @@ Spread of the output-to-output difference over 300 mismatch samples at 1.6 V, ss
 
 ### Core
 
-The core pair (MP1 and MP2, four pfet_01v8_lvt fingers of 12.5/20 um each) feeds the two diode nodes VA and VB. Q1 is one pnp_05v5 unit at VA, and Q8 is eight units in series with R1 (three res_xhigh_po units of 1.41 by 116.25 um) at VB. R2a and R2b, four units each, lie across the two branches. The OTA holds VA and VB equal, so R1 carries VT ln 8 and each branch carries VT ln 8 / R1 + VBE / R2. The ratio of R2 to R1 is set so that the PTAT part cancels both the VBE slope and the positive temperature coefficient of the resistors, with equal ends of the remaining bow at -40 and 85 C.
+The core pair (MP1 and MP2, four pfet_01v8_lvt fingers a side, each a stack of two 25/20 um devices) feeds the two diode nodes VA and VB. The stack gives each side four times the area of a single 12.5/20 finger at the same W/L, which halves the split between the sides, the error that sets the drift of a mismatch sample at cold. Q1 is one pnp_05v5 unit at VA, and Q8 is eight units in series with R1 (three res_xhigh_po units of 1.41 by 116.25 um and a 14 um piece) at VB. R2a and R2b, four units each, lie across the two branches. The OTA holds VA and VB equal, so R1 carries VT ln 8 and each branch carries VT ln 8 / R1 + VBE / R2. The ratio of R2 to R1 is set so that the PTAT part cancels both the VBE slope and the positive temperature coefficient of the resistors, with equal ends of the remaining bow at -40 and 85 C.
 
 The start-up pulls VG down through an injector until VA passes VREF, the VBE of four pnps fed at 1/50 of the unit current. Its release comparator is biased from the mirror against a reference-free pull-up, so it cannot release without mirror current, and the injector is driven through an inverter pair so that it is fully off at the operating point.
 
 ![eb_core schematic](eb_core_schematic.png)
 
 ### Output mirror
+
+Each output and the replica is two units of the core's 25/20 device, so the mirror follows the core over temperature and process, and the copies for the comparator are units of the same device. Every copy has a cascode in weak inversion from VCAS.
 
 ![eb_mirror schematic](eb_mirror_schematic.png)
 
@@ -116,17 +119,32 @@ The start-up pulls VG down through an injector until VA passes VREF, the VBE of 
 
 ### Comparator
 
+The replica current flows through MS1 and MS2, a copy of an output's steering switch with the sizes of eb_mux's output gates, before it reaches RREP. When a sagging supply starves the outputs at their switches, the replica loses its current with them, and BIAS_OK falls at the comparator's falling threshold. The sizes of MS1 and MS2 must follow those of eb_mux's output gates.
+
 ![eb_cmp schematic](eb_cmp_schematic.png)
 
 ### Steering cells
 
 ![eb_mux schematic](eb_mux_schematic.png)
 
-## Layout of the core
+## Layout
 
-The core is drawn in Magic by layout/eb_core.tcl and is 332 by 136 um. Q1 sits in the centre of the eight Q8 units in a 5x5 array with a ring of dummies. The thirteen resistor units form one interdigitated column with a dummy at each end, the core pair and its copies one common-centroid row of unit fingers, and the OTA pair and load are in common centroid. The start-up and bias-present devices are placed in a row apart from the matched groups. signoff/core.toml shows zero DRC errors in KLayout and Magic and an LVS match in netgen.
+Each analog block except the PTAT tap is drawn in Magic by its own script in layout/, with the kit's device generators and pnp cells. Each shows zero DRC errors in KLayout and Magic and an LVS match in netgen in its configuration (signoff/core.toml, mirror.toml, cmp.toml, mux.toml), and the whole-circuit figures above are taken on their extractions.
+
+| Block | Size (um) | Matching |
+|---|---|---|
+| eb_core | 332 by 184 | Q1 in the centre of the eight Q8 units in a 5x5 array with a ring of dummies; thirteen resistor units in one interdigitated column with a dummy at each end; the core pair and its copies in two common-centroid rows of stacked unit fingers; OTA pair and load in common centroid; start-up and bias-present devices apart |
+| eb_mirror | 327 by 74 | outputs, replica and the comparator's copies in one common-centroid row with a dummy at each end, their cascodes in the same order |
+| eb_cmp | 109 by 133 | RREP between two dummies with the divider beside it, input pair and load each in common centroid, the small pnp in its own ring |
+| eb_mux | 94 by 27 | every device in its own ring, a substrate ring round each side of every steering cell and one round the whole ATEST side |
 
 ![eb_core layout](eb_core_layout.png)
+
+![eb_mirror layout](eb_mirror_layout.png)
+
+![eb_cmp layout](eb_cmp_layout.png)
+
+![eb_mux layout](eb_mux_layout.png)
 
 ## Model
 
@@ -139,7 +157,8 @@ models/eb_bias.va is a Verilog-A model of one output for OpenVAF, in continuous 
 | diode voltage | VBE(I, T) = n VT ln(I / Is(T) + 1) |
 | saturation current | Is(T) = Is0 (T/T0)^(xti/n) exp(eg / (n VT) (T/T0 - 1)) |
 | resistors | R(T) = R0 (1 + tc1 dT + tc2 dT^2), dT = T - T0 |
-| output | Iout(T) = m I(T) |
+| mirror ratio | M(T) = m (1 + m_tc1 dT + m_tc2 dT^2) |
+| output | Iout(T) = M(T) I(T) |
 
 N is the design's area ratio of Q8 to Q1 and is not a parameter. The model sources Iout out of its pin out, through the load, into its pin ref. It has no mismatch, supply or load dependence, and no start-up.
 
@@ -150,16 +169,16 @@ N is the design's area ratio of Q8 to Q1 and is not a parameter. The model sourc
 | n | emission coefficient | 1.015 | |
 | xti | temperature exponent of the saturation current | 5.67 | |
 | eg | energy gap | 1.108 | eV |
-| r1, r1_tc1, r1_tc2 | R1 (three resistor units) at T0 and its coefficients | 512.7 k, -2.470e-3, 2.70e-6 | ohm, 1/K, 1/K^2 |
+| r1, r1_tc1, r1_tc2 | R1 (three resistor units and a 14 um piece) at T0 and its coefficients | 533.4 k, -2.469e-3, 2.70e-6 | ohm, 1/K, 1/K^2 |
 | r2, r2_tc1, r2_tc2 | R2 (four units) at T0 and its coefficients | 683.7 k, -2.470e-3, 2.70e-6 | ohm, 1/K, 1/K^2 |
-| m | output current over the current of the core device | 0.9908 | |
+| m, m_tc1, m_tc2 | output current over the current of the core device at T0, and its coefficients | 0.9870, 5.44e-5, 1.15e-6 | , 1/K, 1/K^2 |
 
-At each corner the testbench model (scripts/model.tcl) takes the parameters from block simulations at that corner: the VBE of one pnp unit at 12.5 and 100 nA and at -45, 27 and 90 C (a least-squares fit of is0, n, xti and eg), R1 and R2 at the same three temperatures (r, tc1 and tc2 exactly), and the mirror's outputs at 0.5 V against a copy of the core device held at the core's VA and branch current. It then runs the model and the transistors (extracted core, the other blocks as schematics, every output into 0.5 V) at 27 temperatures from -40 to 85 C and prints the largest difference over temperature and the four outputs as a share of the 27 C current. The fitted card of each corner is left in the run's folder as model_params.spice.
+At each corner the testbench model (scripts/model.tcl) takes the parameters from block simulations at that corner: the VBE of one pnp unit at 12.5 and 100 nA and at -45, 27 and 90 C (a least-squares fit of is0, n, xti and eg), R1 and R2 at the same three temperatures (r, tc1 and tc2 exactly), and the mirror's outputs at 0.5 V against a copy of the core device held at the core's VA and branch current, at the same three temperatures (m, m_tc1 and m_tc2 exactly). It then runs the model and the transistors (the drawn blocks extracted, the PTAT tap as its schematic, every output into 0.5 V, read 140 to 150 us after the ramp so that the loop has settled) at 27 temperatures from -40 to 85 C and prints the largest difference over temperature and the four outputs as a share of the 27 C current. The fitted card of each corner is left in the run's folder as model_params.spice.
 
 To use the model in ngspice, compile it with `openvaf models/eb_bias.va -o eb_bias.osdi`, load it with `osdi eb_bias.osdi` in .spiceinit or a .control block, and instantiate it with a card such as
 
 ```
-.model ebm eb_bias tnom=27 is0=5.740e-18 n=1.0154 xti=5.674 eg=1.1084 r1=512748 r1_tc1=-2.4698e-3 r1_tc2=2.7009e-6 r2=683664 r2_tc1=-2.4698e-3 r2_tc2=2.7009e-6 m=0.99080
+.model ebm eb_bias tnom=27 is0=5.740e-18 n=1.0154 xti=5.674 eg=1.1084 r1=533375 r1_tc1=-2.4694e-3 r1_tc2=2.6973e-6 r2=683664 r2_tc1=-2.4698e-3 r2_tc2=2.7009e-6 m=0.98699 m_tc1=5.4416e-5 m_tc2=1.1461e-6
 nbias0 ibias0 vss ebm
 ```
 
@@ -173,14 +192,14 @@ Tester mode is entered by raising TEST_EN while TCK runs at 100 kHz (at most 1 M
 
 | Step | Rising edge of TCK after TEST_EN | Tap on ATEST | Window | Expected over the corners |
 |---|---|---|---|---|
-| 1 | 3rd | IBIAS0 | 0.6 to 1.6 uA | 0.848 to 1.147 uA |
-| 2 | 4th | IBIAS1 | 0.6 to 1.6 uA | 0.848 to 1.147 uA |
-| 3 | 5th | IBIAS2 | 0.6 to 1.6 uA | 0.848 to 1.147 uA |
-| 4 | 6th | IBIAS3 | 0.6 to 1.6 uA | 0.848 to 1.147 uA |
+| 1 | 3rd | IBIAS0 | 0.6 to 1.6 uA | 0.845 to 1.160 uA |
+| 2 | 4th | IBIAS1 | 0.6 to 1.6 uA | 0.845 to 1.160 uA |
+| 3 | 5th | IBIAS2 | 0.6 to 1.6 uA | 0.845 to 1.160 uA |
+| 4 | 6th | IBIAS3 | 0.6 to 1.6 uA | 0.845 to 1.160 uA |
 | 5 | 7th | PTAT tap | 0.1 to 0.6 uA | 0.140 to 0.391 uA |
 | 6, 7 | 8th, 9th | none | | |
 
-Each tap is read as the mean ATEST current over the second half of its period. While an output is on ATEST it is cut from its own pin and every other output keeps its pin. The four output readings of a part should agree within 3.4% of each other, three sigma of the output-to-output difference at 1.6 V, ss, -40 C over 300 mismatch samples (make records). When the PTAT tap is not selected its current goes to VSS.
+Each tap is read as the mean ATEST current over the second half of its period. While an output is on ATEST it is cut from its own pin and every other output keeps its pin. The four output readings of a part should agree within 2.0% of each other, three sigma of the output-to-output difference at 1.6 V, ss, -40 C over 300 mismatch samples (make records). When the PTAT tap is not selected its current goes to VSS.
 
 BIAS_OK is sampled on every rising edge of TCK from the first tap to the end of step 7, through a second two-flop synchroniser, so the two steps after the last tap take the last samples. DONE rises on the 10th rising edge after TEST_EN, and TEST_OK is set on that edge only if no sample of BIAS_OK was low. TEST_OK is cleared when a sequence starts, and keeps its value when TEST_EN falls until the next sequence or a reset. A second sequence needs TEST_EN low for at least one TCK period and then high again.
 
