@@ -254,6 +254,33 @@ proc tie {name chan net {rise 0}} {
 
 proc ring_width {l} { return [expr {$l + 1.43}] }
 
+# a row of devices from x at height y over channel chan, each listed as name type w l
+# drain gate source; the body follows the type, and a short device's drain leaves
+# sideways; returns the x after the row
+proc mos_row {devices chan x y gap} {
+    foreach {name type w l d g s} $devices {
+        set body [expr {[string match *nfet* $type] ? "VSS" : "VDD"}]
+        set margin [expr {$body eq "VSS" ? 0.785 : 0.83}]
+        set cx [expr {$x + [ring_width $l] / 2.0}]
+        mos $name $type $w $l $cx [expr {$y + $w / 2.0 + $margin}]
+        tie $name $chan $body
+        if {$s eq $body} {
+            strap $name left
+        } else {
+            source $name $chan $s
+        }
+        if {$l < 1} {
+            drain_out $name $chan $d
+            set x [expr {$x + 0.8}]
+        } else {
+            drain $name $chan $d
+        }
+        gate $name $chan $g
+        set x [expr {$x + [ring_width $l] + $gap}]
+    }
+    return $x
+}
+
 # a substrate tap ring on the centreline box, 0.17 contact in 0.41 tap
 proc tap_ring {x1 y1 x2 y2} {
     foreach {layer half} {psd 0.205 locali 0.165 psc 0.085} {

@@ -182,27 +182,7 @@ set startup {
     MB2P sky130_fd_pr__pfet_01v8     0.42 0.5 PRESENT PSN  VDD
     MB2N sky130_fd_pr__nfet_01v8     0.42 0.5 PRESENT PSN  VSS
 }
-set x $row3_x
-foreach {name type w l d g s} $startup {
-    set body [expr {[string match *nfet* $type] ? "VSS" : "VDD"}]
-    set margin [expr {$body eq "VSS" ? 0.785 : 0.83}]
-    set cx [expr {$x + [ring_width $l] / 2.0}]
-    mos $name $type $w $l $cx [expr {$row3_y + $w / 2.0 + $margin}]
-    tie $name start $body
-    if {$s eq $body} {
-        strap $name left
-    } else {
-        source $name start $s
-    }
-    if {$l < 1} {
-        drain_out $name start $d
-        set x [expr {$x + 0.8}]
-    } else {
-        drain $name start $d
-    }
-    gate $name start $g
-    set x [expr {$x + [ring_width $l] + $gap}]
-}
+set x [mos_row $startup start $row3_x $row3_y $gap]
 
 # release reference: four pnp in a row, apart from the core array
 set qr_x [expr {$x + 2.0}]

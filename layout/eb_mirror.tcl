@@ -82,22 +82,7 @@ set bias {
     MBD  sky130_fd_pr__nfet_01v8     1  8  NB    NB   VSS
     MBS  sky130_fd_pr__nfet_01v8     1  8  VCAS  NB   VSS
 }
-set x $row_x
-foreach {name type w l d g s} $bias {
-    set body [expr {[string match *nfet* $type] ? "VSS" : "VDD"}]
-    set margin [expr {$body eq "VSS" ? 0.785 : 0.83}]
-    set cx [expr {$x + [ring_width $l] / 2.0}]
-    mos $name $type $w $l $cx [expr {$bias_y + $w / 2.0 + $margin}]
-    tie $name bias $body
-    if {$s eq $body} {
-        strap $name left
-    } else {
-        source $name bias $s
-    }
-    drain $name bias $d
-    gate $name bias $g
-    set x [expr {$x + [ring_width $l] + $gap}]
-}
+mos_row $bias bias $row_x $bias_y $gap
 
 # trunks between channels
 trunk VDD 1.5 {copy cascode bias}
