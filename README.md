@@ -108,7 +108,7 @@ The three leaves drawn in this step (eb_mirror, eb_cmp and eb_mux) were run once
 
 With the schematics, BIAS_OK glitches at its falling threshold at tt and rises at 76.9% at ff_hot, both outside the rows. The extracted comparator meets them at every corner, because its wiring adds capacitance that its schematic no longer carries. The design review keeps this as N6.
 
-Each block's shortest bench was also run once at fifteen crossings of process, supply, temperature and passives (`make crossings`, outside CI). The results, misses included, are in doc/crossings.md.
+Each block's shortest bench was also run once at fifteen crossings of process, supply, temperature and passives (`make crossings`, outside CI). Every binding row was met at every crossing, and the drift stretch row was missed at 8 of the 15 (worst 2.04% at ff_hot_1v6). The tool's output is kept as doc/crossings.md.
 
 ## What sets this design apart
 
