@@ -174,7 +174,7 @@ models/eb_bias.va states one output's current against temperature as I(T) = M(T)
     make
     make check
 
-`make` writes the xschem netlists, the layouts of the drawn blocks and their extractions, the simulated copies with the restored resistor (build/sim), the synthesised sequencer and its SPICE netlist, and runs the whole-circuit bench at typical. `make check` runs the Tcl tests and `signoff run` on each sign-off configuration in signoff/ (bias, core, mirror, cmp and mux). signoff/crossings.toml is not one of them: it includes signoff/bias.toml and adds eleven crossings as corners, and `make crossings` runs each block's shortest bench on it with `signoff sim` and keeps the tool's printed output as doc/crossings.md. The specification places the crossings outside CI, so `make check` leaves that file out. `make records` writes doc/records.md (40 min on 5 cores), `make schematics` runs the benches that drawing can move with the drawn leaves as their schematics, `make plots` draws the datasheet's curves from signoff sim runs and from the records' mismatch samples, `make pictures` redraws the schematics and the layout pictures, and `make flow` runs the sequencer's flow alone. None of them is run by CI. A whole `make check`, run by .ci/run in a fresh clone with an empty HOME, took 8 min 8 s of wall time and 47 min of processor time on this machine's 8 cores, since signoff spreads its runs over every core. On 2 cores it should take about 25 min (estimated from the processor time, not run). The sequencer runs in every whole-circuit bench as the kit's sky130_fd_sc_hd cells at transistor level, and no co-simulation stands in for it.
+`make` writes the xschem netlists, the layouts of the drawn blocks and their extractions, the simulated copies with the restored resistor (build/sim), the synthesised sequencer and its SPICE netlist, and runs the whole-circuit bench at typical. `make check` runs the Tcl tests and `signoff run` on each sign-off configuration in signoff/ (bias, core, mirror, cmp and mux). signoff/crossings.toml is not one of them: it includes signoff/bias.toml and adds eleven crossings as corners, and `make crossings` runs each block's shortest bench on it with `signoff sim` and keeps the tool's printed output as doc/crossings.md. The specification places the crossings outside CI, so `make check` leaves that file out. `make records` writes doc/records.md (40 min on 5 cores), `make schematics` runs the benches that drawing can move with the drawn leaves as their schematics, `make plots` draws the datasheet's curves from signoff sim runs and from the records' mismatch samples, `make pictures` redraws the schematics and the layout pictures, and `make flow` runs the sequencer's flow alone. None of them is run by CI. A whole `make check`, run by .ci/run in a fresh clone with an empty HOME, took 7 min 9 s of wall time and 40 min of processor time on this machine's 8 cores, since signoff spreads its runs over every core. On 2 cores it should take about 20 min (estimated from the processor time, not run). The sequencer runs in every whole-circuit bench as the kit's sky130_fd_sc_hd cells at transistor level, and no co-simulation stands in for it.
 
 The project needs signoff, the sign-off tool installed on the machine, and its checks are signoff's own. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. It also needs ngspice 45, xschem, Magic, netgen, KLayout, Yosys with read_slang, OpenVAF, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, tclsh 8.6 with tcllib, and the SKY130 kit under $PDK_ROOT. The pictures need Debian's librsvg2-bin and the klayout Python module, and the plots Debian's gnuplot-nox. .ci/run installs the Debian packages it uses and stops with a clear message where a tool of the machine image is missing.
 
