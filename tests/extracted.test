@@ -36,19 +36,22 @@ test no-resistor "an extraction without a resistor fails" -body {
     extracted_simnet ".subckt a P M\nX0 P M M M sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends"
 } -returnCodes error -result "no res_xhigh_po in the extraction"
 
-# the drawn core as the whole-circuit benches simulate it, against signoff's extraction
-test drawn-core "the simulated core equals signoff's extraction except for the resistor's name" -body {
-    set extraction [fileutil::cat [file join $root build extracted eb_core.spice]]
-    set copy [fileutil::cat [file join $root build sim eb_core_extracted.spice]]
+# the drawn blocks as the whole-circuit benches simulate them, against signoff's extraction:
+# the count of renamed resistors, and the copy mapped back equal to the extraction
+proc drawn_copy {cell} {
+    global root
+    set extraction [fileutil::cat [file join $root build extracted $cell.spice]]
+    set copy [fileutil::cat [file join $root build sim ${cell}_extracted.spice]]
     set copy [join [lrange [split $copy \n] 1 end] \n]
     list [regexp -all {res_xhigh_po_tc} $copy] [expr {[kit_names $copy] eq $extraction}]
+}
+
+test drawn-core "the simulated core equals signoff's extraction except for the resistor's name" -body {
+    drawn_copy eb_core
 } -match glob -result {1? 1}
 
 test drawn-cmp "the simulated comparator equals signoff's extraction except for the resistor's name" -body {
-    set extraction [fileutil::cat [file join $root build extracted eb_cmp.spice]]
-    set copy [fileutil::cat [file join $root build sim eb_cmp_extracted.spice]]
-    set copy [join [lrange [split $copy \n] 1 end] \n]
-    list [regexp -all {res_xhigh_po_tc} $copy] [expr {[kit_names $copy] eq $extraction}]
+    drawn_copy eb_cmp
 } -result {24 1}
 
 cleanupTests
