@@ -64,9 +64,7 @@ proc population_summary {pairs direction} {
     set worst {}
     foreach pair $pairs {
         lassign $pair sample value
-        if {![string is double -strict $value]} {
-            error "sample $sample: $value is not a number"
-        }
+        set value [model_number $value "sample $sample"]
         lappend values $value
         if {$worst eq "" ||
                 ($direction eq "greatest" && $value > [lindex $worst 1]) ||

@@ -25,7 +25,11 @@ test summary-empty "a population with no samples fails" -body {
 
 test summary-garbled "a value that is not a number fails" -body {
     population_summary {{1 2.0} {2 nan%}} greatest
-} -returnCodes error -result "sample 2: nan% is not a number"
+} -returnCodes error -result {sample 2: "nan%" is not a number}
+
+test summary-nan "nan, which tcl takes for a double, fails" -body {
+    population_summary {{1 2.0} {2 nan}} greatest
+} -returnCodes error -result {sample 2: "nan" is not a number}
 
 test summary-direction "an unknown direction fails" -body {
     population_summary {{1 2.0}} worst
