@@ -203,3 +203,10 @@ N 740 980 740 940 {}
 N 740 1040 740 1240 {}
 N 100 800 540 800 {}
 N 100 1240 740 1240 {}
+T {ota tail of the core, two copies of the tap} 940 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1000 100 0 0 {name=MT[1:0] W=2 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 70 3 0 {name=l18 lab=VDD}
+C {devices/lab_pin.sym} 980 100 0 0 {name=l19 lab=GATE}
+C {devices/opin.sym} 1080 200 0 0 {name=p6 lab=ITAIL}
+N 1020 130 1020 200 {}
+N 1020 200 1080 200 {}
