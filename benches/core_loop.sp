@@ -1,12 +1,14 @@
 * core_loop: loop gain of the drawn core's OTA loop, opened between VGO and VG, by double injection
 .include ../build/xschem/eb_mirror.spice
+.include ../build/xschem/eb_ptat.spice
 .param vdd=1.8
 
 vsup vdd 0 {vdd}
 
-* the core with its own output mirror as the load of VG
+* the core with its own output mirror as the load of VG, and its OTA tail from the PTAT tap
 xcore vdd 0 vg vgo itail present eb_core
-xmirror vdd 0 vg i0 i1 i2 i3 irep itail icmpb icmpv eb_mirror
+xmirror vdd 0 vg i0 i1 i2 i3 irep icmpb icmpv eb_mirror
+xptat vdd 0 iptat pg pg itail eb_ptat
 
 * the mirror's outputs sunk into 0.5 V
 vo0 i0 0 0.5
@@ -16,6 +18,7 @@ vo3 i3 0 0.5
 vorep irep 0 0.5
 vocmpb icmpb 0 0.5
 vocmpv icmpv 0 0.5
+voptat iptat 0 0.5
 
 * probes: vcore in series from the OTA output to the gates, icore into the OTA output
 vcore vg vgo dc 0 ac 1

@@ -14,7 +14,7 @@ xb2 vg vg ma vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=20
 xa3 ma vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=20
 xb3 vg vg ma vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=20
 
-xdut vdd 0 vg i0 i1 i2 i3 irep itail icmpb icmpv eb_mirror
+xdut vdd 0 vg i0 i1 i2 i3 irep icmpb icmpv eb_mirror
 
 * outputs into 0.5 V through 10 kohm, bias copies into their next stages' levels
 rl0 i0 l0 10k
@@ -27,8 +27,6 @@ rl3 i3 l3 10k
 vl3 l3 0 0.5
 rlr irep lr 10k
 vlr lr 0 0.5
-rlt itail lt 10k
-vlt lt 0 0.6
 rlb icmpb lb 10k
 vlb lb 0 0.6
 rlv icmpv lv 10k

@@ -8,13 +8,12 @@
 .include model_mirror_point.spice
 
 vdd vdd 0 {vdd}
-xmirror vdd 0 vg o0 o1 o2 o3 orep otail ocmpb ocmpv eb_mirror
+xmirror vdd 0 vg o0 o1 o2 o3 orep ocmpb ocmpv eb_mirror
 vo0 o0 0 0.5
 vo1 o1 0 0.5
 vo2 o2 0 0.5
 vo3 o3 0 0.5
 vorep orep 0 0.5
-votail otail 0 0.5
 vocmpb ocmpb 0 0.5
 vocmpv ocmpv 0 0.5
 

@@ -4,7 +4,7 @@ source layout/draw.tcl
 begin_cell eb_mirror
 
 # floorplan (um): the matched row of unit copies on top, their cascodes under it,
-# and the OTA tail copy with the cascode bias at the bottom, each row above its
+# and the cascode bias at the bottom, each row above its
 # own channel; the trunks run at the left edge
 set row_x 6.0
 set copy_y 72.15
@@ -14,7 +14,7 @@ set gap 2.5
 
 channel copy 58.0 {VDD VG D0 D1 D2 D3 DR DB DV MVM}
 channel cascode 40.1 {VDD VCAS IOUT0 IOUT1 IOUT2 IOUT3 IREP ICMPB ICMPV}
-channel bias 18.0 {VDD VSS VG VCAS NB DT ITAIL}
+channel bias 18.0 {VDD VSS VG VCAS NB}
 
 # outputs, replica and comparator copies in one common-centroid row of the core's
 # 25/20 device, every group centred on the middle unit, with a dummy at each end;
@@ -73,10 +73,8 @@ foreach unit $cascodes {
     set x [expr {$x + $pitch}]
 }
 
-# OTA tail copy and cascode bias, apart from the matched rows
+# cascode bias, apart from the matched rows
 set bias {
-    MT   sky130_fd_pr__pfet_01v8_lvt 10 8  DT    VG   VDD
-    MCT  sky130_fd_pr__pfet_01v8_lvt 5  1  ITAIL VCAS DT
     MBP  sky130_fd_pr__pfet_01v8_lvt 5  8  NB    VG   VDD
     MBC  sky130_fd_pr__pfet_01v8_lvt 1  20 VCAS  VCAS VDD
     MBD  sky130_fd_pr__nfet_01v8     1  8  NB    NB   VSS
@@ -94,7 +92,7 @@ draw_tracks
 # ports in the schematic's order, and the cascode bias that the bench op probes
 set index 1
 foreach {chan net} {copy VDD bias VSS copy VG cascode IOUT0 cascode IOUT1 cascode IOUT2 \
-        cascode IOUT3 cascode IREP bias ITAIL cascode ICMPB cascode ICMPV} {
+        cascode IOUT3 cascode IREP cascode ICMPB cascode ICMPV} {
     label_track $chan $net $index
     incr index
 }

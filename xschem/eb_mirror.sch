@@ -15,7 +15,7 @@ common-centroid row} 520 -62 0 0 0.25 0.25 {}
 T {cascodes wide and short, in weak inversion, so that
 vcas sits near 0.5 V at 1.6 V, ss, -40 C} 520 475 0 0 0.25 0.25 {}
 T {bias copies} 0 590 0 0 0.45 0.45 {}
-T {ota tail 0.5 uA, comparator 0.5 uA
+T {comparator 0.5 uA
 and its vbe branch 0.25 uA, a stack of
 two units as in the core} 0 638 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -100 0 1 {name=p1 lab=VDD}
@@ -26,7 +26,6 @@ C {devices/opin.sym} 780 330 0 0 {name=p5 lab=IOUT1}
 C {devices/opin.sym} 960 330 0 0 {name=p6 lab=IOUT2}
 C {devices/opin.sym} 1140 330 0 0 {name=p7 lab=IOUT3}
 C {devices/opin.sym} 1320 330 0 0 {name=p8 lab=IREP}
-C {devices/opin.sym} 240 1030 0 0 {name=p9 lab=ITAIL}
 C {devices/opin.sym} 420 1030 0 0 {name=p10 lab=ICMPB}
 C {devices/opin.sym} 600 1030 0 0 {name=p11 lab=ICMPV}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 100 0 0 {name=MBP W=5 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -43,8 +42,6 @@ C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1080 100 0 0 {name=M3[1:0] W=25 L=20 body=VD
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1080 250 0 0 {name=MC3[1:0] W=5 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1260 100 0 0 {name=MR[1:0] W=25 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1260 250 0 0 {name=MCR[1:0] W=5 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 800 0 0 {name=MT W=10 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 950 0 0 {name=MCT W=5 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 360 800 0 0 {name=MB W=25 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 360 950 0 0 {name=MCB W=5 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 540 740 0 0 {name=MVU W=25 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -57,7 +54,6 @@ C {devices/lab_wire.sym} 740 220 0 0 {name=l4 lab=D1 hide_texts=true}
 C {devices/lab_wire.sym} 920 220 0 0 {name=l5 lab=D2 hide_texts=true}
 C {devices/lab_wire.sym} 1100 220 0 0 {name=l6 lab=D3 hide_texts=true}
 C {devices/lab_wire.sym} 1280 220 0 0 {name=l7 lab=DR hide_texts=true}
-C {devices/lab_wire.sym} 200 920 0 0 {name=l8 lab=DT hide_texts=true}
 C {devices/lab_wire.sym} 380 920 0 0 {name=l9 lab=DB hide_texts=true}
 C {devices/lab_wire.sym} 560 920 0 0 {name=l10 lab=DV hide_texts=true}
 C {devices/lab_pin.sym} 80 700 0 0 {name=l11 lab=VDD}
@@ -113,12 +109,6 @@ N 160 150 1240 150 {}
 N 380 180 1240 180 {}
 N 0 0 1280 0 {}
 N 0 450 380 450 {}
-N 200 770 200 700 {}
-N 160 800 160 850 {}
-N 160 950 160 880 {}
-N 200 830 200 920 {}
-N 200 980 200 1030 {}
-N 200 1030 240 1030 {}
 N 380 770 380 700 {}
 N 340 800 340 850 {}
 N 340 950 340 880 {}
