@@ -2,6 +2,8 @@
 # reading ngspice's printed values, fitting the parameters of models/eb_bias.va from block
 # simulations, the model's equations, and the comparison with the transistors
 
+package require math::linearalgebra
+
 # constants.vams, as OpenVAF compiles the model
 set model_k 1.3806503e-23
 set model_q 1.602176462e-19
@@ -72,7 +74,7 @@ proc model_read {text tag names} {
     return $points
 }
 
-# least squares by the normal equations, columns scaled; rows is a list of coefficient lists
+# least squares, columns scaled; rows is a list of coefficient lists
 proc model_lsq {rows rhs} {
     set cols [llength [lindex $rows 0]]
     if {[llength $rows] < $cols} {
@@ -89,60 +91,16 @@ proc model_lsq {rows rhs} {
         }
         lappend scale $big
     }
-    # normal matrix a and right side b
-    set a {}
-    set b {}
-    for {set i 0} {$i < $cols} {incr i} {
-        set line {}
-        for {set j 0} {$j < $cols} {incr j} {
-            set sum 0.0
-            foreach row $rows {
-                set sum [expr {$sum + [lindex $row $i] / [lindex $scale $i] * [lindex $row $j] / [lindex $scale $j]}]
-            }
-            lappend line $sum
-        }
-        lappend a $line
-        set sum 0.0
-        foreach row $rows y $rhs {
-            set sum [expr {$sum + [lindex $row $i] / [lindex $scale $i] * $y}]
-        }
-        lappend b $sum
+    set scaled [lmap row $rows {lmap value $row s $scale {expr {double($value) / $s}}}]
+
+    # tcllib's solver takes a pseudo-inverse without a word where the columns are
+    # dependent, so the singular values are checked first
+    set singular [lindex [::math::linearalgebra::determineSVD $scaled] 1]
+    set least [tcl::mathfunc::min {*}$singular]
+    if {$least < 1e-12 * [tcl::mathfunc::max {*}$singular]} {
+        error "the equations do not fix every unknown"
     }
-    # gaussian elimination with partial pivoting
-    for {set k 0} {$k < $cols} {incr k} {
-        set pivot $k
-        for {set i [expr {$k + 1}]} {$i < $cols} {incr i} {
-            if {abs([lindex $a $i $k]) > abs([lindex $a $pivot $k])} {
-                set pivot $i
-            }
-        }
-        if {abs([lindex $a $pivot $k]) < 1e-12} {
-            error "the equations do not fix unknown $k"
-        }
-        if {$pivot != $k} {
-            set swap [lindex $a $k]
-            lset a $k [lindex $a $pivot]
-            lset a $pivot $swap
-            set swap [lindex $b $k]
-            lset b $k [lindex $b $pivot]
-            lset b $pivot $swap
-        }
-        for {set i [expr {$k + 1}]} {$i < $cols} {incr i} {
-            set f [expr {[lindex $a $i $k] / [lindex $a $k $k]}]
-            for {set j $k} {$j < $cols} {incr j} {
-                lset a $i $j [expr {[lindex $a $i $j] - $f * [lindex $a $k $j]}]
-            }
-            lset b $i [expr {[lindex $b $i] - $f * [lindex $b $k]}]
-        }
-    }
-    set x [lrepeat $cols 0.0]
-    for {set i [expr {$cols - 1}]} {$i >= 0} {incr i -1} {
-        set sum [lindex $b $i]
-        for {set j [expr {$i + 1}]} {$j < $cols} {incr j} {
-            set sum [expr {$sum - [lindex $a $i $j] * [lindex $x $j]}]
-        }
-        lset x $i [expr {$sum / [lindex $a $i $i]}]
-    }
+    set x [::math::linearalgebra::leastSquaresSVD $scaled $rhs]
     return [lmap value $x s $scale {expr {$value / $s}}]
 }
 

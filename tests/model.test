@@ -86,6 +86,23 @@ test tc-two-points "two temperatures cannot fix tc2" -body {
     model_fit_tc {{-45 611e3} {90 430e3}} 27.0
 } -returnCodes error -match glob -result "*needs three temperatures*"
 
+test lsq-known "least squares gives back an exact solution of three equations in two unknowns" -body {
+    lmap value [model_lsq {{1 1e-6} {2 3e-6} {-1 5e-6}} {1.25 3.0 1.75}] {format %.6g $value}
+} -result {0.75 500000}
+
+test lsq-fit "a line through four points that do not lie on one, in either order of the points" -body {
+    list [lmap value [model_lsq {{1 0} {1 1} {1 2} {1 3}} {1.0 3.0 4.0 7.0}] {format %.4g $value}] \
+         [lmap value [model_lsq {{1 3} {1 2} {1 1} {1 0}} {7.0 4.0 3.0 1.0}] {format %.4g $value}]
+} -result {{0.9 1.9} {0.9 1.9}}
+
+test lsq-dependent "two columns in a fixed ratio leave the unknowns open" -body {
+    model_lsq {{1 2} {2 4} {3 6}} {1 2 3}
+} -returnCodes error -result "the equations do not fix every unknown"
+
+test lsq-short "fewer equations than unknowns" -body {
+    model_lsq {{1 2 3}} {1}
+} -returnCodes error -result "1 equations for 3 unknowns"
+
 # the model's equations in Tcl
 
 test equations "the branch current is VT ln 8 n / R1 plus VBE / R2, times m" -body {
