@@ -8,15 +8,20 @@ source [file join $root scripts model_fit.tcl]
 set config signoff/bias.toml
 set work build/records
 set record doc/records.md
-set samples 300
 set jobs [expr {[info exists env(RECORDS_JOBS)] ? $env(RECORDS_JOBS) : 3}]
 
-# bench, corner, the figure whose worst sample is named, and whether its worst is the greatest
+# bench, corner, samples, the figure whose worst sample is named, and whether its worst is the greatest
 set populations {
-    {tempco tt drift_pct greatest}
-    {tempco ss_cold drift_pct greatest}
-    {tempco ff_hot drift_pct greatest}
-    {mc ss_cold iout_min_ua least}
+    {tempco tt 300 drift_pct greatest}
+    {tempco ss_cold 300 drift_pct greatest}
+    {tempco ff_hot 300 drift_pct greatest}
+    {tempco fs_hot 100 drift_pct greatest}
+    {mc ss_cold 300 iout_min_ua least}
+    {okthr tt 30 rise_pct least}
+    {okthr ss_cold 30 rise_pct least}
+    {okthr ff_hot 30 rise_pct least}
+    {okthr ff_cold_rhigh 30 rise_pct least}
+    {okthr fs_hot 30 rise_pct least}
 }
 
 # corner names of a configuration and of the files that it includes, in their order
@@ -160,9 +165,9 @@ if {$sweep_notes ne ""} {
 # b. mismatch populations
 
 lappend lines "## Mismatch populations of the transistors" "" \
-    "The model has no mismatch, so the mismatch populations are run on the transistors (eb_core, eb_mirror, eb_cmp and eb_mux extracted, eb_ptat as its schematic), $samples samples each with signoff's fixed seeds. Each figure that the bench prints is summarised over the samples that printed it; a sample fails where its run printed none of the bench's figures or signoff's run log of it holds an error." ""
+    "The model has no mismatch, so the mismatch populations are run on the transistors, with every analog block extracted as signoff/bias.toml lists it and signoff's fixed seeds. Each figure that the bench prints is summarised over the samples that printed it; a sample fails where its run printed none of the bench's figures or signoff's run log of it holds an error." ""
 foreach population $populations {
-    lassign $population bench corner main direction
+    lassign $population bench corner samples main direction
     set out [file join $work ${bench}_$corner]
     set command "signoff sim $config $bench --corner $corner --samples $samples -j $jobs --out $out"
     set begun [clock seconds]
