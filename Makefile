@@ -10,7 +10,7 @@ CELLS := eb_core eb_mirror eb_ptat eb_cmp eb_mux
 SCHEMATICS := $(CELLS:%=build/xschem/%.spice)
 SIMNETS := $(CELLS:%=build/sim/%.spice)
 SEQ := build/seq/eb_seq.spice
-EXTRACTED := build/sim/eb_core_extracted.spice build/sim/eb_cmp_extracted.spice
+EXTRACTED := build/sim/eb_core_extracted.spice build/sim/eb_cmp_extracted.spice build/sim/eb_ptat_extracted.spice
 
 .PHONY: all netlists check tests signoff clean
 
@@ -89,7 +89,7 @@ crossings: netlists
 # drawn blocks: Magic writes build/layout, and a failed script leaves no GDS
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-DRAWN := eb_core eb_mirror eb_cmp eb_mux
+DRAWN := eb_core eb_mirror eb_cmp eb_mux eb_ptat
 
 .PHONY: layout
 layout: $(DRAWN:%=build/layout/%.gds)

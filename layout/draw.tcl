@@ -379,3 +379,44 @@ proc pnp_small {name x0 y0} {
     select clear
     rect locali [expr {$x0 + 0.6}] [expr {$y0 + 1.7}] [expr {$x0 + 0.98}] [expr {$y0 + 2.3}]
 }
+
+# an nx by ny array of the small pnp cell, collector rings joined at the middle of
+# every side and strapped to one tap ring; returns the ring's centreline box
+set pnp_small_pitch 4.5
+
+proc pnp_small_array {names x0 y0 nx ny} {
+    set p $::pnp_small_pitch
+    set k 0
+    for {set j 0} {$j < $ny} {incr j} {
+        for {set i 0} {$i < $nx} {incr i} {
+            set x [expr {$x0 + $i * $p}]
+            set y [expr {$y0 + $j * $p}]
+            pnp_small [lindex $names $k] $x $y
+            incr k
+            if {$i < $nx - 1} {
+                rect locali [expr {$x + 3.6}] [expr {$y + 1.7}] [expr {$x + $p + 0.4}] [expr {$y + 2.3}]
+            }
+            if {$j < $ny - 1} {
+                rect locali [expr {$x + 1.7}] [expr {$y + 3.6}] [expr {$x + 2.3}] [expr {$y + $p + 0.4}]
+            }
+        }
+    }
+    set g $::pnp_ring
+    set size $::pnp_small_size
+    set x1 [expr {$x0 - $g}]
+    set y1 [expr {$y0 - $g}]
+    set x2 [expr {$x0 + ($nx - 1) * $p + $size + $g}]
+    set y2 [expr {$y0 + ($ny - 1) * $p + $size + $g}]
+    tap_ring $x1 $y1 $x2 $y2
+    for {set i 0} {$i < $nx} {incr i} {
+        set x [expr {$x0 + $i * $p}]
+        rect locali [expr {$x + 1.7}] [expr {$y1 - 0.085}] [expr {$x + 2.3}] [expr {$y0 + 0.4}]
+        rect locali [expr {$x + 1.7}] [expr {$y2 - $g - 0.4}] [expr {$x + 2.3}] [expr {$y2 + 0.085}]
+    }
+    for {set j 0} {$j < $ny} {incr j} {
+        set y [expr {$y0 + $j * $p}]
+        rect locali [expr {$x1 - 0.085}] [expr {$y + 1.7}] [expr {$x0 + 0.4}] [expr {$y + 2.3}]
+        rect locali [expr {$x2 - $g - 0.4}] [expr {$y + 1.7}] [expr {$x2 + 0.085}] [expr {$y + 2.3}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}

@@ -54,4 +54,8 @@ test drawn-cmp "the simulated comparator equals signoff's extraction except for 
     drawn_copy eb_cmp
 } -result {24 1}
 
+test drawn-ptat "the simulated PTAT tap equals signoff's extraction except for the resistor's name" -body {
+    drawn_copy eb_ptat
+} -result {6 1}
+
 cleanupTests

@@ -7,7 +7,8 @@ E {}
 T {core} 60 -100 0 0 0.45 0.45 {}
 T {core pair and tap, long for matching} 520 -60 0 0 0.25 0.25 {}
 T {dominant pole} 380 -30 0 0 0.25 0.25 {}
-T {sets vt ln 8 over rp} 660 290 0 0 0.25 0.25 {}
+T {sets vt ln 8 over rp; four units in series,
+l trimmed for the extra heads} 660 290 0 0 0.25 0.25 {}
 T {q8, eight units} 1000 580 0 0 0.25 0.25 {}
 T {ota} 1580 -100 0 0 0.45 0.45 {}
 T {tail bias copy} 1420 520 0 0 0.25 0.25 {}
@@ -21,7 +22,6 @@ stays below the kick inverter threshold while the cell is off,
 even at ss and -40 C} 840 1080 0 0 0.25 0.25 {}
 T {kick inverter} 640 820 0 0 0.25 0.25 {}
 T {injector} 840 990 0 0 0.25 0.25 {}
-T {estimated wire loads on a, b, e8 and gate} 1000 820 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -100 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 620 0 1 {name=p2 lab=VSS}
 C {devices/opin.sym} 860 200 0 0 {name=p3 lab=IPTAT}
@@ -31,11 +31,8 @@ C {sky130_fd_pr/pfet3_01v8_lvt.sym} 300 100 0 1 {name=MA W=2 L=4 body=VDD nf=1 m
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 600 100 0 0 {name=MB W=2 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 780 100 0 0 {name=MO W=2 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 450 40 2 1 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/capa.sym} 450 240 0 0 {name=C5 m=1 value=10f}
 C {sky130_fd_pr/pnp_05v5.sym} 260 400 0 0 {name=Q1 model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
-C {devices/capa.sym} 180 300 0 0 {name=C2 m=1 value=5f}
-C {sky130_fd_pr/res_xhigh_po.sym} 620 250 0 0 {name=RP W=0.35 L=31 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/capa.sym} 520 260 0 0 {name=C3 m=1 value=5f}
+C {sky130_fd_pr/res_xhigh_po.sym} 620 250 0 0 {name=RP[3:0] W=0.35 L=7.77 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pnp_05v5.sym} 600 400 0 0 {name=Q8A model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 780 400 0 0 {name=Q8B model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 960 400 0 0 {name=Q8C model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
@@ -44,7 +41,6 @@ C {sky130_fd_pr/pnp_05v5.sym} 600 530 0 0 {name=Q8E model=pnp_05v5_W0p68L0p68 m=
 C {sky130_fd_pr/pnp_05v5.sym} 780 530 0 0 {name=Q8F model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 960 530 0 0 {name=Q8G model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 1140 530 0 0 {name=Q8H model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
-C {devices/capa.sym} 1360 400 0 0 {name=C4 m=1 value=5f}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1500 100 0 0 {name=M6 W=1 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1540 380 0 1 {name=M7 W=1 L=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1760 100 0 1 {name=M3 W=1 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -89,32 +85,23 @@ N 450 180 450 165 {}
 N 450 165 450 100 {}
 N 450 165 760 165 {}
 N 760 165 760 100 {}
-N 450 180 450 210 {}
-N 450 270 450 620 {}
 N 800 130 800 200 {}
 N 800 200 860 200 {}
 N 280 130 280 200 {}
 N 280 200 280 370 {}
-N 280 200 180 200 {}
-N 180 200 180 270 {}
-N 180 330 180 620 {}
+N 280 200 240 200 {}
 N 240 400 240 620 {}
 N 280 430 280 620 {}
 N 620 130 620 195 {}
-N 620 195 620 220 {}
-N 620 195 520 195 {}
-N 520 195 520 230 {}
-N 520 290 520 620 {}
+N 620 195 580 195 {}
 N 600 250 560 250 {}
 N 560 250 560 450 {}
 N 560 450 560 620 {}
-N 620 280 620 330 {}
 N 620 330 620 370 {}
 N 620 330 800 330 {}
 N 800 330 980 330 {}
 N 980 330 1160 330 {}
 N 1160 330 1300 330 {}
-N 1300 330 1360 330 {}
 N 800 330 800 370 {}
 N 980 330 980 370 {}
 N 1160 330 1160 370 {}
@@ -151,8 +138,6 @@ N 940 530 940 620 {}
 N 980 560 980 620 {}
 N 1120 530 1120 620 {}
 N 1160 560 1160 620 {}
-N 1360 330 1360 370 {}
-N 1360 430 1360 620 {}
 N 1520 70 1520 0 {}
 N 1740 70 1740 0 {}
 N 1920 70 1920 0 {}
@@ -210,3 +195,5 @@ C {devices/lab_pin.sym} 980 100 0 0 {name=l19 lab=GATE}
 C {devices/opin.sym} 1080 200 0 0 {name=p6 lab=ITAIL}
 N 1020 130 1020 200 {}
 N 1020 200 1080 200 {}
+C {devices/lab_pin.sym} 620 220 1 0 {name=l20 lab=B,RPN[2:0]}
+C {devices/lab_pin.sym} 620 280 3 0 {name=l21 lab=RPN[2:0],E8}

@@ -1,0 +1,211 @@
+# run from the project root; writes build/layout only
+
+source layout/draw.tcl
+begin_cell eb_ptat
+
+# floorplan (um): the pnp array and RP at the left above the OTA's channel, the
+# trunks beside them, and four rows of devices at the right, each above its own
+# channel; the capacitor ends the top row
+set q_x 3.0
+set q_y 36.5
+set rp_x 22.0
+set rp_y 41.5
+set row_x 36.0
+set row1_y 49.5
+set row2_y 35.5
+set row3_y 21.5
+set row4_y 7.5
+set gap 2.5
+
+channel mirror 47.0 {VDD GATE A B IPTAT ITAIL}
+channel ota 33.0 {VSS A B E8 D1 GO TAIL NB}
+channel start 19.0 {VDD GATE VSS D1 GO NB SENSE KICK}
+channel long 5.0 {SENSE K1 K2 VSS}
+
+# a row of devices: name type w l drain gate source body; a dummy (MD*) has every
+# terminal on its ring, a source on the body is strapped, short devices leave sideways
+proc row {chan x y gap devices} {
+    foreach {name type w l d g s body} $devices {
+        set pfet [string match *pfet* $type]
+        set short [expr {$l < 1}]
+        set side [expr {$short && $s ne $body}]
+        if {$side} { set x [expr {$x + 0.8}] }
+        set cx [expr {$x + [ring_width $l] / 2.0}]
+        mos $name $type $w $l $cx [expr {$y + $w / 2.0 + ($pfet ? 0.83 : 0.785)}]
+        if {[string match MD* $name]} {
+            tie $name $chan $body
+            strap $name left
+            strap $name right
+            strap_gate $name
+            set x [expr {$x + [ring_width $l] + $gap}]
+            continue
+        }
+        if {$side} {
+            tie $name $chan $body top
+            source_out $name $chan $s
+        } else {
+            tie $name $chan $body
+            if {$s eq $body} {
+                strap $name left
+            } else {
+                source $name $chan $s
+            }
+        }
+        if {$short} {
+            drain_out $name $chan $d
+            set x [expr {$x + 0.8}]
+        } else {
+            drain $name $chan $d
+        }
+        gate $name $chan $g
+
+        # the gate contacts of a short device hold too little metal1 on their own
+        if {$short} {
+            geometry $name
+            foreach sign {-1 1} {
+                square metal1 $cx [expr {$cy + $sign * ($gate + 0.045)}] 0.16
+            }
+        }
+        set x [expr {$x + [ring_width $l] + $gap}]
+    }
+    return $x
+}
+
+# Q1 in the centre of the eight Q8 units; a metal1 loop joins the Q8 emitters
+set p $pnp_small_pitch
+set ring [pnp_small_array {Q8A Q8B Q8C Q8D Q1 Q8E Q8F Q8G Q8H} $q_x $q_y 3 3]
+set e0 [expr {$q_x + 1.99}]
+set f0 [expr {$q_y + 1.99}]
+set e2 [expr {$e0 + 2 * $p}]
+set f2 [expr {$f0 + 2 * $p}]
+rect metal1 [expr {$e0 - 0.25}] [expr {$f0 - 0.25}] [expr {$e2 + 0.25}] [expr {$f0 + 0.25}]
+rect metal1 [expr {$e0 - 0.25}] [expr {$f2 - 0.25}] [expr {$e2 + 0.25}] [expr {$f2 + 0.25}]
+rect metal1 [expr {$e0 - 0.25}] [expr {$f0 - 0.25}] [expr {$e0 + 0.25}] [expr {$f2 + 0.25}]
+rect metal1 [expr {$e2 - 0.25}] [expr {$f0 - 0.25}] [expr {$e2 + 0.25}] [expr {$f2 + 0.25}]
+riser $e0 $f0 ota E8
+riser [expr {$e0 + $p}] [expr {$f0 + $p}] ota A
+set x [expr {$e0 + $p + 1.0}]
+mcon $x [lindex $ring 1]
+riser $x [lindex $ring 1] ota VSS
+
+# RP: four units chained at alternate ends between two dummies, both ends at the bottom
+set rp_pitch 0.83
+set rp_end [expr {7.77 / 2 + 0.9975}]
+device RP sky130_fd_pr__res_xhigh_po_0p35 $rp_x $rp_y w 0.35 l 7.77 nx 6 guard 1
+for {set k 0} {$k < 6} {incr k} {
+    set ux($k) [expr {$rp_x + ($k - 2.5) * $rp_pitch}]
+}
+set top [expr {$rp_y + $rp_end}]
+set bottom [expr {$rp_y - $rp_end}]
+foreach k {0 5} {
+    riser $ux($k) $top ota VSS
+    riser $ux($k) $bottom ota VSS
+}
+foreach {a b y} [list 1 2 $top 2 3 $bottom 3 4 $top] {
+    rect metal1 [expr {$ux($a) - 0.125}] [expr {$y - 0.9}] [expr {$ux($b) + 0.125}] [expr {$y + 0.9}]
+}
+riser $ux(1) $bottom ota B
+riser $ux(4) $bottom ota E8
+set x [expr {$rp_x - 2.5 * $rp_pitch - 0.74}]
+mcon $x $rp_y
+riser $x $rp_y ota VSS
+
+# tap pair, output and the core's tail copies in one row, centred on MO, a dummy at
+# each end; rings shared
+set x [row mirror $row_x $row1_y 0 {
+    MD_0 sky130_fd_pr__pfet_01v8_lvt 2 4 VDD   VDD  VDD VDD
+    MT_0 sky130_fd_pr__pfet_01v8_lvt 2 4 ITAIL GATE VDD VDD
+    MA   sky130_fd_pr__pfet_01v8_lvt 2 4 A     GATE VDD VDD
+    MO   sky130_fd_pr__pfet_01v8_lvt 2 4 IPTAT GATE VDD VDD
+    MB   sky130_fd_pr__pfet_01v8_lvt 2 4 B     GATE VDD VDD
+    MT_1 sky130_fd_pr__pfet_01v8_lvt 2 4 ITAIL GATE VDD VDD
+    MD_1 sky130_fd_pr__pfet_01v8_lvt 2 4 VDD   VDD  VDD VDD
+}]
+
+# C1 beside the row: the bottom plate (metal3) sits on the VDD track, and the top
+# plate (metal4) leaves at its left, since metal3 of another net must keep 1.34 um
+# from the plate
+set cap_x [expr {$x + $gap + 8.0}]
+set cap_y [expr {$track(mirror,VDD) + 5.3}]
+device C1 sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w 10 l 10
+reach mirror VDD [expr {$cap_x - 5.0}]
+reach mirror VDD [expr {$cap_x + 5.0}]
+set x [expr {$cap_x - 7.75}]
+set y $track(mirror,GATE)
+met4 [expr {$x - 0.25}] [expr {$cap_y - 1.0}] [expr {$cap_x - 4.5}] [expr {$cap_y + 1.0}] GATE
+met4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$cap_y + 1.0}] GATE
+via3 $x $y
+reach mirror GATE $x
+
+# OTA pair M1 M2 M2 M1 and its tail mirror M7 M5 M5 M7, each between dummies
+set x [row ota $row_x $row2_y 0 {
+    MD_2  sky130_fd_pr__nfet_01v8_lvt 2 2 VSS VSS VSS  VSS
+    M1_0  sky130_fd_pr__nfet_01v8_lvt 2 2 D1  B   TAIL VSS
+    M2_0  sky130_fd_pr__nfet_01v8_lvt 2 2 GO  A   TAIL VSS
+    M2_1  sky130_fd_pr__nfet_01v8_lvt 2 2 GO  A   TAIL VSS
+    M1_1  sky130_fd_pr__nfet_01v8_lvt 2 2 D1  B   TAIL VSS
+    MD_3  sky130_fd_pr__nfet_01v8_lvt 2 2 VSS VSS VSS  VSS
+}]
+row ota [expr {$x + $gap}] $row2_y 0 {
+    MD_4  sky130_fd_pr__nfet_01v8_lvt 0.5 4 VSS  VSS VSS VSS
+    M7_0  sky130_fd_pr__nfet_01v8_lvt 0.5 4 NB   NB  VSS VSS
+    M5_0  sky130_fd_pr__nfet_01v8_lvt 0.5 4 TAIL NB  VSS VSS
+    M5_1  sky130_fd_pr__nfet_01v8_lvt 0.5 4 TAIL NB  VSS VSS
+    M7_1  sky130_fd_pr__nfet_01v8_lvt 0.5 4 NB   NB  VSS VSS
+    MD_5  sky130_fd_pr__nfet_01v8_lvt 0.5 4 VSS  VSS VSS VSS
+}
+
+# OTA load M3 M4 M4 M3 between dummies, then the tail bias copy and the start-up
+set x [row start $row_x $row3_y 0 {
+    MD_6  sky130_fd_pr__pfet_01v8_lvt 0.5 4 VDD VDD VDD VDD
+    M3_0  sky130_fd_pr__pfet_01v8_lvt 0.5 4 D1  D1  VDD VDD
+    M4_0  sky130_fd_pr__pfet_01v8_lvt 0.5 4 GO  D1  VDD VDD
+    M4_1  sky130_fd_pr__pfet_01v8_lvt 0.5 4 GO  D1  VDD VDD
+    M3_1  sky130_fd_pr__pfet_01v8_lvt 0.5 4 D1  D1  VDD VDD
+    MD_7  sky130_fd_pr__pfet_01v8_lvt 0.5 4 VDD VDD VDD VDD
+}]
+row start [expr {$x + $gap}] $row3_y $gap {
+    M6  sky130_fd_pr__pfet_01v8_lvt 1    4   NB    GATE  VDD VDD
+    M8  sky130_fd_pr__pfet_01v8_lvt 1    4   SENSE GATE  VDD VDD
+    M12 sky130_fd_pr__pfet_01v8     0.42 0.5 KICK  SENSE VDD VDD
+    M13 sky130_fd_pr__nfet_01v8     0.42 0.5 KICK  SENSE VSS VSS
+    M14 sky130_fd_pr__nfet_01v8     0.42 1   GO    KICK  VSS VSS
+}
+
+# the sense node's pull-down: three long pfet, each in its own well on its source
+row long $row_x $row4_y $gap {
+    M9  sky130_fd_pr__pfet_01v8_lvt 0.42 20 K1  VSS SENSE SENSE
+    M10 sky130_fd_pr__pfet_01v8_lvt 0.42 20 K2  VSS K1    K1
+    M11 sky130_fd_pr__pfet_01v8_lvt 0.42 20 VSS VSS K2    K2
+}
+
+# trunks between channels
+set x 26.0
+foreach {net chans} {
+    VSS   {ota start long}
+    A     {mirror ota}
+    B     {mirror ota}
+    VDD   {mirror start}
+    GATE  {mirror start}
+    D1    {ota start}
+    GO    {ota start}
+    NB    {ota start}
+    SENSE {start long}
+} {
+    trunk $net $x $chans
+    set x [expr {$x + 1.0}]
+}
+
+draw_tracks
+
+# ports in the schematic's order, and the nets that benches probe
+set index 1
+foreach {chan net} {mirror VDD ota VSS mirror IPTAT mirror GATE ota GO mirror ITAIL} {
+    label_track $chan $net $index
+    incr index
+}
+foreach {chan net} {ota A ota B ota E8 ota TAIL ota D1 start SENSE start KICK} {
+    label_track $chan $net
+}
+
+end_cell eb_ptat
