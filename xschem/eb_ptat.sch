@@ -7,8 +7,8 @@ E {}
 T {core} 60 -100 0 0 0.45 0.45 {}
 T {core pair and tap, long for matching} 520 -60 0 0 0.25 0.25 {}
 T {dominant pole} 380 -30 0 0 0.25 0.25 {}
-T {sets vt ln 8 over rp; four units in series,
-l trimmed for the extra heads} 660 290 0 0 0.25 0.25 {}
+T {sets vt ln 8 over rp, in four units of 7.77 um
+with the value of one unit of 31 um} 660 290 0 0 0.25 0.25 {}
 T {q8, eight units} 1000 580 0 0 0.25 0.25 {}
 T {ota} 1580 -100 0 0 0.45 0.45 {}
 T {tail bias copy} 1420 520 0 0 0.25 0.25 {}
@@ -94,8 +94,8 @@ N 240 400 240 620 {}
 N 280 430 280 620 {}
 N 620 130 620 195 {}
 N 620 195 580 195 {}
-N 600 250 560 250 {}
-N 560 250 560 450 {}
+N 600 250 430 250 {}
+N 430 250 430 620 {}
 N 560 450 560 620 {}
 N 620 330 620 370 {}
 N 620 330 800 330 {}
@@ -190,10 +190,12 @@ N 100 800 540 800 {}
 N 100 1240 740 1240 {}
 T {ota tail of the core, two copies of the tap} 940 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1000 100 0 0 {name=MT[1:0] W=2 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 70 3 0 {name=l18 lab=VDD}
+N 1020 70 1020 0 {}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l19 lab=GATE}
 C {devices/opin.sym} 1080 200 0 0 {name=p6 lab=ITAIL}
 N 1020 130 1020 200 {}
 N 1020 200 1080 200 {}
-C {devices/lab_pin.sym} 620 220 1 0 {name=l20 lab=B,RPN[2:0]}
-C {devices/lab_pin.sym} 620 280 3 0 {name=l21 lab=RPN[2:0],E8}
+C {devices/lab_pin.sym} 560 220 0 0 {name=l20 lab=B,RPN[2:0]}
+N 620 220 560 220 {}
+C {devices/lab_pin.sym} 560 280 0 0 {name=l21 lab=RPN[2:0],E8}
+N 620 280 560 280 {}
