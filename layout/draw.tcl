@@ -380,8 +380,8 @@ proc pnp_small {name x0 y0} {
     rect locali [expr {$x0 + 0.6}] [expr {$y0 + 1.7}] [expr {$x0 + 0.98}] [expr {$y0 + 2.3}]
 }
 
-# an nx by ny array of the small pnp cell, collector rings joined at the middle of
-# every side and strapped to one tap ring; returns the ring's centreline box
+# an nx by ny array of the small pnp cell, collector rings joined and strapped to one
+# tap ring, whose centreline box is returned
 set pnp_small_pitch 4.5
 
 proc pnp_small_array {names x0 y0 nx ny} {

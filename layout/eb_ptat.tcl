@@ -22,8 +22,9 @@ channel ota 33.0 {VSS A B E8 D1 GO TAIL NB}
 channel start 19.0 {VDD GATE VSS D1 GO NB SENSE KICK}
 channel long 5.0 {SENSE K1 K2 VSS}
 
-# a row of devices: name type w l drain gate source body; a dummy (MD*) has every
-# terminal on its ring, a source on the body is strapped, short devices leave sideways
+# a row of devices, each listed as name type w l drain gate source body, with shared
+# rings where gap is 0. A dummy (MD*) has every terminal on its ring, a source on the
+# body is strapped, and short devices leave sideways.
 proc row {chan x y gap devices} {
     foreach {name type w l d g s body} $devices {
         set pfet [string match *pfet* $type]
@@ -71,7 +72,7 @@ proc row {chan x y gap devices} {
     return $x
 }
 
-# Q1 in the centre of the eight Q8 units; a metal1 loop joins the Q8 emitters
+# Q1 in the centre of the eight Q8 units, whose emitters a metal1 loop joins
 set p $pnp_small_pitch
 set ring [pnp_small_array {Q8A Q8B Q8C Q8D Q1 Q8E Q8F Q8G Q8H} $q_x $q_y 3 3]
 set e0 [expr {$q_x + 1.99}]
@@ -110,8 +111,8 @@ set x [expr {$rp_x - 2.5 * $rp_pitch - 0.74}]
 mcon $x $rp_y
 riser $x $rp_y ota VSS
 
-# tap pair, output and the core's tail copies in one row, centred on MO, a dummy at
-# each end; rings shared
+# the tap pair, its output and the core's tail copies in one row centred on MO,
+# between dummies, with shared rings
 set x [row mirror $row_x $row1_y 0 {
     MD_0 sky130_fd_pr__pfet_01v8_lvt 2 4 VDD   VDD  VDD VDD
     MT_0 sky130_fd_pr__pfet_01v8_lvt 2 4 ITAIL GATE VDD VDD
