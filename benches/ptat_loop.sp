@@ -1,7 +1,8 @@
 * ptat_loop: loop gain of the PTAT tap's OTA loop, opened between GO and GATE, by double injection
-.include ../build/xschem/eb_core.spice
-.include ../build/xschem/eb_mirror.spice
-.include ../build/xschem/eb_mux.spice
+* the neighbours as signoff extracts them, with the kit's resistor as in this configuration
+.include ../build/extracted/eb_core.spice
+.include ../build/extracted/eb_mirror.spice
+.include ../build/extracted/eb_mux.spice
 .param vdd=1.8
 
 vsup vdd 0 {vdd}
