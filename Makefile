@@ -139,19 +139,19 @@ flow:
 clean:
 	rm -rf build
 
-# the whole circuit with eb_mirror, eb_cmp and eb_mux as their schematics (build/sim), the core
-# still extracted: the benches that drawing can move, against the same benches in make check;
+# the whole circuit with eb_mirror, eb_ptat, eb_cmp and eb_mux as their schematics (build/sim), the
+# core still extracted: the benches that drawing can move, against the same benches in make check;
 # outside CI, and the configuration is written from signoff/bias.toml each time; a missed row
 # is printed and the second run still goes, since the figures are what is wanted here
 .PHONY: schematics
 schematics: netlists layout build/schematics.toml
-	-signoff sim build/schematics.toml op tempco line startup okthr --samples 0 \
+	-signoff sim build/schematics.toml op tempco line lstb startup okthr --samples 0 \
 		--corner tt,ss_cold,ff_hot,ff_cold_rhigh -j $(CROSSING_JOBS) --out build/schematics/benches
 	-signoff sim build/schematics.toml mc -j $(CROSSING_JOBS) --out build/schematics/mc
 
 build/schematics.toml: signoff/bias.toml
 	sed -e 's#^netlist = "build/extracted/\(eb_mirror\|eb_mux\)\.spice"#netlist = "build/sim/\1.spice"#' \
-	    -e 's#^netlist = "build/sim/eb_cmp_extracted\.spice"#netlist = "build/sim/eb_cmp.spice"#' \
-	    -e '/^layout = "build\/layout\/eb_\(mirror\|mux\|cmp\)\.mag"/d' $< > $@
-	@test "$$(grep -c '^netlist = "build/sim/eb_\(mirror\|cmp\|mux\)\.spice"' $@)" = 3 || \
-		{ echo "build/schematics.toml: the three drawn leaves were not all replaced"; exit 1; }
+	    -e 's#^netlist = "build/sim/\(eb_cmp\|eb_ptat\)_extracted\.spice"#netlist = "build/sim/\1.spice"#' \
+	    -e '/^layout = "build\/layout\/eb_\(mirror\|mux\|cmp\|ptat\)\.mag"/d' $< > $@
+	@test "$$(grep -c '^netlist = "build/sim/eb_\(mirror\|cmp\|mux\|ptat\)\.spice"' $@)" = 4 || \
+		{ echo "build/schematics.toml: the four drawn leaves were not all replaced"; exit 1; }
