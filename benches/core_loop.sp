@@ -20,6 +20,11 @@ vocmpb icmpb 0 0.5
 vocmpv icmpv 0 0.5
 voptat iptat 0 0.5
 
+* the kit's res_xhigh_po, which the extraction keeps, let the operating point at ff_hot settle
+* on a false solution with the core off and vb above the supply; the search starts from the
+* released injector, and core_ok still rejects a point that is not the real one
+.nodeset v(xcore.inj)=0
+
 * probes: vcore in series from the OTA output to the gates, icore into the OTA output
 vcore vg vgo dc 0 ac 1
 icore 0 vgo dc 0 ac 0

@@ -14,7 +14,6 @@ set upper_y 169.35
 set row2_y 76.3
 set row3_y 57.3
 set row3_x 80.0
-set msu_y 40.0
 set rp_y 36.0
 set gap 2.5
 
@@ -22,8 +21,8 @@ channel res_top 136.0 {VA VB VSS RA2 RB2 RC2}
 channel upper 155.0 {VDD VG MA MB MSC MPS}
 channel core 121.0 {VDD VG SC PS VA VB}
 channel ota 75.0 {VDD VSS VA VB Q8 O1 VGO TAIL ITAIL}
-channel start 56.0 {VDD VSS VG VREF SOD SO SC ST VA VGO INJ SON PS PSN PRESENT}
-channel long 33.0 {VDD SO PS VSS}
+channel start 56.0 {VDD VSS VG VREF SOD SO SC ST VA VGO INJ SON PS PSN PRESENT ITAIL INJS DET DETN TAIL BOOST}
+channel long 33.0 {PS VSS}
 channel res_bottom 6.5 {RA1 RA3 RB1 RB3 RC1 Q8 VSS RC3}
 
 # core pair and its copies: each unit finger a stack of two devices, the upper
@@ -163,24 +162,34 @@ foreach {name w drain} {MNT 2 TAIL MND 2 ITAIL} {
     set x [expr {$x + [ring_width 8] + $gap}]
 }
 
-# start-up, injector drive and bias-present: one row of small devices
+# start-up, injector and its detector, bias-present and overdrive recovery: one row of small devices
 set startup {
-    MS2  sky130_fd_pr__pfet_01v8_lvt 1    20  VREF    VG   VDD
-    MSPD sky130_fd_pr__pfet_01v8_lvt 1    4   SOD     SOD  VDD
-    MSPO sky130_fd_pr__pfet_01v8_lvt 1    4   SO      SOD  VDD
-    MSD  sky130_fd_pr__nfet_01v8     1    8   SC      SC   VSS
-    MST  sky130_fd_pr__nfet_01v8     1    8   ST      SC   VSS
-    MSA  sky130_fd_pr__nfet_01v8_lvt 1    4   SO      VA   ST
-    MSR  sky130_fd_pr__nfet_01v8_lvt 1    4   SOD     VREF ST
-    MI   sky130_fd_pr__nfet_01v8     0.42 8   VGO     INJ  VSS
-    MV1P sky130_fd_pr__pfet_01v8     0.42 1   SON     SO   VDD
-    MV1N sky130_fd_pr__nfet_01v8     0.42 4   SON     SO   VSS
-    MV2P sky130_fd_pr__pfet_01v8     0.42 1   INJ     SON  VDD
-    MV2N sky130_fd_pr__nfet_01v8     0.42 1   INJ     SON  VSS
-    MB1P sky130_fd_pr__pfet_01v8     0.42 1   PSN     PS   VDD
-    MB1N sky130_fd_pr__nfet_01v8     0.42 1   PSN     PS   VSS
-    MB2P sky130_fd_pr__pfet_01v8     0.42 0.5 PRESENT PSN  VDD
-    MB2N sky130_fd_pr__nfet_01v8     0.42 0.5 PRESENT PSN  VSS
+    MS2   sky130_fd_pr__pfet_01v8_lvt 1    20  VREF    VG    VDD
+    MSPD  sky130_fd_pr__pfet_01v8_lvt 1    4   SOD     SOD   VDD
+    MSPO  sky130_fd_pr__pfet_01v8_lvt 1    4   SO      SOD   VDD
+    MSD   sky130_fd_pr__nfet_01v8     4    4   SC      SC    VSS
+    MST   sky130_fd_pr__nfet_01v8     4    4   ST      SC    VSS
+    MSA   sky130_fd_pr__nfet_01v8_lvt 4    2   SO      VA    ST
+    MSR   sky130_fd_pr__nfet_01v8_lvt 4    2   SOD     VREF  ST
+    MI    sky130_fd_pr__nfet_01v8     1    1   VGO     INJ   INJS
+    MIW   sky130_fd_pr__nfet_01v8     3    8   INJS    ITAIL VSS
+    MIS   sky130_fd_pr__nfet_01v8     0.42 8   INJS    DETN  VSS
+    MCOPY sky130_fd_pr__pfet_01v8_lvt 4    8   DET     VG    VDD
+    MSINK sky130_fd_pr__nfet_01v8     0.42 16  DET     ITAIL VSS
+    MINVP sky130_fd_pr__pfet_01v8     0.42 1   DETN    DET   VDD
+    MINVN sky130_fd_pr__nfet_01v8     0.42 1   DETN    DET   VSS
+    MVF   sky130_fd_pr__nfet_01v8     0.42 0.5 SON     PSN   VSS
+    MV1P  sky130_fd_pr__pfet_01v8     0.42 1   SON     SO    VDD
+    MV1N  sky130_fd_pr__nfet_01v8     0.42 4   SON     SO    VSS
+    MV2P  sky130_fd_pr__pfet_01v8     0.42 1   INJ     SON   VDD
+    MV2N  sky130_fd_pr__nfet_01v8     0.42 1   INJ     SON   VSS
+    MB1P  sky130_fd_pr__pfet_01v8     0.42 1   PSN     PS    VDD
+    MB1N  sky130_fd_pr__nfet_01v8     0.42 1   PSN     PS    VSS
+    MB2P  sky130_fd_pr__pfet_01v8     0.42 0.5 PRESENT PSN   VDD
+    MB2N  sky130_fd_pr__nfet_01v8     0.42 0.5 PRESENT PSN   VSS
+    MBS   sky130_fd_pr__nfet_01v8     2    1   BOOST   TAIL  VSS
+    MBD   sky130_fd_pr__pfet_01v8     1    1   BOOST   BOOST VDD
+    MBU   sky130_fd_pr__pfet_01v8     8    1   VGO     BOOST VDD
 }
 set x [mos_row $startup start $row3_x $row3_y $gap]
 
@@ -195,20 +204,6 @@ riser $xa $ya start VREF
 set x [expr {$qr_x + 3.35 + $pnp_pitch / 2.0}]
 mcon $x [lindex $ring 1]
 riser $x [lindex $ring 1] start VSS
-
-# start-up pull-up: ten long pfet in series, one device of ten fingers
-set msu_x 150.0
-set finger [expr {20 + 0.29}]
-device MSU sky130_fd_pr__pfet_01v8 $msu_x $msu_y w 0.42 l 20 nf 10 guard 1
-set dev(MSU) [dict create cx [expr {$msu_x - 4.5 * $finger}] cy $msu_y w 0.42 l 20 \
-    sd 10.145 gate 0.53 ringx 10.715 ringy 1.04]
-strap MSU left
-tie MSU long VDD
-set x [expr {$msu_x + 5 * $finger}]
-riser $x $msu_y long SO
-rect metal1 [expr {$msu_x - 5 * $finger + 0.3}] [expr {$msu_y - 0.645}] \
-            [expr {$msu_x + 5 * $finger - 0.3}] [expr {$msu_y - 0.415}]
-riser [expr {$msu_x - 0.5 * $finger}] [expr {$msu_y - 0.575}] long VSS
 
 # bias-present resistors: four units lying in one row, chained at their ends
 set rp_x 145.0
@@ -235,9 +230,9 @@ trunk VSS 27.0 {res_top ota start long res_bottom}
 trunk Q8 28.0 {ota res_bottom}
 trunk VA 29.0 {res_top core ota start}
 trunk VB 30.0 {res_top core ota}
-trunk VDD 31.0 {upper core ota start long}
+trunk VDD 31.0 {upper core ota start}
 set x 262.0
-foreach {net chans} {VG {upper core start} SC {core start} PS {core start long} VGO {ota start} SO {start long}} {
+foreach {net chans} {VG {upper core start} SC {core start} PS {core start long} VGO {ota start} ITAIL {ota start} TAIL {ota start}} {
     trunk $net $x $chans
     set x [expr {$x + 1.0}]
 }

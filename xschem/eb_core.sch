@@ -21,19 +21,21 @@ pair of two 32 um2 units per side against
 the ota's offset, tail at the whole 0.5 uA copy
 so that it slews the large gate of the core pair} 1450 490 0 0 0.25 0.25 {}
 T {injector drive} 1490 585 0 0 0.45 0.45 {}
-T {mi pulls vg down from the rail until va passes vref,
-about 5 uA, and the two inverters hold it fully off
-at the operating point} 1450 880 0 0 0.25 0.25 {}
+T {mi enables the injector until va passes vref; mis pulls
+vg down fast until mcopy outweighs msink, a tenth of itail,
+about a tenth of nominal, then miw (1.5 itail) takes the core
+out of its false states slowly enough that the release,
+which lags vg by about 0.5 us, does not overshoot} 1450 1000 0 0 0.25 0.25 {}
 T {start-up} 0 815 0 0 0.45 0.45 {}
 T {vref is 1/50 unit into four pnp, about
 45 mV under va at the operating point} 0 862 0 0 0.25 0.25 {}
 T {tail of the release
 comparator, 1/2 unit} 450 862 0 0 0.25 0.25 {}
-T {release comparator} 670 862 0 0 0.25 0.25 {}
-T {reference-free pull-up of so, ten long devices
-in series for tens of nA, which hold so high
-while the core carries nothing, and the 1/2 unit
-tail overrides them once it flows} 1040 845 0 0 0.25 0.25 {}
+T {release comparator, its pair and tail
+wide so that it switches with va near 0.5 V
+at 85 C; its output needs no pull-up, since
+present holds the injector on below a quarter
+of nominal} 670 845 0 0 0.25 0.25 {}
 T {bias present} 1470 945 0 0 0.45 0.45 {}
 T {1/2 unit into 6 Mohm,
 trips near 0.3 of nominal} 1680 950 0 0 0.25 0.25 {}
@@ -78,7 +80,7 @@ C {sky130_fd_pr/pfet3_01v8.sym} 1530 695 0 0 {name=MV1P W=0.42 L=1 body=VDD nf=1
 C {sky130_fd_pr/nfet3_01v8.sym} 1530 795 0 0 {name=MV1N W=0.42 L=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 1690 695 0 0 {name=MV2P W=0.42 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1690 795 0 0 {name=MV2N W=0.42 L=1 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1850 795 0 0 {name=MI W=0.42 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1850 795 0 0 {name=MI W=1 L=1 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 100 1010 0 0 {name=MS2 W=1 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 100 1140 0 0 {name=QR1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 265 1140 0 0 {name=QR2 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
@@ -86,22 +88,12 @@ C {sky130_fd_pr/pnp_05v5.sym} 100 1260 0 0 {name=QR3 model=pnp_05v5_W3p40L3p40 m
 C {sky130_fd_pr/pnp_05v5.sym} 265 1260 0 0 {name=QR4 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 490 1010 0 0 {name=MS1U[1:0] W=25 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 490 1100 0 0 {name=MS1[1:0] W=25 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 530 1260 0 1 {name=MSD W=1 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 530 1260 0 1 {name=MSD W=4 L=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 730 1010 0 1 {name=MSPD W=1 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 890 1010 0 0 {name=MSPO W=1 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 690 1140 0 0 {name=MSR W=1 L=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 930 1140 0 1 {name=MSA W=1 L=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 790 1260 0 0 {name=MST W=1 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1270 1010 0 0 {name=MSU1 W=0.42 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1270 1080 0 0 {name=MSU2 W=0.42 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1270 1150 0 0 {name=MSU3 W=0.42 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1270 1220 0 0 {name=MSU4 W=0.42 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1270 1290 0 0 {name=MSU5 W=0.42 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1150 1010 0 1 {name=MSU6 W=0.42 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1150 1080 0 1 {name=MSU7 W=0.42 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1150 1150 0 1 {name=MSU8 W=0.42 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1150 1220 0 1 {name=MSU9 W=0.42 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1150 1290 0 1 {name=MSU10 W=0.42 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 690 1140 0 0 {name=MSR W=4 L=2 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 930 1140 0 1 {name=MSA W=4 L=2 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 790 1260 0 0 {name=MST W=4 L=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1550 1030 0 0 {name=MP3U[1:0] W=25 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1550 1090 0 0 {name=MP3[1:0] W=25 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_xhigh_po.sym} 1570 1160 0 0 {name=RP1 W=0.35 L=203 model=res_xhigh_po spiceprefix=X mult=1}
@@ -140,18 +132,7 @@ C {devices/lab_wire.sym} 900 1200 0 0 {name=l25 lab=ST}
 C {devices/lab_wire.sym} 570 1210 0 0 {name=l26 lab=SC}
 C {devices/lab_wire.sym} 640 1080 0 0 {name=l27 lab=VREF}
 C {devices/lab_pin.sym} 950 1140 0 1 {name=l28 lab=VA}
-C {devices/lab_pin.sym} 1290 1045 0 0 {name=l29 lab=SU1 text_size_0=0.2}
-C {devices/lab_pin.sym} 1290 1115 0 0 {name=l30 lab=SU2 text_size_0=0.2}
-C {devices/lab_pin.sym} 1290 1185 0 0 {name=l31 lab=SU3 text_size_0=0.2}
-C {devices/lab_pin.sym} 1290 1255 0 0 {name=l32 lab=SU4 text_size_0=0.2}
-C {devices/lab_pin.sym} 1130 1045 0 1 {name=l33 lab=SU6 text_size_0=0.2}
-C {devices/lab_pin.sym} 1130 1115 0 1 {name=l34 lab=SU7 text_size_0=0.2}
-C {devices/lab_pin.sym} 1130 1185 0 1 {name=l35 lab=SU8 text_size_0=0.2}
-C {devices/lab_pin.sym} 1130 1255 0 1 {name=l36 lab=SU9 text_size_0=0.2}
-C {devices/lab_pin.sym} 1290 1340 0 0 {name=l37 lab=SU5}
-C {devices/lab_pin.sym} 1130 960 0 1 {name=l38 lab=SU5}
-C {devices/lab_pin.sym} 1290 960 0 0 {name=l39 lab=VDD}
-C {devices/lab_wire.sym} 1010 1075 0 0 {name=l40 lab=SO}
+C {devices/lab_wire.sym} 950 1075 0 0 {name=l40 lab=SO}
 C {devices/lab_pin.sym} 120 940 0 0 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 40 1360 0 0 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} 1530 1030 0 0 {name=l43 lab=VG}
@@ -277,9 +258,9 @@ N 1710 745 1810 745 {}
 N 1810 745 1810 795 {}
 N 1810 795 1830 795 {}
 N 1870 765 1870 215 {}
-N 1870 825 1870 865 {}
+N 1870 825 1870 870 {}
 N 1550 635 1710 635 {}
-N 1550 865 1870 865 {}
+N 1550 865 1710 865 {}
 N 1510 745 1480 745 {}
 N 120 1040 120 1080 {}
 N 120 1080 120 1110 {}
@@ -319,38 +300,13 @@ N 650 1080 650 1140 {}
 N 650 1140 670 1140 {}
 N 510 1290 510 1360 {}
 N 810 1290 810 1360 {}
-N 1290 1040 1290 1050 {}
-N 1290 1110 1290 1120 {}
-N 1290 1180 1290 1190 {}
-N 1290 1250 1290 1260 {}
-N 1250 1010 1210 1010 {}
-N 1250 1080 1210 1080 {}
-N 1250 1150 1210 1150 {}
-N 1250 1220 1210 1220 {}
-N 1250 1290 1210 1290 {}
-N 1130 1040 1130 1050 {}
-N 1130 1110 1130 1120 {}
-N 1130 1180 1130 1190 {}
-N 1130 1250 1130 1260 {}
-N 1170 1010 1210 1010 {}
-N 1170 1080 1210 1080 {}
-N 1170 1150 1210 1150 {}
-N 1170 1220 1210 1220 {}
-N 1170 1290 1210 1290 {}
-N 1210 1010 1210 1360 {}
-N 1290 1320 1290 1340 {}
-N 1130 980 1130 960 {}
-N 1290 980 1290 960 {}
-N 1130 1320 1130 1335 {}
-N 1130 1335 1020 1335 {}
-N 1020 1335 1020 1075 {}
-N 1020 1075 910 1075 {}
+N 960 1075 910 1075 {}
 N 120 980 120 940 {}
 N 510 980 510 940 {}
 N 710 980 710 940 {}
 N 910 980 910 940 {}
 N 120 940 910 940 {}
-N 40 1360 1210 1360 {}
+N 40 1360 810 1360 {}
 N 1570 1190 1570 1200 {}
 N 1570 1260 1570 1270 {}
 N 1570 1330 1570 1340 {}
@@ -381,3 +337,68 @@ C {devices/lab_pin.sym} 1570 1060 0 1 {name=l56 lab=MPS}
 C {devices/lab_pin.sym} 470 1100 0 0 {name=l57 lab=VG}
 C {devices/lab_pin.sym} 800 420 0 0 {name=l58 lab=VSS}
 C {devices/lab_wire.sym} 720 410 0 0 {name=l59 lab=RC3 hide_texts=true}
+N 1870 870 2170 870 {}
+N 2020 870 2020 890 {}
+N 2170 870 2170 890 {}
+C {devices/lab_wire.sym} 1950 870 0 0 {name=l60 lab=INJS}
+C {sky130_fd_pr/nfet3_01v8.sym} 2000 920 0 0 {name=MIW W=3 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2150 920 0 0 {name=MIS W=0.42 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 920 0 0 {name=l61 lab=ITAIL}
+C {devices/lab_pin.sym} 2130 920 0 0 {name=l62 lab=DETN}
+N 2020 950 2020 980 {}
+N 2170 950 2170 980 {}
+N 2020 980 2170 980 {}
+C {devices/lab_pin.sym} 2020 980 0 0 {name=l63 lab=VSS}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2000 650 0 0 {name=MCOPY W=4 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2000 760 0 0 {name=MSINK W=0.42 L=16 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2150 650 0 0 {name=MINVP W=0.42 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2150 760 0 0 {name=MINVN W=0.42 L=1 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 650 0 0 {name=l64 lab=VG}
+C {devices/lab_pin.sym} 1980 760 0 0 {name=l65 lab=ITAIL}
+N 2020 680 2020 705 {}
+N 2020 705 2020 730 {}
+N 2020 705 2130 705 {}
+N 2130 650 2130 705 {}
+N 2130 705 2130 760 {}
+N 2170 680 2170 705 {}
+N 2170 705 2170 730 {}
+N 2170 705 2230 705 {}
+C {devices/lab_wire.sym} 2060 705 0 0 {name=l66 lab=DET}
+C {devices/lab_pin.sym} 2230 705 0 1 {name=l67 lab=DETN}
+N 2020 620 2020 600 {}
+N 2170 620 2170 600 {}
+N 2020 600 2170 600 {}
+C {devices/lab_pin.sym} 2020 600 0 0 {name=l68 lab=VDD}
+N 2020 790 2020 810 {}
+N 2170 790 2170 810 {}
+N 2020 810 2170 810 {}
+C {devices/lab_pin.sym} 2020 810 0 0 {name=l69 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 1630 920 0 0 {name=MVF W=0.42 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1650 890 1650 870 {}
+C {devices/lab_pin.sym} 1650 870 0 0 {name=l70 lab=SON}
+C {devices/lab_pin.sym} 1610 920 0 0 {name=l71 lab=PSN}
+C {devices/lab_pin.sym} 1650 950 0 0 {name=l72 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 1990 460 0 0 {name=MBS W=2 L=1 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1990 330 0 0 {name=MBD W=1 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2110 330 0 0 {name=MBU W=8 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2010 360 2010 395 {}
+N 2010 395 2010 430 {}
+N 1970 330 1970 395 {}
+N 1970 395 2010 395 {}
+N 2010 395 2090 395 {}
+N 2090 395 2090 330 {}
+C {devices/lab_wire.sym} 2050 395 0 0 {name=l73 lab=BOOST}
+C {devices/lab_pin.sym} 1970 460 0 0 {name=l74 lab=TAIL}
+C {devices/lab_pin.sym} 2010 490 0 0 {name=l75 lab=VSS}
+N 2010 300 2010 280 {}
+N 2130 300 2130 280 {}
+N 2010 280 2130 280 {}
+C {devices/lab_pin.sym} 2010 280 0 0 {name=l76 lab=VDD}
+N 2130 360 2130 380 {}
+C {devices/lab_pin.sym} 2130 380 0 1 {name=l77 lab=VGO}
+T {overdrive recovery} 1940 200 0 0 0.45 0.45 {}
+T {off at the operating point, where tail sits
+under 0.25 V; with vb near the rail tail rises
+and mbu lifts vg at up to tens of uA, which
+the fixed ota tail alone would take 100 us to do} 2200 300 0 0 0.25 0.25 {}
+T {start-up detector} 1940 540 0 0 0.45 0.45 {}
