@@ -31,7 +31,7 @@ foreach t 27 -40 -20 0 50 70 85
   meas tran vsupply avg v(vdd) from=140u to=150u
   * a false state shows as va under the release level, the injector on or the ota at a rail;
   * va - vb is only printed, since the ota's own offset reaches several mV
-  let ok = (va - vref gt 0.005) & (vinj lt 0.1) & (vg gt 0.1) & (vg lt vsupply - 0.1) & (i0 gt 0.3u) & (i1 gt 0.3u) & (i2 gt 0.3u) & (i3 gt 0.3u)
+  let ok = (va - vref gt 0.005) & (vinj lt 0.05) & (vg gt 0.1) & (vg lt vsupply - 0.1) & (i0 gt 0.3u) & (i1 gt 0.3u) & (i2 gt 0.3u) & (i3 gt 0.3u)
   if ok = 0
     echo "point at $t C: core not at its operating point"
     let off = $points_off + 1
