@@ -14,12 +14,14 @@ the ratio set for equal drift at -40 and 85 C} 920 255 0 0 0.25 0.25 {}
 T {diodes 1:8, with q1 in the
 centre of the 3x3 array} 920 405 0 0 0.25 0.25 {}
 T {ota} 1490 -90 0 0 0.45 0.45 {}
-T {load w/l is above half that of the tail copy, so
+T {load w/l is above half that of the tail, so
 vgo can rise at any overdrive, and the load has
 120 um2 per side for offset
 pair of two 32 um2 units per side against
-the ota's offset, tail at the whole 0.5 uA copy
-so that it slews the large gate of the core pair} 1450 490 0 0 0.25 0.25 {}
+the ota's offset; the tail is one itail from
+eb_ptat, 0.28 to 0.78 uA, which does not grow
+with the core's current, and a larger tail costs
+phase margin (34 deg at ss_cold with two)} 1450 490 0 0 0.25 0.25 {}
 T {injector drive} 1490 585 0 0 0.45 0.45 {}
 T {mi enables the injector until va passes vref; mis pulls
 vg down fast until mcopy outweighs msink, a tenth of itail,
