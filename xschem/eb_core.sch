@@ -14,20 +14,17 @@ the ratio set for equal drift at -40 and 85 C} 920 255 0 0 0.25 0.25 {}
 T {diodes 1:8, with q1 in the
 centre of the 3x3 array} 920 405 0 0 0.25 0.25 {}
 T {ota} 1490 -90 0 0 0.45 0.45 {}
-T {load w/l is above half that of the tail, so
-vgo can rise at any overdrive, and the load has
-120 um2 per side for offset
-pair of two 32 um2 units per side against
-the ota's offset; the tail is one itail from
-eb_ptat, 0.28 to 0.78 uA, which does not grow
-with the core's current, and a larger tail costs
-phase margin (34 deg at ss_cold with two)} 1450 490 0 0 0.25 0.25 {}
+T {load w/l is above half that of the tail, so vgo
+can rise at any overdrive, 120 um2 per side, and a
+pair of two 32 um2 units per side, for offset; the
+tail is one itail, which does not grow with the core's
+current (two cost 28 deg of phase margin at ss_cold)} 1450 490 0 0 0.25 0.25 {}
 T {injector drive} 1490 585 0 0 0.45 0.45 {}
-T {mi enables the injector until va passes vref; mis pulls
-vg down fast until mcopy outweighs msink, a tenth of itail,
-about a tenth of nominal, then miw (1.5 itail) takes the core
-out of its false states slowly enough that the release,
-which lags vg by about 0.5 us, does not overshoot} 1450 1000 0 0 0.25 0.25 {}
+T {mi enables the injector until va passes vref;
+mis pulls vg down fast until mcopy outweighs
+msink, about a tenth of nominal, then miw (1.5
+itail) leaves the false states slowly enough
+that the release, 0.5 us behind vg, is in time} 1990 1000 0 0 0.25 0.25 {}
 T {start-up} 0 815 0 0 0.45 0.45 {}
 T {vref is 1/50 unit into four pnp, about
 45 mV under va at the operating point} 0 862 0 0 0.25 0.25 {}
@@ -398,9 +395,7 @@ N 2010 280 2130 280 {}
 C {devices/lab_pin.sym} 2010 280 0 0 {name=l76 lab=VDD}
 N 2130 360 2130 380 {}
 C {devices/lab_pin.sym} 2130 380 0 1 {name=l77 lab=VGO}
-T {overdrive recovery} 1940 200 0 0 0.45 0.45 {}
-T {off at the operating point, where tail sits
-under 0.25 V; with vb near the rail tail rises
-and mbu lifts vg at up to tens of uA, which
-the fixed ota tail alone would take 100 us to do} 2200 300 0 0 0.25 0.25 {}
-T {start-up detector} 1940 540 0 0 0.45 0.45 {}
+T {overdrive recovery} 1950 235 0 0 0.45 0.45 {}
+T {off at the operating point (tail under 0.25 V);
+with vb near the rail mbu lifts vg at tens of uA} 1940 500 0 0 0.25 0.25 {}
+T {start-up detector} 1940 550 0 0 0.45 0.45 {}
