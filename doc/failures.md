@@ -105,3 +105,19 @@ R1 became three units and a 14 um piece of the same width, 4% longer, which tilt
 ## Drift and model read before the stacked core had settled
 
 With the stacked core pair on VG, the loop settles slowly at 85 C: at 50 to 60 us after the 10 us ramp, the window of tempco, line and the model's transistor deck, the outputs still stood 0.23% (ff_hot) to 0.49% (ss_cold) over their value at 400 us, with VB 1.1 mV over VA against 0.3 mV settled; by 140 us they were within 0.0001% (a deck reading IBIAS0 in three windows at -40, 27 and 85 C at the four corners). So the 85 C points of tempco read high, and the model, which keeps its mirror ratio fixed, missed its 1% row at 85 C (0.46 to 0.66% once the ratio's slope was in the model). The three benches now run to 150 us and read from 140 us, and the model takes the mirror ratio's own temperature coefficients (m_tc1, m_tc2, fitted through the three block temperatures like the resistors). model_agreement is 0.25 to 0.29% and the nominal drift 0.96%, 1.88%, 1.98% and 1.82% at tt, ss_cold, ff_hot and ff_cold_rhigh (`signoff sim signoff/bias.toml tempco line model --samples 0`).
+
+## Core latched at ten times nominal on slow supply ramps
+
+During a 1 ms ramp at ff_cold_rhigh every output reached 11.5 times its final value (9.8 uA) for 185 us while the supply rose through 1.04 to 1.34 V, and BIAS_OK was high for 135 us of it (`signoff sim signoff/bias.toml ramp --corner ff_cold_rhigh --at ramp_us=1000`, 1151.6%). 10 ms ramps and a power cycle did the same at ss_cold and ff_cold_rhigh. The OTA's tail was a copy of VG, so it grew with the core's current until the L = 20 um load could no longer carry its half at the headroom left, and the OTA pulled VG further down. The tail now comes from eb_ptat, two copies of the PTAT tap's own device, which no state of the core can raise, and the mirror's tail copy is gone. The same ramps then peaked at 100.4 to 110.8% at the four corners of that time. The planted fault tail_copy feeds the tail from a copy of VG again and is caught by ramp_overshoot_1ms.
+
+## Outputs at two to three times nominal after a 10 us ramp
+
+With the PTAT-fed tail the 10 us ramp still peaked at 198% (ss_cold) to 327% (ff_cold_rhigh), and BIAS_OK was high for up to 22 us of it. The injector pulled VG through its operating point at 0.1 to 0.5 V/us, the release, which follows VA, lagged VG by about 0.5 us, so VG undershot by 45 to 100 mV, and the OTA's small tail slewed the large gate back at only 3 to 4 mV/us. The injector now has two speeds. A strong path acts only while a copy of VG against a tenth of the tail shows the core under about a tenth of nominal, and after that a gentle path of 1.5 times the tail brings VG the rest of the way, so the release catches it. The 10 us ramp peaks at 104.1% at worst (ff_cold_rhigh). A gentle path of one tail gave t90 up to 16.4 us, two tails 106%, and a detector copy of W 2 um 124% at ff_cold_rhigh.
+
+## Overdrive and false state slow to recover with a fixed tail
+
+With the tail fixed, a VG started at ground (benches overdrive and false_state) climbed back at about 8 mV/us, so overdrive still read 36.8 uA at tt at the end of its window and false_state 22.7 uA. The second failed no row only because false_state_start has a lower limit alone. A recovery path was added: when VB nears the rail the OTA's tail node rises, MBS drives a diode MBD whose copy MBU (W 8 um) lifts VG at tens of microamperes, and at the operating point, with the tail node under 0.25 V, it is off. Both benches now settle at nominal within 6 to 16 us at every corner.
+
+## Release comparator's output high at fs, 85 C
+
+Over 30 mismatch samples of tempco at fs_hot 4 failed at 85 C, with INJ at up to 0.114 V and the loop off balance for over a millisecond. At fs, 1.98 V, 85 C, VA is only about 0.5 V, and the W 1 L 4 pair with its tail carried about 80 nA, about what the ten-device L = 20 um pull-up chain sourced, so SO stood at up to 0.86 V. The pair became W 4 L 2 and its mirror and tail W 4 L 4, the pull-up chain was removed, and a device on the bias-present inverter's output (MVF) holds the injector on while the core carries under about a quarter of nominal, which the chain used to ensure. Over 100 samples at fs_hot the drift is 0.95 to 1.61% and INJ at most 0.07 mV (`signoff sim signoff/bias.toml tempco --corner fs_hot --samples 100`). A PMOS-input pair was tried first and dropped, because it cannot release below about 1.5 V of supply at cold.
