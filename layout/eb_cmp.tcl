@@ -7,16 +7,16 @@ begin_cell eb_cmp
 # trunks run beside them, and four rows of devices at the right each sit above
 # their own channel
 set res_y 68.0
-set row_x 57.0
-set row1_y 124.0
+set row_x 61.5
+set row1_y 131.0
 set row2_y 109.0
 set row3_y 89.5
 set row4_y 70.0
 set gap 2.5
 
-channel res_top 135.0 {REP IV TAPR VSS}
+channel res_top 142.0 {REP IV TAPR VSS}
 channel res_bottom 4.0 {TAPF VSS}
-channel bias 120.0 {VDD PB TAIL REP IREP VSS B}
+channel bias 127.0 {VDD PB TAIL REP IREP IV VSS B}
 channel pair 105.0 {TAIL ND A VTH REP IV C EN OUT VDD VSS B}
 channel load 86.0 {PB IB A ND VSS B}
 channel logic 62.0 {B VSS OUT C TAPR TAPF VTH REP IREP VDD X EN}
@@ -54,10 +54,10 @@ join_units $rx(3) $rx(4) $bottom 0.3
 riser $rx(4) $top res_top VSS
 ring_tie [expr {$rep_x - 2.5 * $rep_pitch - 1.27}] $rep_end
 
-# threshold divider, 0.35 um wide: R1 of four units, R2 of one, R3 of thirteen,
+# threshold divider, 0.35 um wide: R1 of six units, R2 of one, R3 of sixteen,
 # each chained at alternate ends; the series units add up to the schematic's lengths
 set div_pitch 0.83
-foreach {name cx l n} {R1 17.6 116 4 R2 22.0 68 1 R3 30.1 117.615 13} {
+foreach {name cx l n} {R1 18.43 91.645 6 R2 23.66 47.205 1 R3 33.005 91.645 16} {
     device $name sky130_fd_pr__res_xhigh_po_0p35 $cx $res_y w 0.35 l $l nx $n guard 1
     set end($name) [expr {$l / 2 + 0.9975}]
     for {set k 0} {$k < $n} {incr k} {
@@ -71,11 +71,11 @@ foreach {name cx l n} {R1 17.6 116 4 R2 22.0 68 1 R3 30.1 117.615 13} {
     ring_tie [expr {$cx - ($n - 1) / 2.0 * $div_pitch - 0.74}] $end($name)
 }
 riser $ux(R1,0) [expr {$res_y + $end(R1)}] res_top IV
-riser $ux(R1,3) [expr {$res_y + $end(R1)}] res_top TAPR
+riser $ux(R1,5) [expr {$res_y + $end(R1)}] res_top TAPR
 riser $ux(R2,0) [expr {$res_y + $end(R2)}] res_top TAPR
 riser $ux(R2,0) [expr {$res_y - $end(R2)}] res_bottom TAPF
 riser $ux(R3,0) [expr {$res_y - $end(R3)}] res_bottom TAPF
-riser $ux(R3,12) [expr {$res_y + $end(R3)}] res_top VSS
+riser $ux(R3,15) [expr {$res_y - $end(R3)}] res_bottom VSS
 
 # a row of devices: name type w l drain gate source, with the body from the type;
 # a source on the body is strapped, short devices leave sideways
@@ -126,21 +126,22 @@ proc row {chan y devices} {
     return $x
 }
 
-# bias mirror and the replica switch's pfet
+# bias mirror, the replica switch's pfet and Q1's extra current
 row bias [expr {$row1_y - 1.5}] {
     M1  sky130_fd_pr__pfet_01v8_lvt 1 8    PB   PB  VDD
     M2  sky130_fd_pr__pfet_01v8_lvt 2 8    TAIL PB  VDD
     M3  sky130_fd_pr__pfet_01v8_lvt 1 8    B    PB  VDD
     MS2 sky130_fd_pr__pfet_01v8     1 0.25 REP  VSS IREP
+    M20 sky130_fd_pr__pfet_01v8_lvt 4 8    IV   PB  VDD
 }
 
 # input pair in common centroid, M7 M8 M8 M7, each finger in its own well on TAIL;
 # then Q1 in its ring and the gating pfets
 set x [row pair [expr {$row2_y - 2.0}] {
-    M7_0 sky130_fd_pr__pfet_01v8_lvt 2 2 ND VTH TAIL
-    M8_0 sky130_fd_pr__pfet_01v8_lvt 2 2 A  REP TAIL
-    M8_1 sky130_fd_pr__pfet_01v8_lvt 2 2 A  REP TAIL
-    M7_1 sky130_fd_pr__pfet_01v8_lvt 2 2 ND VTH TAIL
+    M7_0 sky130_fd_pr__pfet_01v8_lvt 8 8 ND VTH TAIL
+    M8_0 sky130_fd_pr__pfet_01v8_lvt 8 8 A  REP TAIL
+    M8_1 sky130_fd_pr__pfet_01v8_lvt 8 8 A  REP TAIL
+    M7_1 sky130_fd_pr__pfet_01v8_lvt 8 8 ND VTH TAIL
 }]
 set q_x [expr {$x + 1.0}]
 set q_y [expr {$row2_y - $pnp_small_size / 2.0}]
@@ -158,14 +159,14 @@ row pair [expr {$row2_y - 2.0}] {
     M5 sky130_fd_pr__pfet_01v8 0.84 0.15 C   EN VDD
     M6 sky130_fd_pr__pfet_01v8 0.42 0.15 OUT C  VDD
 }
-set row_x 57.0
+set row_x 61.5
 
 # first-stage load in common centroid, M10 M11 M11 M10, then the bias diodes and M12
 row load [expr {$row3_y - 1.0}] {
-    M10_0 sky130_fd_pr__nfet_01v8     1 4 ND ND VSS
-    M11_0 sky130_fd_pr__nfet_01v8     1 4 A  ND VSS
-    M11_1 sky130_fd_pr__nfet_01v8     1 4 A  ND VSS
-    M10_1 sky130_fd_pr__nfet_01v8     1 4 ND ND VSS
+    M10_0 sky130_fd_pr__nfet_01v8     2 8 ND ND VSS
+    M11_0 sky130_fd_pr__nfet_01v8     2 8 A  ND VSS
+    M11_1 sky130_fd_pr__nfet_01v8     2 8 A  ND VSS
+    M10_1 sky130_fd_pr__nfet_01v8     2 8 ND ND VSS
     M9    sky130_fd_pr__nfet_01v8     2 4 IB IB VSS
     M15   sky130_fd_pr__nfet_01v8     1 4 PB IB VSS
     M12   sky130_fd_pr__nfet_01v8_lvt 2 4 B  A  VSS
@@ -184,13 +185,13 @@ row logic [expr {$row4_y - 5.0}] {
 
 # trunks between channels; B floats while the comparator has no bias, so its tracks
 # and trunk lie beside VSS and away from the nets that follow the supply on a ramp
-set x 38.0
+set x 42.5
 foreach {net chans} {
     B    {bias pair load logic}
     VSS  {res_top bias pair load logic res_bottom}
     VDD  {bias pair logic}
     REP  {res_top bias pair logic}
-    IV   {res_top pair}
+    IV   {res_top bias pair}
     TAPR {res_top logic}
     TAPF {logic res_bottom}
     IREP {bias logic}
