@@ -11,7 +11,7 @@ T {16/8 and a 4/8 load: offset about
 T {bias} 520 -100 0 0 0.45 0.45 {}
 T {long l, low leakage copy} 520 -60 0 0 0.25 0.25 {}
 T {stage 2} 840 -100 0 0 0.45 0.45 {}
-T {size of the load m10, m11} 840 470 0 0 0.25 0.25 {}
+T {w/l of the load m10, m11} 840 470 0 0 0.25 0.25 {}
 T {lvt, since a stays below the tail
 node at low current, ss, -40 C} 840 500 0 0 0.25 0.25 {}
 T {pull-down without bias, sized to beat the
@@ -23,7 +23,7 @@ T {lvt so out holds low at low vdd} 1600 370 0 0 0.25 0.25 {}
 T {threshold and replica} 0 620 0 0 0.45 0.45 {}
 T {a copy of an output's steering switch,
 so the replica loses its current with the
-outputs when the supply sags} 400 690 0 0 0.25 0.25 {}
+outputs when the supply sags} 330 640 0 0 0.25 0.25 {}
 T {rrep, four units
 as the core's r2a} 170 1130 0 0 0.25 0.25 {}
 T {q1 takes m20's 1 uA as well, about 300 times
@@ -44,9 +44,9 @@ C {sky130_fd_pr/pfet3_01v8_lvt.sym} 380 250 0 1 {name=M8 W=16 L=8 body=TAIL nf=1
 C {sky130_fd_pr/nfet3_01v8.sym} 140 400 0 1 {name=M10 W=4 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 340 400 0 0 {name=M11 W=4 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 680 100 0 0 {name=M1 W=1 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 560 760 0 0 {name=M20 W=4 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 580 730 0 1 {name=l39 lab=VDD}
-C {devices/lab_pin.sym} 540 760 0 0 {name=l40 lab=PB}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 600 760 0 0 {name=M20 W=4 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 730 0 1 {name=l39 lab=VDD}
+C {devices/lab_pin.sym} 580 760 0 0 {name=l40 lab=PB}
 C {sky130_fd_pr/nfet3_01v8.sym} 680 400 0 0 {name=M15 W=1 L=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 580 400 0 1 {name=M9 W=2 L=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 880 100 0 0 {name=M3 W=1 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -179,9 +179,8 @@ N 140 805 140 860 {}
 N 140 1130 140 1180 {}
 N 100 890 100 1180 {}
 N 300 820 400 820 {}
-N 400 820 580 820 {}
-N 580 820 620 820 {}
-N 580 790 580 820 {}
+N 400 820 620 820 {}
+N 620 790 620 820 {}
 N 620 820 620 860 {}
 N 400 820 400 920 {}
 N 360 950 360 1180 {}
