@@ -57,7 +57,7 @@ ring_tie [expr {$rep_x - 2.5 * $rep_pitch - 1.27}] $rep_end
 # threshold divider, 0.35 um wide: R1 of six units, R2 of one, R3 of sixteen,
 # each chained at alternate ends; the series units add up to the schematic's lengths
 set div_pitch 0.83
-foreach {name cx l n} {R1 18.43 92.405 6 R2 23.66 30.535 1 R3 33.005 92.405 16} {
+foreach {name cx l n} {R1 18.43 94.465 6 R2 23.66 30.535 1 R3 33.005 92.405 16} {
     device $name sky130_fd_pr__res_xhigh_po_0p35 $cx $res_y w 0.35 l $l nx $n guard 1
     set end($name) [expr {$l / 2 + 0.9975}]
     for {set k 0} {$k < $n} {incr k} {

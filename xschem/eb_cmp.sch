@@ -29,7 +29,8 @@ as the core's r2a} 170 1130 0 0 0.25 0.25 {}
 T {q1 takes m20's 1 uA as well, about 300 times
 the core diode's density, so k x vbe falls
 with temperature as rrep does} 300 1020 0 0 0.25 0.25 {}
-T {6 + 16 units of 92.405 um, r1 and r3} 660 850 0 0 0.25 0.25 {}
+T {r1 of 6 units of 94.465 um, r3 of
+16 of 92.405 um} 660 850 0 0 0.25 0.25 {}
 T {r2 sets the hysteresis} 660 1140 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -100 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 600 0 1 {name=p2 lab=VSS}
@@ -63,7 +64,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 140 960 0 0 {name=R4B W=1.41 L=116.25 model=re
 C {sky130_fd_pr/res_xhigh_po.sym} 140 1030 0 0 {name=R4C W=1.41 L=116.25 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po.sym} 140 1100 0 0 {name=R4D W=1.41 L=116.25 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pnp_05v5.sym} 380 950 0 0 {name=Q1 model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po.sym} 620 890 0 0 {name=R1 W=0.35 L=554.43 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 620 890 0 0 {name=R1 W=0.35 L=566.79 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po.sym} 620 990 0 0 {name=R2 W=0.35 L=30.535 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po.sym} 620 1090 0 0 {name=R3 W=0.35 L=1478.48 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 800 970 0 0 {name=M16 W=0.42 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
