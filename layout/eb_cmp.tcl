@@ -132,7 +132,7 @@ row bias [expr {$row1_y - 1.5}] {
     M2  sky130_fd_pr__pfet_01v8_lvt 2 8    TAIL PB  VDD
     M3  sky130_fd_pr__pfet_01v8_lvt 1 8    B    PB  VDD
     MS2 sky130_fd_pr__pfet_01v8     1 0.25 REP  VSS IREP
-    M20 sky130_fd_pr__pfet_01v8_lvt 4 8    IV   PB  VDD
+    M20 sky130_fd_pr__pfet_01v8_lvt 2 4    IV   PB  VDD
 }
 
 # input pair in common centroid, M7 M8 M8 M7, each finger in its own well on TAIL;
@@ -163,10 +163,10 @@ set row_x 61.5
 
 # first-stage load in common centroid, M10 M11 M11 M10, then the bias diodes and M12
 row load [expr {$row3_y - 1.0}] {
-    M10_0 sky130_fd_pr__nfet_01v8     2 8 ND ND VSS
-    M11_0 sky130_fd_pr__nfet_01v8     2 8 A  ND VSS
-    M11_1 sky130_fd_pr__nfet_01v8     2 8 A  ND VSS
-    M10_1 sky130_fd_pr__nfet_01v8     2 8 ND ND VSS
+    M10_0 sky130_fd_pr__nfet_01v8     1 4 ND ND VSS
+    M11_0 sky130_fd_pr__nfet_01v8     1 4 A  ND VSS
+    M11_1 sky130_fd_pr__nfet_01v8     1 4 A  ND VSS
+    M10_1 sky130_fd_pr__nfet_01v8     1 4 ND ND VSS
     M9    sky130_fd_pr__nfet_01v8     2 4 IB IB VSS
     M15   sky130_fd_pr__nfet_01v8     1 4 PB IB VSS
     M12   sky130_fd_pr__nfet_01v8_lvt 2 4 B  A  VSS

@@ -6,12 +6,14 @@ S {}
 E {}
 T {stage 1} 100 -100 0 0 0.45 0.45 {}
 T {own well, no body effect} 420 200 0 0 0.25 0.25 {}
-T {16/8 and a 4/8 load: offset about
-1.4 mV sigma, the threshold's main error} 420 470 0 0 0.25 0.25 {}
+T {16/8: offset about 1.8 mV sigma with the
+load, the threshold's main error} 420 470 0 0 0.25 0.25 {}
 T {bias} 520 -100 0 0 0.45 0.45 {}
 T {long l, low leakage copy} 520 -60 0 0 0.25 0.25 {}
 T {stage 2} 840 -100 0 0 0.45 0.45 {}
 T {w/l of the load m10, m11} 840 470 0 0 0.25 0.25 {}
+T {short, so its gate loads pb little
+and the bias settles on a fast start-up} 780 720 0 0 0.25 0.25 {}
 T {lvt, since a stays below the tail
 node at low current, ss, -40 C} 840 500 0 0 0.25 0.25 {}
 T {pull-down without bias, sized to beat the
@@ -30,7 +32,7 @@ T {q1 takes m20's 1 uA as well, about 300 times
 the core diode's density, so k x vbe falls
 with temperature as rrep does} 300 1020 0 0 0.25 0.25 {}
 T {r1 of 6 units of 94.465 um, r3 of
-16 of 92.405 um} 660 850 0 0 0.25 0.25 {}
+16 of 92.405 um} 780 860 0 0 0.25 0.25 {}
 T {r2 sets the hysteresis} 660 1140 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -100 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 600 0 1 {name=p2 lab=VSS}
@@ -42,10 +44,10 @@ C {devices/opin.sym} 1680 200 0 0 {name=p7 lab=OUT}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 260 100 0 1 {name=M2 W=2 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 100 250 0 0 {name=M7 W=16 L=8 body=TAIL nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 380 250 0 1 {name=M8 W=16 L=8 body=TAIL nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 140 400 0 1 {name=M10 W=4 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 340 400 0 0 {name=M11 W=4 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 140 400 0 1 {name=M10 W=2 L=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 340 400 0 0 {name=M11 W=2 L=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 680 100 0 0 {name=M1 W=1 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 600 760 0 0 {name=M20 W=4 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 600 760 0 0 {name=M20 W=2 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 730 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 580 760 0 0 {name=l40 lab=PB}
 C {sky130_fd_pr/nfet3_01v8.sym} 680 400 0 0 {name=M15 W=1 L=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
