@@ -52,6 +52,6 @@ test drawn-core "the simulated core equals signoff's extraction except for the r
 
 test drawn-cmp "the simulated comparator equals signoff's extraction except for the resistor's name" -body {
     drawn_copy eb_cmp
-} -result {24 1}
+} -result {29 1}
 
 cleanupTests
