@@ -1,4 +1,4 @@
-* okthr: BIAS_OK thresholds and the bias-present level against the same instance's own nominal current
+* okthr: BIAS_OK thresholds and the bias-present level against the same instance's own closed-loop current
 .include ../spice/eb_analog.spice
 .param vdd=1.8
 
@@ -30,14 +30,14 @@ xload ok 0 0 vdd vdd okb sky130_fd_sc_hd__buf_2
 * closed loop
 tran 0.2u 150u
 meas tran inominal avg i(vl0) from = 130u to = 150u
-set nominal_a = $&inominal
+set nominal_current = $&inominal
 
 * the same instance, swept; alter keeps the sample's mismatch since nothing is parsed again
 alter rloop = 1e12
 alter rdrive = 1
-alter vnominal dc = $nominal_a
+alter vnominal dc = $nominal_current
 tran 0.05u 500u
-let inominal = $nominal_a
+let inominal = $nominal_current
 
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran tr when v(okb) = vhalf rise = last
