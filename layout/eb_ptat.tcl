@@ -4,20 +4,22 @@ source layout/draw.tcl
 begin_cell eb_ptat
 
 # floorplan (um): the pnp array and RP at the left above the OTA's channel, the
-# trunks beside them, and four rows of devices at the right, each above its own
-# channel; the capacitor ends the top row
+# trunks beside them, and four rows of devices, each above its own channel; the
+# capacitor ends the top row, and the load's row runs under the pnp array
 set q_x 3.0
 set q_y 36.5
 set rp_x 22.0
 set rp_y 41.5
 set row_x 36.0
-set row1_y 49.5
+set load_x 3.0
+set row1_y 53.5
 set row2_y 35.5
 set row3_y 21.5
 set row4_y 7.5
 set gap 2.5
+set cap_side 25.0
 
-channel mirror 47.0 {VDD GATE A B IPTAT ITAIL}
+channel mirror 51.0 {VDD GATE A B IPTAT ITAIL}
 channel ota 33.0 {VSS A B E8 D1 GO TAIL NB}
 channel start 19.0 {VDD GATE VSS D1 GO NB SENSE KICK}
 channel long 5.0 {SENSE K1 K2 VSS}
@@ -126,26 +128,27 @@ set x [row mirror $row_x $row1_y 0 {
 # C1 beside the row: the bottom plate (metal3) sits on the VDD track, and the top
 # plate (metal4) leaves at its left, since metal3 of another net must keep 1.34 um
 # from the plate
-set cap_x [expr {$x + $gap + 8.0}]
-set cap_y [expr {$track(mirror,VDD) + 5.3}]
-device C1 sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w 10 l 10
-reach mirror VDD [expr {$cap_x - 5.0}]
-reach mirror VDD [expr {$cap_x + 5.0}]
-set x [expr {$cap_x - 7.75}]
+set half [expr {$cap_side / 2.0}]
+set cap_x [expr {$x + $gap + $half + 3.0}]
+set cap_y [expr {$track(mirror,VDD) + $half + 0.3}]
+device C1 sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w $cap_side l $cap_side
+reach mirror VDD [expr {$cap_x - $half}]
+reach mirror VDD [expr {$cap_x + $half}]
+set x [expr {$cap_x - $half - 2.75}]
 set y $track(mirror,GATE)
-met4 [expr {$x - 0.25}] [expr {$cap_y - 1.0}] [expr {$cap_x - 4.5}] [expr {$cap_y + 1.0}] GATE
+met4 [expr {$x - 0.25}] [expr {$cap_y - 1.0}] [expr {$cap_x - $half + 0.5}] [expr {$cap_y + 1.0}] GATE
 met4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$cap_y + 1.0}] GATE
 via3 $x $y
 reach mirror GATE $x
 
 # OTA pair M1 M2 M2 M1 and its tail mirror M7 M5 M5 M7, each between dummies
 set x [row ota $row_x $row2_y 0 {
-    MD_2  sky130_fd_pr__nfet_01v8_lvt 2 2 VSS VSS VSS  VSS
-    M1_0  sky130_fd_pr__nfet_01v8_lvt 2 2 D1  B   TAIL VSS
-    M2_0  sky130_fd_pr__nfet_01v8_lvt 2 2 GO  A   TAIL VSS
-    M2_1  sky130_fd_pr__nfet_01v8_lvt 2 2 GO  A   TAIL VSS
-    M1_1  sky130_fd_pr__nfet_01v8_lvt 2 2 D1  B   TAIL VSS
-    MD_3  sky130_fd_pr__nfet_01v8_lvt 2 2 VSS VSS VSS  VSS
+    MD_2  sky130_fd_pr__nfet_01v8_lvt 10 8 VSS VSS VSS  VSS
+    M1_0  sky130_fd_pr__nfet_01v8_lvt 10 8 D1  B   TAIL VSS
+    M2_0  sky130_fd_pr__nfet_01v8_lvt 10 8 GO  A   TAIL VSS
+    M2_1  sky130_fd_pr__nfet_01v8_lvt 10 8 GO  A   TAIL VSS
+    M1_1  sky130_fd_pr__nfet_01v8_lvt 10 8 D1  B   TAIL VSS
+    MD_3  sky130_fd_pr__nfet_01v8_lvt 10 8 VSS VSS VSS  VSS
 }]
 row ota [expr {$x + $gap}] $row2_y 0 {
     MD_4  sky130_fd_pr__nfet_01v8_lvt 0.5 4 VSS  VSS VSS VSS
@@ -156,17 +159,16 @@ row ota [expr {$x + $gap}] $row2_y 0 {
     MD_5  sky130_fd_pr__nfet_01v8_lvt 0.5 4 VSS  VSS VSS VSS
 }
 
-# OTA load M3 M4 M4 M3 between dummies, then the tail bias copy and the start-up
-set x [row start $row_x $row3_y 0 {
-    MD_6  sky130_fd_pr__pfet_01v8_lvt 0.5 4 VDD VDD VDD VDD
-    M3_0  sky130_fd_pr__pfet_01v8_lvt 0.5 4 D1  D1  VDD VDD
-    M4_0  sky130_fd_pr__pfet_01v8_lvt 0.5 4 GO  D1  VDD VDD
-    M4_1  sky130_fd_pr__pfet_01v8_lvt 0.5 4 GO  D1  VDD VDD
-    M3_1  sky130_fd_pr__pfet_01v8_lvt 0.5 4 D1  D1  VDD VDD
-    MD_7  sky130_fd_pr__pfet_01v8_lvt 0.5 4 VDD VDD VDD VDD
+# OTA load M3 M4 M4 M3, whose outer fingers see the same ends on both sides, then
+# the tail bias copy and the start-up
+set x [row start $load_x $row3_y 0 {
+    M3_0  sky130_fd_pr__pfet_01v8_lvt 1.25 20 D1  D1  VDD VDD
+    M4_0  sky130_fd_pr__pfet_01v8_lvt 1.25 20 GO  D1  VDD VDD
+    M4_1  sky130_fd_pr__pfet_01v8_lvt 1.25 20 GO  D1  VDD VDD
+    M3_1  sky130_fd_pr__pfet_01v8_lvt 1.25 20 D1  D1  VDD VDD
 }]
 row start [expr {$x + $gap}] $row3_y $gap {
-    M6  sky130_fd_pr__pfet_01v8_lvt 1    4   NB    GATE  VDD VDD
+    M6  sky130_fd_pr__pfet_01v8_lvt 0.5  4   NB    GATE  VDD VDD
     M8  sky130_fd_pr__pfet_01v8_lvt 1    4   SENSE GATE  VDD VDD
     M12 sky130_fd_pr__pfet_01v8     0.42 0.5 KICK  SENSE VDD VDD
     M13 sky130_fd_pr__nfet_01v8     0.42 0.5 KICK  SENSE VSS VSS

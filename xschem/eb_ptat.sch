@@ -6,14 +6,16 @@ S {}
 E {}
 T {core} 60 -100 0 0 0.45 0.45 {}
 T {core pair and tap, long for matching} 520 -60 0 0 0.25 0.25 {}
-T {dominant pole} 380 -30 0 0 0.25 0.25 {}
+T {dominant pole, far under the ota's mirror pole} 380 -30 0 0 0.25 0.25 {}
 T {sets vt ln 8 over rp, in four units of 7.77 um
 with the value of one unit of 31 um} 660 290 0 0 0.25 0.25 {}
 T {q8, eight units} 1000 580 0 0 0.25 0.25 {}
 T {ota} 1580 -100 0 0 0.45 0.45 {}
-T {tail bias copy} 1420 520 0 0 0.25 0.25 {}
-T {ota load} 1740 -60 0 0 0.25 0.25 {}
-T {ota input pair, wide for offset} 1720 470 0 0 0.25 0.25 {}
+T {tail bias copy, a quarter of the tap} 1420 520 0 0 0.25 0.25 {}
+T {ota load, long for offset, wide enough
+to carry half of any tail, so the tap
+cannot hold a high-current state} 1740 -90 0 0 0.25 0.25 {}
+T {ota input pair, 160 um^2 each for offset} 1720 470 0 0 0.25 0.25 {}
 T {start-up} 60 740 0 0 0.45 0.45 {}
 T {start-up sense} 300 820 0 0 0.25 0.25 {}
 T {long pull-down, three wells} 300 1060 0 0 0.25 0.25 {}
@@ -30,7 +32,7 @@ C {devices/opin.sym} 2040 175 0 0 {name=p5 lab=GO}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 300 100 0 1 {name=MA W=2 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 600 100 0 0 {name=MB W=2 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 780 100 0 0 {name=MO W=2 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 40 2 1 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 40 2 1 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 260 400 0 0 {name=Q1 model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
 C {sky130_fd_pr/res_xhigh_po.sym} 620 250 0 0 {name=RP[3:0] W=0.35 L=7.77 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pnp_05v5.sym} 600 400 0 0 {name=Q8A model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
@@ -41,12 +43,12 @@ C {sky130_fd_pr/pnp_05v5.sym} 600 530 0 0 {name=Q8E model=pnp_05v5_W0p68L0p68 m=
 C {sky130_fd_pr/pnp_05v5.sym} 780 530 0 0 {name=Q8F model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 960 530 0 0 {name=Q8G model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 1140 530 0 0 {name=Q8H model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1500 100 0 0 {name=M6 W=1 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1500 100 0 0 {name=M6 W=0.5 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1540 380 0 1 {name=M7 W=1 L=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1760 100 0 1 {name=M3 W=1 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1900 100 0 0 {name=M4 W=1 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1720 250 0 0 {name=M1 W=4 L=2 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1940 250 0 1 {name=M2 W=4 L=2 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1760 100 0 1 {name=M3 W=2.5 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1900 100 0 0 {name=M4 W=2.5 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1720 250 0 0 {name=M1 W=20 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1940 250 0 1 {name=M2 W=20 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1810 380 0 0 {name=M5 W=1 L=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 900 0 0 {name=M8 W=1 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 1010 0 0 {name=M9 W=0.42 L=20 body=SENSE nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
