@@ -25,7 +25,10 @@ op
 * a false state shows as va under the release level, the injector on or the ota at a rail;
 * va - vb is left out, since the ota's own offset reaches several mV
 let core_ok = (v(xcore.va) - v(xcore.vref) gt 0.005) & (v(xcore.inj) lt 0.1) & (v(vg) gt 0.1) & (v(vdd) - v(vg) gt 0.1) & (i(vl0) gt 0.3u)
-let ptat_ok = (abs(v(xptat.a) - v(xptat.b)) lt 0.005) & (v(vdd) - v(pg) gt 0.3)
+* a false state of the tap shows as its gate at the supply, b - e8 (its current times rp)
+* near zero or past 0.2 V, or a - e8 far under vt ln 8 (41.8 mV at -40 C); a - b is left out,
+* since the tap's ota offset reaches a few mV
+let ptat_ok = (v(vdd) - v(pg) gt 0.2) & (v(xptat.b) - v(xptat.e8) gt 0.01) & (v(xptat.b) - v(xptat.e8) lt 0.2) & (v(xptat.a) - v(xptat.e8) gt 0.02)
 if op1.ptat_ok = 0
   echo "ptat tap not at its operating point"
 end

@@ -27,7 +27,10 @@ iptatinj 0 pgo dc 0 ac 0
 
 .control
 op
-let ptat_ok = (abs(v(xptat.a) - v(xptat.b)) lt 0.005) & (v(vdd) - v(pg) gt 0.3)
+* a false state of the tap shows as its gate at the supply, b - e8 (its current times rp)
+* near zero or past 0.2 V, or a - e8 far under vt ln 8 (41.8 mV at -40 C); a - b is left out,
+* since the tap's ota offset reaches a few mV
+let ptat_ok = (v(vdd) - v(pg) gt 0.2) & (v(xptat.b) - v(xptat.e8) gt 0.01) & (v(xptat.b) - v(xptat.e8) lt 0.2) & (v(xptat.a) - v(xptat.e8) gt 0.02)
 let dvbe_mv = (v(xptat.a) - v(xptat.e8)) * 1000
 let dvbe_err_pct = (v(xptat.a) - v(xptat.e8)) / v(vt) * 100 - 100
 print ptat_ok dvbe_mv dvbe_err_pct v(xptat.a) v(xptat.b) v(pg) i(vl0)
