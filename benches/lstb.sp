@@ -17,7 +17,7 @@ xload ok 0 0 vdd vdd okb sky130_fd_sc_hd__buf_2
 * probes: vcore and vptat in series, icore and iptatinj into the driver side
 vcore vg vgo dc 0 ac 1
 icore 0 vgo dc 0 ac 0
-vptat pg pgo dc 0 ac 1
+vptat pg pgo dc 0 ac 0
 iptatinj 0 pgo dc 0 ac 0
 
 .control
@@ -34,9 +34,15 @@ if op1.ptat_ok = 0
 end
 print core_ok ptat_ok
 
+* one injection a pass: the tap's loop crosses near the core's and reaches the core's
+* ota through itail, so a shared pass would read the core's margin some 10 deg low
 ac dec 40 1 1g
 alter vcore acmag = 0
 alter icore acmag = 1
+ac dec 40 1 1g
+alter icore acmag = 0
+alter vptat acmag = 1
+ac dec 40 1 1g
 alter vptat acmag = 0
 alter iptatinj acmag = 1
 ac dec 40 1 1g
@@ -55,8 +61,8 @@ if op1.core_ok = 0
   let pm_deg = 0
 end
 
-let tvp = -ac1.v(pgo) / ac1.v(pg)
-let ixp = -ac2.i(vptat)
+let tvp = -ac3.v(pgo) / ac3.v(pg)
+let ixp = -ac4.i(vptat)
 let tip = -(ixp - 1) / ixp
 let tp = (tvp * tip - 1) / (tvp + tip + 2)
 let tpdb = db(tp)
