@@ -121,3 +121,27 @@ With the tail fixed, a VG started at ground (benches overdrive and false_state) 
 ## Release comparator's output high at fs, 85 C
 
 Over 30 mismatch samples of tempco at fs_hot 4 failed at 85 C, with INJ at up to 0.114 V and the loop off balance for over a millisecond. At fs, 1.98 V, 85 C, VA is only about 0.5 V, and the W 1 L 4 pair with its tail carried about 80 nA, about what the ten-device L = 20 um pull-up chain sourced, so SO stood at up to 0.86 V. The pair became W 4 L 2 and its mirror and tail W 4 L 4, the pull-up chain was removed, and a device on the bias-present inverter's output (MVF) holds the injector on while the core carries under about a quarter of nominal, which the chain used to ensure. Over 100 samples at fs_hot the drift is 0.95 to 1.61% and INJ at most 0.07 mV (`signoff sim signoff/bias.toml tempco --corner fs_hot --samples 100`). A PMOS-input pair was tried first and dropped, because it cannot release below about 1.5 V of supply at cold.
+
+## BIAS_OK thresholds spread by the comparator's offset
+
+Over 30 mismatch samples at tt, ss_cold, ff_hot and ff_cold_rhigh the rising threshold spanned 74.5 to 84.5% and the falling 70.0 to 79.2% (`signoff sim signoff/bias.toml okthr --samples 30`), already with okthr measuring against the same instance's own current. A copy of the bench that split each sample's share into its terms at the edges gave sigmas of 1.1 points for the comparator's offset, 0.9 for the core's current, 0.4 for the replica against the output and under 0.2 for RREP, VBE and the divider, at ff_hot. The worst sample (ff_hot, 74.85% rising) was rerun as the nominal circuit with one of its errors at a time: its offset of -14.5 mV at M8's gate alone gave 74.75%, and every other error moved the threshold by under 0.3 points. The input pair (pfet_01v8_lvt 4/2, about 5.4 mV sigma) became 16/8. The 0.35 um divider weighed under 0.1% and kept its width.
+
+## BIAS_OK threshold falling with temperature after the larger pair
+
+With the 16/8 pair the threshold fell from 81.8% at ss_cold to 76.9% at ff_hot, because Q1's VBE, at the current of the mirror's 0.25 uA copy, fell faster with temperature than RREP's drop. M20, a 2/4 copy of the comparator's bias, adds about 1 uA to Q1, which flattens the slope, and the divider was re-centred (R1 six units of 94.465 um, R2 30.535 um, R3 sixteen units of 92.405 um). The spread of the rising threshold over the corners fell from 4.9 points to about 1.
+
+## BIAS_OK pulses on a fast start-up with a slow comparator bias
+
+With M20 at 4/8 and the first-stage load at 4/8, BIAS_OK rose at 66% of final and fell again during the 10 us ramp at ff_hot and tt at 1.6 V, and on the extraction at tt it rose, fell and rose. The larger gates slowed PB and ND, so the first stage was still starved, its output A low and B high, when PRESENT rose. M20 and the load went back to 2/4.
+
+## Divider ends off the grid
+
+Magic's GDS output reported four problems on the first redrawn comparator: with divider units of 91.64 um the via1 cuts at their ends came out 0.255 um wide, since the end at half the length plus the head fell half-way between grid points. Every unit length is now chosen so that both ends land on the 5 nm grid.
+
+## PTAT tap's OTA offset of several millivolts
+
+Over 30 mismatch samples at ss_cold and at the sf and fs crossings the tap's OTA offset spread from -7.6 to +8.7 mV (sigma 3.8 to 4.5 mV) against a PTAT voltage of 42 to 60 mV, so the tap current moved by up to 19% and reached 0.090 uA at ss_cold, under the tester's 0.1 uA floor (`signoff sim signoff/crossings.toml lstb --corner sf_cold,fs_cold,sf_hot,fs_hot --samples 30`). A fit of the offset against each finger's threshold shift gave 3.8 mV sigma from the load mirror M3/M4 (pfet_01v8_lvt 1/4) and 2.7 mV from the pair (4/2), and the worst sample's load shifts alone gave 6.5 of its 8.7 mV. The load became 2.5/20 and the pair 20/8. A weaker load let the tap latch at about 11 uA under mismatch, since it could not carry half of a tail that grows with the tap's current, so each side of the load keeps at least the W/L of the tail's source M6. The tail was halved and C1 grew to 25 by 25 um to keep the loop's margin (58 to 67 deg). The offset sigma is now 0.8 to 1.0 mV and the tap at ss_cold 0.110 to 0.174 uA over 30 samples. The same runs showed that lstb's check of the tap's state, A and B within 5 mV, took 7 of 30 working samples for a false state, and it now judges the tap by its gate near the supply or its current near zero.
+
+## Core loop's margin read low through the PTAT tap
+
+Once the core's OTA tail came from eb_ptat, lstb read the core loop's margin at 63 deg at ss_cold, and 52 deg after the tap's OTA was resized (46.5 deg in one of 30 samples at sf_cold). lstb injected into both loops in the same AC pass, and the tap's loop, which crosses at 45 to 60 kHz near the core's 26 to 38 kHz, reached the core's OTA through ITAIL. With one injection to a pass the core loop reads 82 to 85 deg at every corner, as it did before the tail moved.
