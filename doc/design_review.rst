@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation. A second reading of the plan added the cases SR1 to SR3, and the first simulations added N1 and N2. The first cut was then read as netlists and run at cases outside its three corners (R1 to R6), and the revised plan was read once more (R7 to R9). Closing those cases added N3 and N4, and the verification of the sequencer added N5. The circuit with its core drawn and its model was then run at cases outside its locked rows (R10 to R12), and running the newly drawn leaves as their schematics added N6. Each row gives the failing case, its severity, the fix, and the run or test that covers it. A run named BENCH is ``signoff run signoff/bias.toml``, which runs that bench at every corner its rows name; the rows are in signoff/bias.toml.
+The plan was reviewed before any circuit existed, by reading and hand calculation. A second reading of the plan added the cases SR1 to SR3, and the first simulations added N1 and N2. The first cut was then read as netlists and run at cases outside its three corners (R1 to R6), and the revised plan was read once more (R7 to R9). Closing those cases added N3 and N4, and the verification of the sequencer added N5. The circuit with its core drawn and its model was then run at cases outside its locked rows (R10 to R12), and running the newly drawn leaves as their schematics added N6. The circuit with eb_core, eb_mirror, eb_cmp and eb_mux drawn was run on slow supply ramps, a power cycle and mismatch at the sf and fs crossings (R13 to R16), and the runs that closed those cases added N7 to N9. Each row gives the failing case, its severity, the fix, and the run or test that covers it. A run named BENCH is ``signoff run signoff/bias.toml``, which runs that bench at every corner its rows name; the rows are in signoff/bias.toml.
 
 .. list-table::
    :header-rows: 1
@@ -160,5 +160,35 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - N6
      - medium
      - With eb_mirror, eb_cmp and eb_mux simulated as their schematics, which lost their estimated wire loads when they were drawn, okthr at tt shows a glitch of BIAS_OK at the falling threshold (four edges, the last rise read at 74.7%), and at ff_hot BIAS_OK rises at 76.9%. The extracted comparator, whose wiring adds its own capacitance, shows two edges and rises at 78.9 to 81.2% at every corner.
-     - None in this step. The extracted blocks are what signoff/bias.toml judges, so every row is met there, but the hysteresis of the comparator depends on capacitance that its schematic no longer carries, and a change of its wiring can bring the glitch back.
+     - Closed with R15. The comparator's larger input pair and its re-centred divider switch cleanly without wiring capacitance: as its schematic it shows one rise and one fall at tt, ss_cold, ff_hot and ff_cold_rhigh, rising at 79.5 to 80.2% and falling at 75.5 to 76.2%.
      - ``make schematics`` (okthr with the drawn leaves as schematics); okthr at every corner on the extraction (rows ok_rise, ok_fall, ok_edges)
+   * - R13
+     - high
+     - The core latched at up to 11.6 times nominal while the supply rose slowly through 1.0 to 1.4 V (1 ms ramp at ff_cold_rhigh for 185 us, 10 ms ramps at ss_cold and ff_cold_rhigh for 1.5 to 2 ms, a power cycle at ss_cold), with BIAS_OK high for most of it. The OTA's tail was a copy of VG and grew with the core's current until its load could not carry its half. A 10 us ramp overshot two to three times for 2 to 22 us, because the injector drove VG through its operating point faster than the release and the OTA's small tail could follow.
+     - A change of the plan that ties two blocks: the OTA's tail comes from eb_ptat (two copies of the tap's device, 0.28 to 0.78 uA over the corners), which no state of the core can raise, and the mirror's tail copy is gone. eb_ptat's own start-up needs no current from the core. The injector has two speeds, strong only while a copy of VG shows the core under about a tenth of nominal and then a gentle 1.5 times the tail. A recovery path lifts VG when the tail node rises (VB at the rail), so the overdrive and false-state benches settle at nominal.
+     - ramp at every corner (rows ramp_overshoot_10us, ramp_overshoot_1ms, ramp_overshoot_10ms and cycle_overshoot, at most 125%, and ok_over_high, 0 us); ptat_off (the tap and the core both held off by .ic, rows ptat_off_start and ptat_off_recover); false_state, overdrive and every start-up row; the planted fault tail_copy, caught by ramp_overshoot_1ms
+   * - R14
+     - high
+     - At fs, 1.98 V, 85 C, 15 of 100 mismatch samples of tempco failed at 85 C: the release comparator's output SO stood at up to 0.86 V, INJ at 0.06 to 0.12 V, and the injector held the loop off balance for over a millisecond. The comparator's pair carried about as much as its ten-device pull-up chain at VA of 0.5 V.
+     - The release comparator's pair became W 4 L 2 with a W 4 L 4 mirror and tail, and the pull-up chain is gone. The bias-present inverter's output holds the injector on while the core carries under about a quarter of nominal, which the chain used to ensure.
+     - fs_hot is a corner of signoff/bias.toml; drift_samples at fs_hot (30 samples); tempco counts INJ over 0.05 V as a point off its operating point; ``make records`` (tempco over 100 samples at fs_hot)
+   * - R15
+     - medium
+     - The BIAS_OK thresholds spread under mismatch: 74.9 to 83.4% rising and 69.9 to 77.9% falling over 30 samples at four corners. okthr took its nominal from a second instance, whose own mismatch added to the spread.
+     - okthr runs the instance closed-loop first and sweeps the same instance against its own current. Rerunning the worst sample with one error at a time showed the comparator's input pair dominating (its -14.5 mV alone reproduced the sample). The pair became 16/8, M20 adds about 1 uA to the VBE branch so the threshold no longer falls with temperature, and the divider was re-centred.
+     - okthr at every corner; rows ok_rise_samples and ok_fall_samples (30 samples at ss_cold and ff_hot); ``make records`` (okthr over 30 samples at all five corners)
+   * - R16
+     - low
+     - After the 10 us ramp the outputs stayed outside 1% of final for 17 to 31 us and outside 0.1% for 28 to 52 us, and no bench recorded it.
+     - Recorded. The change for R13 leaves the small-signal loop as it was and moves the settling by the start-up's end.
+     - settle at every corner (rows settle_1pct, at most 42 us, and settle_0p1pct, at most 65 us); the datasheet
+   * - N7
+     - medium
+     - The PTAT tap's OTA offset spread from -7.6 to +8.7 mV over 30 samples at the sf and fs crossings, against a PTAT voltage of 42 to 60 mV, so the tap's current moved by up to 19% and reached 0.090 uA at ss_cold, under the tester's 0.1 uA. lstb's check of the tap's state (A and B within 5 mV) took 7 of 30 working samples for a false state.
+     - The load mirror, which gave most of the offset, became 2.5/20 and the pair 20/8; the tail was halved and C1 grown to keep the loop's margin. The offset sigma is 0.8 to 1.0 mV. lstb and ptat_loop judge the tap by its gate near the supply or its current near zero.
+     - lstb at the crossings with 30 samples (outside CI); lstb and top at every corner; ptat_phase_margin (signoff/ptat.toml)
+   * - N8
+     - low
+     - With the core's OTA tail from eb_ptat, lstb injected into both loops in one AC pass and the tap's loop reached the core's through ITAIL, so the core's margin read 52 deg at ss_cold (46.5 deg in one of 30 samples at sf_cold) against 82 deg with one injection.
+     - lstb runs one injection a pass.
+     - lstb at every corner (phase_margin, phase_margin_ptat)
