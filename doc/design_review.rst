@@ -192,3 +192,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - With the core's OTA tail from eb_ptat, lstb injected into both loops in one AC pass and the tap's loop reached the core's through ITAIL, so the core's margin read 52 deg at ss_cold (46.5 deg in one of 30 samples at sf_cold) against 82 deg with one injection.
      - lstb runs one injection a pass.
      - lstb at every corner (phase_margin, phase_margin_ptat)
+   * - N9
+     - medium
+     - Over 30 mismatch samples at the process skews, okthr put 5 of 30 samples at sf_hot (sf, 1.98 V, 85 C) over the windows (rising up to 83.6%, falling up to 78.9%) and 2 of 30 at fs_cold under them (76.6% and 72.0%). The nominal thresholds there are 81.9% and 78.3% rising. The comparator senses IREP, a single-unit copy, while the core pair is two units in series, and their ratio moves by about 2% with the NMOS against PMOS skew. VTH, a fraction of a VBE, does not follow it. At ss_cold and ff_hot the skew happens to cancel a cold-to-hot tilt of about 2.3%.
+     - None in this step. In a trial, the comparator sensed ICMPV, the mirror's one stacked copy, through the switch copy and sixteen units of R2, with Q1 fed from IREP and the divider re-centred. Every nominal then sat at 79.7 to 81.5% rising at the nine corners and crossings, but ff_cold_rhigh needs another 0.6 points of trim, the short dip keeps BIAS_OK high for 2.7 us instead of 1.3 us, and the cell grows by 21%. Listed in signoff/pending.
+     - okthr over 30 samples at the crossings (outside CI); signoff/pending
