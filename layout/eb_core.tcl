@@ -21,7 +21,7 @@ channel res_top 136.0 {VA VB VSS RA2 RB2 RC2}
 channel upper 155.0 {VDD VG MA MB MSC MPS}
 channel core 121.0 {VDD VG SC PS VA VB}
 channel ota 75.0 {VDD VSS VA VB Q8 O1 VGO TAIL ITAIL}
-channel start 56.0 {VDD VSS VG VREF SOD SO SC ST VA VGO INJ SON PS PSN PRESENT ITAIL INJS DET DETN TAIL BOOST}
+channel start 56.0 {VDD VSS VG VREF SOD SO SC ST VA VGO INJ SON PS PSN PRESENT ITAIL INJS DET DETN TAIL BOOST PRU}
 channel long 33.0 {PS VSS}
 channel res_bottom 6.5 {RA1 RA3 RB1 RB3 RC1 Q8 VSS RC3}
 
@@ -185,11 +185,12 @@ set startup {
     MV2N  sky130_fd_pr__nfet_01v8     0.42 1   INJ     SON   VSS
     MB1P  sky130_fd_pr__pfet_01v8     0.42 1   PSN     PS    VDD
     MB1N  sky130_fd_pr__nfet_01v8     0.42 1   PSN     PS    VSS
-    MB2P  sky130_fd_pr__pfet_01v8     0.42 0.5 PRESENT PSN   VDD
+    MB2P  sky130_fd_pr__pfet_01v8     0.42 1   PRESENT PSN   PRU
     MB2N  sky130_fd_pr__nfet_01v8     0.42 0.5 PRESENT PSN   VSS
     MBS   sky130_fd_pr__nfet_01v8     2    1   BOOST   TAIL  VSS
     MBD   sky130_fd_pr__pfet_01v8     1    1   BOOST   BOOST VDD
     MBU   sky130_fd_pr__pfet_01v8     8    1   VGO     BOOST VDD
+    MB2S  sky130_fd_pr__pfet_01v8_lvt 1    8   PRU     VG    VDD
 }
 set x [mos_row $startup start $row3_x $row3_y $gap]
 
@@ -224,6 +225,22 @@ riser [expr {$rp_x - $rp_end + 0.5}] [expr {$rp_y + 1.5 * $rp_pitch}] long VSS
 set x [expr {$rp_x - $rp_ring}]
 mcon $x $rp_y
 riser $x $rp_y long VSS
+
+# CP under the long channel, 1.75 um clear of the PS track, since metal3 of another
+# net must keep 1.34 um from the plate; a metal3 strap joins the bottom plate to
+# the VSS track, and the top plate (metal4) rises at the left to PRESENT
+set cap_x 150.0
+set cap_y [expr {$track(long,VSS) - 7.0}]
+device CP sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w 12 l 12
+rect metal3 [expr {$cap_x - 6.9}] [expr {$cap_y + 5.0}] [expr {$cap_x + 6.9}] $track(long,VSS)
+reach long VSS [expr {$cap_x - 6.0}]
+reach long VSS [expr {$cap_x + 6.0}]
+set x [expr {$cap_x - 9.25}]
+set y $track(start,PRESENT)
+met4 [expr {$x - 0.25}] [expr {$cap_y - 1.0}] [expr {$cap_x - 6.0}] [expr {$cap_y + 1.0}] PRESENT
+met4 [expr {$x - 0.25}] [expr {$cap_y - 1.0}] [expr {$x + 0.25}] [expr {$y + 0.25}] PRESENT
+via3 $x $y
+reach start PRESENT $x
 
 # trunks between channels
 trunk VSS 27.0 {res_top ota start long res_bottom}
