@@ -43,7 +43,7 @@ C {devices/iopin.sym} 0 760 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 350 200 0 0 {name=p3 lab=VG}
 C {devices/opin.sym} 1910 215 0 0 {name=p4 lab=VGO}
 C {devices/ipin.sym} 1450 350 0 0 {name=p5 lab=ITAIL}
-C {devices/opin.sym} 2060 1125 0 0 {name=p6 lab=PRESENT}
+C {devices/opin.sym} 2110 1125 0 0 {name=p6 lab=PRESENT}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 300 150 0 1 {name=MP1[3:0] W=25 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 300 60 0 1 {name=MP1U[3:0] W=25 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 480 150 0 0 {name=MP2[3:0] W=25 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -325,11 +325,11 @@ N 1920 1100 1920 1150 {}
 N 1920 1210 1920 1420 {}
 N 1570 1125 1730 1125 {}
 N 1770 1125 1880 1125 {}
-N 1920 1125 2060 1125 {}
-N 1990 1125 1990 1150 {}
-N 1990 1210 1990 1420 {}
+N 1920 1125 2110 1125 {}
+N 2050 1125 2050 1150 {}
+N 2050 1210 2050 1420 {}
 N 1570 1000 1770 1000 {}
-N 1520 1420 1990 1420 {}
+N 1520 1420 2050 1420 {}
 C {devices/lab_wire.sym} 280 105 0 0 {name=l53 lab=MA}
 C {devices/lab_wire.sym} 500 105 0 0 {name=l54 lab=MB}
 C {devices/lab_wire.sym} 510 1055 0 0 {name=l55 lab=MSC}
@@ -401,12 +401,12 @@ T {off at the operating point (tail under 0.25 V);
 with vb near the rail mbu lifts vg at tens of uA} 1940 500 0 0 0.25 0.25 {}
 T {start-up detector} 1940 550 0 0 0.45 0.45 {}
 C {devices/lab_pin.sym} 1920 1040 0 1 {name=l78 lab=PRU}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2120 1250 0 0 {name=MB2S W=1 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2140 1220 0 1 {name=l79 lab=VDD}
-C {devices/lab_pin.sym} 2100 1250 0 0 {name=l80 lab=VG}
-C {devices/lab_pin.sym} 2140 1280 0 1 {name=l81 lab=PRU}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1990 1180 0 0 {name=CP model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2180 1280 0 0 {name=MB2S W=1 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2200 1250 0 1 {name=l79 lab=VDD}
+C {devices/lab_pin.sym} 2160 1280 0 0 {name=l80 lab=VG}
+C {devices/lab_pin.sym} 2200 1310 0 1 {name=l81 lab=PRU}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2050 1180 0 0 {name=CP model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 T {mb2s limits the pull-up to a copy of vg,
 so cp delays the rise of present by 3.5 to 7 us,
 until the comparator's first stage has settled;
-mb2n still discharges it within 0.1 us} 2020 1300 0 0 0.25 0.25 {}
+mb2n still discharges it within 0.1 us} 1700 1440 0 0 0.25 0.25 {}
