@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation. A second reading of the plan added the cases SR1 to SR3, and the first simulations added N1 and N2. The first cut was then read as netlists and run at cases outside its three corners (R1 to R6), and the revised plan was read once more (R7 to R9). Closing those cases added N3 and N4, and the verification of the sequencer added N5. The circuit with its core drawn and its model was then run at cases outside its locked rows (R10 to R12), and running the newly drawn leaves as their schematics added N6. The circuit with eb_core, eb_mirror, eb_cmp and eb_mux drawn was run on slow supply ramps, a power cycle and mismatch at the sf and fs crossings (R13 to R16), and the runs that closed those cases added N7 to N9. Each row gives the failing case, its severity, the fix, and the run or test that covers it. A run named BENCH is ``signoff run signoff/bias.toml``, which runs that bench at every corner its rows name; the rows are in signoff/bias.toml.
+The plan was reviewed before any circuit existed, by reading and hand calculation. A second reading of the plan added the cases SR1 to SR3, and the first simulations added N1 and N2. The first cut was then read as netlists and run at cases outside its three corners (R1 to R6), and the revised plan was read once more (R7 to R9). Closing those cases added N3 and N4, and the verification of the sequencer added N5. The circuit with its core drawn and its model was then run at cases outside its locked rows (R10 to R12), and running the newly drawn leaves as their schematics added N6. The circuit with eb_core, eb_mirror, eb_cmp and eb_mux drawn was run on slow supply ramps, a power cycle and mismatch at the sf and fs crossings (R13 to R16), and the runs that closed those cases added N7 to N10. Each row gives the failing case, its severity, the fix, and the run or test that covers it. A run named BENCH is ``signoff run signoff/bias.toml``, which runs that bench at every corner its rows name; the rows are in signoff/bias.toml.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - Over 30 mismatch samples at the process skews, okthr put 5 of 30 samples at sf_hot (sf, 1.98 V, 85 C) over the windows (rising up to 83.6%, falling up to 78.9%) and 2 of 30 at fs_cold under them (76.6% and 72.0%). The nominal thresholds there are 81.9% and 78.3% rising. The comparator senses IREP, a single-unit copy, while the core pair is two units in series, and their ratio moves by about 2% with the NMOS against PMOS skew. VTH, a fraction of a VBE, does not follow it. At ss_cold and ff_hot the skew happens to cancel a cold-to-hot tilt of about 2.3%.
      - None in this step. In a trial, the comparator sensed ICMPV, the mirror's one stacked copy, through the switch copy and sixteen units of R2, with Q1 fed from IREP and the divider re-centred. Every nominal then sat at 79.7 to 81.5% rising at the nine corners and crossings, but ff_cold_rhigh needs another 0.6 points of trim, the short dip keeps BIAS_OK high for 2.7 us instead of 1.3 us, and the cell grows by 21%. Listed in signoff/pending.
      - okthr over 30 samples at the crossings (outside CI); signoff/pending
+   * - N10
+     - high
+     - With the two-speed start-up and the comparator's larger pair together, BIAS_OK pulsed during the 10 us ramp to 1.6 V at tt, ss_cold and ff_cold_rhigh, and at tt it first rose 0.17 us before every output had passed 60%, against the locked row ok_after_outputs. PRESENT rose before the comparator's first stage had settled, and its starved output let BIAS_OK follow the second stage.
+     - PRESENT rises through a pull-up fed by a copy of VG into a MIM capacitor, 3.7 to 6.9 us after the detector trips, and falls at once.
+     - startup at every corner at 1.6 and 1.5 V (ok_after_outputs, startup_ok); startup over 30 samples at tt and ff_hot (outside CI); dip, ok_off and okthr at every corner

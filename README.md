@@ -22,11 +22,11 @@ escort-bias is a temperature-stable 1 uA bias current reference in SKY130 for th
 
 ## Results
 
-Every figure below is the worst over the corners that its row names. The whole-circuit figures come from `signoff run signoff/bias.toml`, in which eb_core, eb_mirror, eb_cmp and eb_mux are the extracted netlists of their drawn layouts (`signoff extract`, with the restored resistor in eb_core and eb_cmp) and eb_ptat is its schematic with estimated wire loads. Each drawn block's own row comes from `signoff run` on its configuration (signoff/core.toml, mirror.toml, cmp.toml and mux.toml), on the same extraction with the kit's resistor. Every run is part of `make check`, its table is build/signoff/NAME/spec/table.md, and the bench that made each figure is named. signoff's tables say "on the schematic" for every row of bias.toml, because a configuration of kind models does not know that its configured netlists are extractions. Its note "run with the configured netlist" names the netlists that were run.
+Every figure below is the worst over the corners that its row names. The whole-circuit figures come from `signoff run signoff/bias.toml`, in which every analog block (eb_core, eb_mirror, eb_ptat, eb_cmp and eb_mux) is the extracted netlist of its drawn layout (`signoff extract`, with the restored resistor in eb_core, eb_ptat and eb_cmp). Each drawn block's own row comes from `signoff run` on its configuration (signoff/core.toml, mirror.toml, ptat.toml, cmp.toml and mux.toml), on the same extraction with the kit's resistor. Every run is part of `make check`, its table is build/signoff/NAME/spec/table.md, and the bench that made each figure is named. signoff's tables say "on the schematic" for every row of bias.toml, because a configuration of kind models does not know that its configured netlists are extractions. Its note "run with the configured netlist" names the netlists that were run.
 
 doc/datasheet.md is the reference manual of the IP, with its pins, electrical characteristics, curves, schematics, layouts, model and tester procedure. Its figures come from the same runs as the tables below.
 
-Corners: tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 85 C, low) and the project's own ff_cold_rhigh (ff, 1.98 V, -40 C, high), where the start-up's release comparator stood closest to its injector's threshold.
+Corners: tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 85 C, low) and the project's own ff_cold_rhigh (ff, 1.98 V, -40 C, high), where the start-up's release comparator stood closest to its injector's threshold, and fs_hot (fs, 1.98 V, 85 C), where the release comparator's output stood highest under mismatch.
 
 | Row | Limit | Figure | Where | Netlist | Bench |
 |---|---|---|---|---|---|
@@ -114,16 +114,16 @@ Each block's shortest bench was also run once at fifteen crossings of process, s
 
 The core cancels the slope of its own resistors as well as that of VBE. In ngspice the kit's res_xhigh_po loses its tc1 and tc2, so a core centred on the kit's model as simulated would drift by about 15% in silicon. models/res_xhigh_po_tc.spice restores the body of the resistor as a linear, noisy resistor with the kit's own equations and coefficients, every simulated netlist uses it, and tests/res_model.test holds it to the kit's element at the card's tnom and to the card's slope at 27, -40 and 85 C at each resistor corner. The ratio of R2 to R1 (four units of 1.41 by 116.25 um against three units and a 14 um piece) was then set in simulation for equal ends of the remaining bow at -40 and 85 C.
 
-The start-up releases on diode conduction, not on a current level. It pulls the core gates down until VA passes the VBE of four pnps fed at 1/50 of the unit current, and its release comparator is biased from the mirror against a reference-free pull-up, so with no mirror current it can never release. The injector is driven through an inverter pair, so it is fully off at the operating point at every corner. BIAS_OK is gated by a separate bias-present signal that rises at 13 to 30% of nominal, so the comparator's own 80% threshold and its hysteresis are what the flag shows. The replica reaches the comparator through a copy of an output's steering switch, so when a sagging supply starves the outputs at their switches, the replica loses its current with them and BIAS_OK falls.
+The start-up releases on diode conduction, not on a current level. It pulls the core gates down until VA passes the VBE of four pnps fed at 1/50 of the unit current, and the bias-present detector holds the injector on while the core carries under about a quarter of nominal, so a core in a false state can never release it. The injector has two speeds: a strong path acts only while a copy of VG shows the core under about a tenth of nominal, and a gentle path of 1.5 times the OTA's tail takes VG the rest of the way, so the release catches VG before it passes its operating point and the outputs overshoot by under 5% even on a 10 us ramp. The injector is driven through an inverter pair, so it is fully off at the operating point at every corner and mismatch sample. The OTA's tail comes from the PTAT tap, whose current no state of the core can raise, so the core cannot latch at a high current while the supply rises slowly. BIAS_OK is gated by a separate bias-present signal that rises at 13 to 32% of nominal, so the comparator's own 80% threshold and its hysteresis are what the flag shows. The replica reaches the comparator through a copy of an output's steering switch, so when a sagging supply starves the outputs at their switches, the replica loses its current with them and BIAS_OK falls.
 
 ## Blocks
 
 | Cell | View | Content |
 |---|---|---|
-| eb_core | xschem/eb_core.sch, layout/eb_core.tcl | core pair (pfet_01v8_lvt, four fingers a side, each a stack of two 25/20 um devices), Q1 and Q8 (pnp_05v5, 1:8), R2a and R2b of four res_xhigh_po units of 1.41 by 116.25 um, R1 of three units and a 14 um piece, OTA with an nfet_01v8_lvt pair and a 0.5 uA tail, start-up with its release comparator and injector drive, bias-present detector |
-| eb_mirror | xschem/eb_mirror.sch, layout/eb_mirror.tcl | four outputs and a replica of two 25/20 um units each, copies for the comparator (0.5 uA) and its VBE branch (0.25 uA), the OTA tail copy (0.5 uA), cascodes in weak inversion, cascode bias |
-| eb_ptat | xschem/eb_ptat.sch | PTAT tap: two pfet_01v8_lvt on small 1:8 pnps held by their own OTA, own start-up, 0.14 to 0.39 uA |
-| eb_cmp | xschem/eb_cmp.sch, layout/eb_cmp.tcl | two-stage comparator, replica through a copy of a steering switch and across a res_xhigh_po against a fraction of a VBE, hysteresis by a switched divider tap, reference-free pull-down, gated by PRESENT |
+| eb_core | xschem/eb_core.sch, layout/eb_core.tcl | core pair (pfet_01v8_lvt, four fingers a side, each a stack of two 25/20 um devices), Q1 and Q8 (pnp_05v5, 1:8), R2a and R2b of four res_xhigh_po units of 1.41 by 116.25 um, R1 of three units and a 14 um piece, OTA with an nfet_01v8_lvt pair and its tail from eb_ptat, overdrive recovery, two-speed start-up injector with its release comparator and injector drive, bias-present detector |
+| eb_mirror | xschem/eb_mirror.sch, layout/eb_mirror.tcl | four outputs and a replica of two 25/20 um units each, copies for the comparator (0.5 uA) and its VBE branch (0.25 uA), cascodes in weak inversion, cascode bias |
+| eb_ptat | xschem/eb_ptat.sch, layout/eb_ptat.tcl | PTAT tap: two pfet_01v8_lvt on small 1:8 pnps held by their own OTA (pair 20/8, load 2.5/20), RP of four units, own start-up, 0.14 to 0.39 uA; two more copies of its device give the core's OTA tail |
+| eb_cmp | xschem/eb_cmp.sch, layout/eb_cmp.tcl | two-stage comparator with a 16/8 input pair, replica through a copy of a steering switch and across a res_xhigh_po against a fraction of a VBE fed about 1.25 uA, hysteresis by a switched divider tap, reference-free pull-down, gated by PRESENT |
 | eb_mux | xschem/eb_mux.sch, layout/eb_mux.tcl | five steering cells of transmission gates with their own inverters |
 | eb_seq | rtl/eb_seq.sv | tester sequencer, synthesised by synth/eb_seq.tcl to sky130_fd_sc_hd; testbench benches/eb_seq_tb.sv, reset test benches/eb_seq_reset.sv, stock flow flow/eb_seq |
 | eb_bias | models/eb_bias.va | Verilog-A model of one output against temperature, for OpenVAF |
@@ -136,12 +136,13 @@ Each drawn block is one Magic Tcl script in layout/ that places the kit's own de
 
 | Cell | Size | Matching |
 |---|---|---|
-| eb_core | 332 by 184 um | resistors in one column of thirteen units at the left (D A B C A B C B A C B A D, C for R1, a dummy at each end), the 14 um piece of R1 below it; the core pair and its copies in two rows of stacked unit fingers in common centroid (D P A B B A S S A B B A P D); Q1 in the centre of the eight Q8 units in a 5x5 array with a ring of dummies; OTA pair and load in common centroid; start-up and bias-present devices in a row apart |
-| eb_mirror | 327 by 74 um | outputs, replica and the comparator's copies in one common-centroid row of the core's 25/20 device (D O0 O1 O2 O3 R V B V R O3 O2 O1 O0 D, the VBE-branch copy a stack of two as the core's fingers are), their cascodes in the same order under them, the OTA tail copy and the cascode bias apart |
-| eb_cmp | 109 by 133 um | RREP of four units of the core's R2 between two dummies, the threshold divider beside it, input pair and its load each in common centroid (M7 M8 M8 M7, M10 M11 M11 M10), the small pnp in its own ring, the net B routed beside VSS |
+| eb_core | 332 by 184 um | resistors in one column of thirteen units at the left (D A B C A B C B A C B A D, C for R1, a dummy at each end), the 14 um piece of R1 below it; the core pair and its copies in two rows of stacked unit fingers in common centroid (D P A B B A S S A B B A P D); Q1 in the centre of the eight Q8 units in a 5x5 array with a ring of dummies; OTA pair and load in common centroid; start-up, injector paths, recovery path and bias-present devices in a row apart |
+| eb_mirror | 326 by 72 um | outputs, replica and the comparator's copies in one common-centroid row of the core's 25/20 device (D O0 O1 O2 O3 R V B V R O3 O2 O1 O0 D, the VBE-branch copy a stack of two as the core's fingers are), their cascodes in the same order under them, the cascode bias apart |
+| eb_ptat | 126 by 75 um | Q1 in the centre of a 3x3 common centroid of the small pnp with the eight Q8 units, one tap ring; RP's four units in one row between two dummies; the tap row D MT MA MO MB MT D centred on MO; the OTA pair (D M1 M2 M2 M1 D), load (M3 M4 M4 M3) and tail each in common centroid; C1 of the kit's MIM capacitor at 25 by 25 um; the start-up apart, its long pull-downs each in its own well |
+| eb_cmp | 128 by 140 um | RREP of four units of the core's R2 between two dummies, the threshold divider beside it, input pair and its load each in common centroid (M7 M8 M8 M7, M10 M11 M11 M10), the small pnp in its own ring, the net B routed beside VSS |
 | eb_mux | 94 by 27 um | five steering cells side by side, the tap side on top and the ATEST side below, every device in its own ring, a substrate ring round each side of every cell and one round the whole ATEST side |
 
-Each drawn block has a configuration of kind analog, which checks DRC in KLayout and Magic, LVS in netgen and one row of that block alone on its extraction: the core's OTA loop (core.toml), the mirror's outputs against a copy of the core's side (mirror.toml), the comparator's hysteresis (cmp.toml) and a steering gate's on-resistance (mux.toml). That extraction keeps the kit's res_xhigh_po, which ngspice runs without its temperature coefficient, so each of these rows is one that the resistors' slope hardly moves. signoff/bias.toml runs every whole-circuit bench on the same extractions, with the resistor of eb_core and eb_cmp renamed to the restored one (build/sim/CELL_extracted.spice, by scripts/simnet.tcl), and tests/extracted.test holds those netlists equal to signoff's extraction except for the resistor. The extraction renumbers devices and ngspice reads a missing device vector as 0 with no warning, so every figure of the core is taken from node voltages. tests/benches.test shows that the bench op fails with no figure when a probed net is missing, and that an OTA offset of 6 mV either way is not taken for a false state.
+Each drawn block has a configuration of kind analog, which checks DRC in KLayout and Magic, LVS in netgen and one row of that block alone on its extraction: the core's OTA loop (core.toml), the mirror's outputs against a copy of the core's side (mirror.toml), the PTAT tap's OTA loop (ptat.toml), the comparator's hysteresis (cmp.toml) and a steering gate's on-resistance (mux.toml). That extraction keeps the kit's res_xhigh_po, which ngspice runs without its temperature coefficient, so each of these rows is one that the resistors' slope hardly moves. signoff/bias.toml runs every whole-circuit bench on the same extractions, with the resistor of eb_core, eb_ptat and eb_cmp renamed to the restored one (build/sim/CELL_extracted.spice, by scripts/simnet.tcl), and tests/extracted.test holds those netlists equal to signoff's extraction except for the resistor. The extraction renumbers devices and ngspice reads a missing device vector as 0 with no warning, so every figure of the core is taken from node voltages. tests/benches.test shows that the bench op fails with no figure when a probed net is missing, and that an OTA offset of 6 mV either way is not taken for a false state.
 
 The leaf schematics are drawn as circuit diagrams, with wires on the signal path and the reasons for sizes as notes beside the devices. Each was typed out once by a placement script from the earlier schematics, whose devices were joined only by labels, and the netlist of each was compared with the earlier one (the same instances, parameters and nets). The script read those earlier files and is not kept, so the .sch files are the sources from now on and are edited in xschem. The drawn leaves carry no estimated wire loads, since their extraction gives the wiring capacitance.
 
@@ -174,7 +175,7 @@ models/eb_bias.va states one output's current against temperature as I(T) = M(T)
     make
     make check
 
-`make` writes the xschem netlists, the layouts of the drawn blocks and their extractions, the simulated copies with the restored resistor (build/sim), the synthesised sequencer and its SPICE netlist, and runs the whole-circuit bench at typical. `make check` runs the Tcl tests and `signoff run` on each sign-off configuration in signoff/ (bias, core, mirror, cmp and mux). signoff/crossings.toml is not one of them: it includes signoff/bias.toml and adds eleven crossings as corners, and `make crossings` runs each block's shortest bench on it with `signoff sim` and keeps the tool's printed output as doc/crossings.md. The specification places the crossings outside CI, so `make check` leaves that file out. `make records` writes doc/records.md (40 min on 5 cores), `make schematics` runs the benches that drawing can move with the drawn leaves as their schematics, `make plots` draws the datasheet's curves from signoff sim runs and from the records' mismatch samples, `make pictures` redraws the schematics and the layout pictures, and `make flow` runs the sequencer's flow alone. None of them is run by CI. A whole `make check`, run by .ci/run in a fresh clone with an empty HOME, took 7 min 9 s of wall time and 40 min of processor time on this machine's 8 cores, since signoff spreads its runs over every core. On 2 cores it should take about 20 min (estimated from the processor time, not run). The sequencer runs in every whole-circuit bench as the kit's sky130_fd_sc_hd cells at transistor level, and no co-simulation stands in for it.
+`make` writes the xschem netlists, the layouts of the drawn blocks and their extractions, the simulated copies with the restored resistor (build/sim), the synthesised sequencer and its SPICE netlist, and runs the whole-circuit bench at typical. `make check` runs the Tcl tests and `signoff run` on each sign-off configuration in signoff/ (bias, core, mirror, ptat, cmp and mux). signoff/crossings.toml is not one of them: it includes signoff/bias.toml and adds ten crossings as corners, and `make crossings` runs each block's shortest bench on it with `signoff sim` and keeps the tool's printed output as doc/crossings.md. The specification places the crossings outside CI, so `make check` leaves that file out. `make records` writes doc/records.md (40 min on 5 cores), `make schematics` runs the benches that drawing can move with the drawn leaves as their schematics, `make plots` draws the datasheet's curves from signoff sim runs and from the records' mismatch samples, `make pictures` redraws the schematics and the layout pictures, and `make flow` runs the sequencer's flow alone. None of them is run by CI. A whole `make check`, run by .ci/run in a fresh clone with an empty HOME, took 7 min 9 s of wall time and 40 min of processor time on this machine's 8 cores, since signoff spreads its runs over every core. On 2 cores it should take about 20 min (estimated from the processor time, not run). The sequencer runs in every whole-circuit bench as the kit's sky130_fd_sc_hd cells at transistor level, and no co-simulation stands in for it.
 
 The project needs signoff, the sign-off tool installed on the machine, and its checks are signoff's own. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. It also needs ngspice 45, xschem, Magic, netgen, KLayout, Yosys with read_slang, OpenVAF, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, tclsh 8.6 with tcllib, and the SKY130 kit under $PDK_ROOT. The pictures need Debian's librsvg2-bin and the klayout Python module, and the plots Debian's gnuplot-nox. .ci/run installs the Debian packages it uses and stops with a clear message where a tool of the machine image is missing.
 

@@ -145,3 +145,7 @@ Over 30 mismatch samples at ss_cold and at the sf and fs crossings the tap's OTA
 ## Core loop's margin read low through the PTAT tap
 
 Once the core's OTA tail came from eb_ptat, lstb read the core loop's margin at 63 deg at ss_cold, and 52 deg after the tap's OTA was resized (46.5 deg in one of 30 samples at sf_cold). lstb injected into both loops in the same AC pass, and the tap's loop, which crosses at 45 to 60 kHz near the core's 26 to 38 kHz, reached the core's OTA through ITAIL. With one injection to a pass the core loop reads 82 to 85 deg at every corner, as it did before the tail moved.
+
+## BIAS_OK pulse at start-up once the core started faster
+
+With the two-speed injector and the larger comparator pair together, the locked row ok_after_outputs read -0.17 us at tt (`signoff sim signoff/bias.toml startup --corner tt --at vdd=1.6`), and BIAS_OK rose twice during the 10 us ramp at tt, ss_cold and ff_cold_rhigh (at tt it rose at 12.35 us with the outputs at 57%, fell at 13.2 us and rose again at 15.7 us). Each change had met the row alone. While the comparator's first stage is still starved its output A stays low and B high, so BIAS_OK follows B as soon as PRESENT rises, and the faster core brought PRESENT up about a microsecond before A. PRESENT's pull-up MB2P is now fed by MB2S, a small copy of VG, and charges a 12 by 12 um MIM capacitor CP, so PRESENT rises 3.7 to 6.9 us after the detector trips and still falls at once through MB2N. BIAS_OK now rises once at every corner, 3.8 us or more after the outputs pass 60%.
