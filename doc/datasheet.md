@@ -24,9 +24,9 @@ escort-bias is a bias current reference for the analog blocks of a low-power rad
 
 | Block | Function |
 |---|---|
-| eb_core | Banba core: OTA with an nfet_01v8_lvt pair, pnp_05v5 diodes of area ratio 8, R1 in series with the 8x diode, R2a and R2b across the two branches, start-up that releases on diode conduction, bias-present detector (PRESENT) |
-| eb_mirror | cascoded pfet_01v8_lvt mirror from VG: four outputs, a replica for the comparator, bias copies for the OTA tail and the comparator, cascode bias |
-| eb_ptat | PTAT tap of 0.14 to 0.39 uA for the tester, with its own OTA and start-up |
+| eb_core | Banba core: OTA with an nfet_01v8_lvt pair, pnp_05v5 diodes of area ratio 8, R1 in series with the 8x diode, R2a and R2b across the two branches, two-speed start-up that releases on diode conduction, bias-present detector (PRESENT) |
+| eb_mirror | cascoded pfet_01v8_lvt mirror from VG: four outputs, a replica for the comparator, bias copies for the comparator, cascode bias |
+| eb_ptat | PTAT tap of 0.14 to 0.39 uA for the tester, with its own OTA and start-up; two more copies of its device give the core's OTA tail |
 | eb_cmp | two-stage comparator with hysteresis: the replica current, through a copy of an output's steering switch, across RREP against a fraction of a VBE, gated by PRESENT, with a reference-free pull-down |
 | eb_mux | five steering cells of transmission gates |
 | eb_seq | tester sequencer in sky130_fd_sc_hd cells |
@@ -103,7 +103,11 @@ Spread of the output-to-output difference over 300 mismatch samples at 1.6 V, ss
 
 The core pair (MP1 and MP2, four pfet_01v8_lvt fingers a side, each a stack of two 25/20 um devices) feeds the two diode nodes VA and VB. The stack gives each side four times the area of a single 12.5/20 finger at the same W/L, which halves the split between the sides, the error that sets the drift of a mismatch sample at cold. Q1 is one pnp_05v5 unit at VA, and Q8 is eight units in series with R1 (three res_xhigh_po units of 1.41 by 116.25 um and a 14 um piece) at VB. R2a and R2b, four units each, lie across the two branches. The OTA holds VA and VB equal, so R1 carries VT ln 8 and each branch carries VT ln 8 / R1 + VBE / R2. The ratio of R2 to R1 is set so that the PTAT part cancels both the VBE slope and the positive temperature coefficient of the resistors, with equal ends of the remaining bow at -40 and 85 C.
 
-The start-up pulls VG down through an injector until VA passes VREF, the VBE of four pnps fed at 1/50 of the unit current. Its release comparator is biased from the mirror against a reference-free pull-up, so it cannot release without mirror current, and the injector is driven through an inverter pair so that it is fully off at the operating point.
+The OTA's tail comes from the PTAT tap (two copies of its device, 0.28 to 0.78 uA over the corners). No state of the core can raise it, so the OTA's load always carries its half and the core cannot latch at a high current while the supply rises slowly.
+
+The start-up pulls VG down through an injector until VA passes VREF, the VBE of four pnps fed at 1/50 of the unit current. The injector has two paths. A strong one acts only while a copy of VG against a tenth of the tail shows the core under about a tenth of nominal, and a gentle one of 1.5 times the tail then brings VG the rest of the way, slowly enough for the release to catch it before VG passes its operating point. The bias-present detector holds the injector on while the core carries under about a quarter of nominal, and the injector is driven through an inverter pair so that it is fully off at the operating point. When the OTA's output is driven to the rail (VB at the supply), its tail node rises and a recovery path lifts VG, so the core returns from an overdriven or false state within about 16 us.
+
+PRESENT gates BIAS_OK. Its last inverter charges a MIM capacitor through a pull-up fed by a small copy of VG, so PRESENT rises 3.7 to 6.9 us after the detector trips, once the comparator has settled, and falls at once when the bias is lost.
 
 ![eb_core schematic](eb_core_schematic.png)
 
@@ -115,11 +119,13 @@ Each output and the replica is two units of the core's 25/20 device, so the mirr
 
 ### PTAT tap
 
+The tap holds a small 1:8 pnp pair at equal emitter voltages with its own OTA, so RP (four res_xhigh_po units) carries VT ln 8 and the tap current rises with temperature. The OTA's pair is 20/8 and its load 2.5/20, which keeps its offset near 1 mV sigma against a PTAT voltage of 42 to 60 mV. A start-up with its own sense and kick needs no current from the core. Two more copies of the tap's device feed the core's OTA tail.
+
 ![eb_ptat schematic](eb_ptat_schematic.png)
 
 ### Comparator
 
-The replica current flows through MS1 and MS2, a copy of an output's steering switch with the sizes of eb_mux's output gates, before it reaches RREP. When a sagging supply starves the outputs at their switches, the replica loses its current with them, and BIAS_OK falls at the comparator's falling threshold. The sizes of MS1 and MS2 must follow those of eb_mux's output gates.
+The replica current flows through MS1 and MS2, a copy of an output's steering switch with the sizes of eb_mux's output gates, before it reaches RREP. When a sagging supply starves the outputs at their switches, the replica loses its current with them, and BIAS_OK falls at the comparator's falling threshold. The sizes of MS1 and MS2 must follow those of eb_mux's output gates. The input pair is 16/8, since its offset set most of the thresholds' spread under mismatch, and M20 adds about 1 uA to the VBE branch so that the fraction of VBE falls with temperature as RREP's drop does.
 
 ![eb_cmp schematic](eb_cmp_schematic.png)
 
@@ -129,18 +135,21 @@ The replica current flows through MS1 and MS2, a copy of an output's steering sw
 
 ## Layout
 
-Each analog block except the PTAT tap is drawn in Magic by its own script in layout/, with the kit's device generators and pnp cells. Each shows zero DRC errors in KLayout and Magic and an LVS match in netgen in its configuration (signoff/core.toml, mirror.toml, cmp.toml, mux.toml), and the whole-circuit figures above are taken on their extractions.
+Every analog block is drawn in Magic by its own script in layout/, with the kit's device generators and pnp cells. Each shows zero DRC errors in KLayout and Magic and an LVS match in netgen in its configuration (signoff/core.toml, mirror.toml, ptat.toml, cmp.toml, mux.toml), and the whole-circuit figures above are taken on their extractions.
 
 | Block | Size (um) | Matching |
 |---|---|---|
 | eb_core | 332 by 184 | Q1 in the centre of the eight Q8 units in a 5x5 array with a ring of dummies; thirteen resistor units in one interdigitated column with a dummy at each end; the core pair and its copies in two common-centroid rows of stacked unit fingers; OTA pair and load in common centroid; start-up and bias-present devices apart |
-| eb_mirror | 327 by 74 | outputs, replica and the comparator's copies in one common-centroid row with a dummy at each end, their cascodes in the same order |
-| eb_cmp | 109 by 133 | RREP between two dummies with the divider beside it, input pair and load each in common centroid, the small pnp in its own ring |
+| eb_mirror | 326 by 72 | outputs, replica and the comparator's copies in one common-centroid row with a dummy at each end, their cascodes in the same order |
+| eb_ptat | 126 by 75 | Q1 in the centre of a 3x3 common centroid with the eight Q8 units; RP's four units between two dummies; the tap's devices and the two tail copies in one row centred on the output device; OTA pair, load and tail each in common centroid; the kit's MIM capacitor for compensation |
+| eb_cmp | 128 by 140 | RREP between two dummies with the divider beside it, input pair and load each in common centroid, the small pnp in its own ring |
 | eb_mux | 94 by 27 | every device in its own ring, a substrate ring round each side of every steering cell and one round the whole ATEST side |
 
 ![eb_core layout](eb_core_layout.png)
 
 ![eb_mirror layout](eb_mirror_layout.png)
+
+![eb_ptat layout](eb_ptat_layout.png)
 
 ![eb_cmp layout](eb_cmp_layout.png)
 
@@ -173,7 +182,7 @@ N is the design's area ratio of Q8 to Q1 and is not a parameter. The model sourc
 | r2, r2_tc1, r2_tc2 | R2 (four units) at T0 and its coefficients | 683.7 k, -2.470e-3, 2.70e-6 | ohm, 1/K, 1/K^2 |
 | m, m_tc1, m_tc2 | output current over the current of the core device at T0, and its coefficients | 0.9870, 5.44e-5, 1.15e-6 | , 1/K, 1/K^2 |
 
-At each corner the testbench model (scripts/model.tcl) takes the parameters from block simulations at that corner: the VBE of one pnp unit at 12.5 and 100 nA and at -45, 27 and 90 C (a least-squares fit of is0, n, xti and eg), R1 and R2 at the same three temperatures (r, tc1 and tc2 exactly), and the mirror's outputs at 0.5 V against a copy of the core device held at the core's VA and branch current, at the same three temperatures (m, m_tc1 and m_tc2 exactly). It then runs the model and the transistors (the drawn blocks extracted, the PTAT tap as its schematic, every output into 0.5 V, read 140 to 150 us after the ramp so that the loop has settled) at 27 temperatures from -40 to 85 C and prints the largest difference over temperature and the four outputs as a share of the 27 C current. The fitted card of each corner is left in the run's folder as model_params.spice.
+At each corner the testbench model (scripts/model.tcl) takes the parameters from block simulations at that corner: the VBE of one pnp unit at 12.5 and 100 nA and at -45, 27 and 90 C (a least-squares fit of is0, n, xti and eg), R1 and R2 at the same three temperatures (r, tc1 and tc2 exactly), and the mirror's outputs at 0.5 V against a copy of the core device held at the core's VA and branch current, at the same three temperatures (m, m_tc1 and m_tc2 exactly). It then runs the model and the transistors (every drawn block extracted, every output into 0.5 V, read 140 to 150 us after the ramp so that the loop has settled) at 27 temperatures from -40 to 85 C and prints the largest difference over temperature and the four outputs as a share of the 27 C current. The fitted card of each corner is left in the run's folder as model_params.spice.
 
 To use the model in ngspice, compile it with `openvaf models/eb_bias.va -o eb_bias.osdi`, load it with `osdi eb_bias.osdi` in .spiceinit or a .control block, and instantiate it with a card such as
 
