@@ -32,27 +32,27 @@ Corners: tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and capacitors high)
 |---|---|---|---|---|---|
 | Taps read through ATEST | 5 of 5 | 5 | every corner | extracted | top |
 | TEST_OK after the sequence | high | high | every corner | extracted | top |
-| Least output | 0.6 uA | 0.845 uA | ss_cold | extracted | op |
-| Greatest output | 1.6 uA | 1.160 uA | ff_hot | extracted | op |
-| Drift from 27 C, -40 to 85 C | 3% | 1.98% | ff_hot | extracted | tempco |
-| Drift, stretch | 1.5% | 1.98%, unmet | ff_hot | extracted | tempco |
-| Line, 1.6 to 1.98 V | 2% | 0.66% | ss_cold | extracted | line |
-| Phase margin, core loop | 45 deg | 77.6 deg | ss_cold | extracted | lstb |
-| Phase margin, core loop, core alone | 45 deg | 77.9 deg | ss_cold | extracted, kit resistor | core_loop (core.toml) |
-| Phase margin, PTAT loop | 45 deg | 79.3 deg | ff_hot | extracted | lstb |
-| Start-up at 1.6 V, 90% after the ramp | 20 us | 8.94 us | ss_cold | extracted | startup |
-| BIAS_OK at 1.6 V, from the ramp's start | 30 us | 19.4 us | ss_cold | extracted | startup |
-| BIAS_OK after outputs at 60% | 0 us or later | 0.41 us | ff_cold_rhigh | extracted | startup |
-| Start-up at 1.5 V, stretch | 20 us | 11.5 us | ss_cold | extracted | startup |
-| BIAS_OK at 1.5 V, stretch | 30 us | 22.0 us | ss_cold | extracted | startup |
-| Mismatch, every sample starts | 20 us | 9.04 us | ss_cold, 30 samples | extracted | mc |
-| Mismatch, least output | 0.6 uA | 0.823 uA | ss_cold, 30 samples | extracted | mc |
-| Mismatch, greatest output | 1.6 uA | 0.868 uA | ss_cold, 30 samples | extracted | mc |
+| Least output | 0.6 uA | 0.844 uA | ss_cold | extracted | op |
+| Greatest output | 1.6 uA | 1.161 uA | ff_hot | extracted | op |
+| Drift from 27 C, -40 to 85 C | 3% | 2.01% | ss_cold | extracted | tempco |
+| Drift, stretch | 1.5% | 2.01%, unmet | ss_cold | extracted | tempco |
+| Line, 1.6 to 1.98 V | 2% | 0.65% | ss_cold | extracted | line |
+| Phase margin, core loop | 45 deg | 82.0 deg | ss_cold | extracted | lstb |
+| Phase margin, core loop, core alone | 45 deg | 82.3 deg | ss_cold | extracted, kit resistor | core_loop (core.toml) |
+| Phase margin, PTAT loop | 45 deg | 58.1 deg | ff_hot | extracted | lstb |
+| Phase margin, PTAT loop, tap alone | 45 deg | 57.8 deg | ff_hot | extracted, kit resistor | ptat_loop (ptat.toml) |
+| Start-up at 1.6 V, 90% after the ramp | 20 us | 8.16 us | ss_cold | extracted | startup |
+| BIAS_OK at 1.6 V, from the ramp's start | 30 us | 20.6 us | ss_cold | extracted | startup |
+| BIAS_OK after outputs at 60% | 0 us or later | 4.34 us | ff_hot | extracted | startup |
+| Start-up at 1.5 V, stretch | 20 us | 10.1 us | ss_cold | extracted | startup |
+| BIAS_OK at 1.5 V, stretch | 30 us | 23.1 us | ss_cold | extracted | startup |
+| Mismatch, every sample starts | 20 us | 10.6 us | ss_cold, 30 samples | extracted | mc |
+| Mismatch, least output | 0.6 uA | 0.822 uA | ss_cold, 30 samples | extracted | mc |
+| Mismatch, greatest output | 1.6 uA | 0.859 uA | ss_cold, 30 samples | extracted | mc |
 | Mismatch, sigma of output pair | 2% | 0.57% | ss_cold, 30 samples | extracted | mc |
-| Mismatch, sigma of output pair, 300 samples | 2% | 0.65% | ss_cold, 300 samples | extracted | mc in `make records` |
-| Supply current | 24 uA | 12.2 uA | tt | extracted | op |
-| DRC (KLayout and Magic), LVS | zero errors, match | zero, match | | eb_core, eb_mirror, eb_cmp, eb_mux | core.toml, mirror.toml, cmp.toml, mux.toml |
-| Model against the transistors, -40 to 85 C | 1% | 0.29% | ff_cold_rhigh | extracted, and the model | model |
+| Supply current | 24 uA | 13.2 uA | tt | extracted | op |
+| DRC (KLayout and Magic), LVS | zero errors, match | zero, match | | every analog block | core.toml, mirror.toml, ptat.toml, cmp.toml, mux.toml |
+| Model against the transistors, -40 to 85 C | 1% | 0.44% | ff_cold_rhigh | extracted, and the model | model |
 | Sequencer bench, failed checks | 0 | 0 | no corner | none (RTL and gates in Icarus) | seq |
 | Sequencer outputs unknown after reset | 0 | 0 | no corner | none (RTL and gates in Icarus) | seq |
 | Sequencer flow, routing and DRC violations | 0 | 0 | no corner | none (stock OpenROAD flow) | flow |
@@ -63,30 +63,42 @@ The project's own rows, from the same runs, on the extracted blocks:
 
 | Row | Limit | Figure | Where | Bench |
 |---|---|---|---|---|
-| VG above the OTA's tail node | 150 mV | 614 mV | ss_cold | op |
+| VG above the OTA's tail node | 150 mV | 602 mV | ss_cold | op |
 | Cascode bias VCAS | 0.1 V | 0.558 V | ss_cold | op |
 | Gate of the start-up injector at the operating point | 50 mV | under 0.1 mV | every corner | op |
-| Drift in each of 30 mismatch samples | 3% | 2.37% | ss_cold, 30 samples | tempco |
-| Least current in the core's 1x diode | 10 nA | 47.6 nA | ss_cold, 30 samples | mc |
-| Least margin of VA over the release level | 10 mV | 43.0 mV | ss_cold, 30 samples | mc |
-| From a false state at half of nominal, least output | 0.6 uA | 0.845 uA | ss_cold | false_state |
-| From the core gates at ground, greatest and least output | 1.6 and 0.6 uA | 1.172 uA and 0.845 uA | ff_hot, ss_cold | overdrive |
-| 10 ms supply ramp, least output | 0.6 uA | 0.845 uA | ss_cold | brownout |
-| Dip to 0.8 V for 50 us, 90% after the supply returns | 20 us | 0.96 us | ss_cold | brownout |
-| BIAS_OK high while an output is under 60%, dip to 0.9 V for 50 us | 5 us | 0.65 us | ss_cold | dip |
-| BIAS_OK high while an output is under 60%, dip to 1.0 V for 1 ms | 5 us | 0.58 us | ss_cold | dip |
+| Drift in each of 30 mismatch samples | 3% | 2.38% | ss_cold, 30 samples | tempco |
+| Least current in the core's 1x diode | 10 nA | 45.7 nA | ss_cold, 30 samples | mc |
+| Least margin of VA over the release level | 10 mV | 41.6 mV | ss_cold, 30 samples | mc |
+| From a false state at half of nominal, least output | 0.6 uA | 0.844 uA | ss_cold | false_state |
+| From the core gates at ground, greatest and least output | 1.6 and 0.6 uA | 1.161 uA and 0.844 uA | ff_hot, ss_cold | overdrive |
+| From the PTAT tap and the core both held off, greatest and least output | 1.6 and 0.6 uA | 1.161 uA and 0.844 uA | ff_hot, ss_cold | ptat_off |
+| 10 ms supply ramp, least output | 0.6 uA | 0.844 uA | ss_cold | brownout |
+| Dip to 0.8 V for 50 us, 90% after the supply returns | 20 us | 11.5 us | ss_cold | brownout |
+| Greatest output over final, 10 us ramp from zero | 125% | 102.0% | ss_cold | ramp |
+| Greatest output over final, 1 ms ramp | 125% | 101.3% | ff_cold_rhigh | ramp |
+| Greatest output over final, 10 ms ramp | 125% | 101.1% | ff_cold_rhigh | ramp |
+| Greatest output over final, power cycle | 125% | 104.4% | ff_cold_rhigh | ramp |
+| BIAS_OK high while an output is over 125%, 1 ms ramp | 0 us | 0 us | every corner | ramp |
+| Settling after the 10 us ramp, every output within 1% | 42 us | 27.5 us | fs_hot | settle |
+| Settling after the 10 us ramp, every output within 0.1% | 65 us | 50.7 us | fs_hot | settle |
+| BIAS_OK high while an output is under 60%, dip to 0.9 V for 50 us | 5 us | 1.33 us | ss_cold | dip |
+| BIAS_OK high while an output is under 60%, dip to 1.0 V for 1 ms | 5 us | 1.80 us | ss_cold | dip |
 | BIAS_OK with the core held off, above 0.9 V of supply | 0.2 V | under 0.1 mV | every corner | ok_off |
-| BIAS_OK rising threshold | 77 to 83% | 77.5 to 81.4% | every corner | okthr |
-| BIAS_OK falling threshold | 72 to 78% | 72.6 to 76.0% | every corner | okthr |
+| BIAS_OK rising threshold | 77 to 83% | 79.9 to 80.5% | every corner | okthr |
+| BIAS_OK falling threshold | 72 to 78% | 75.2 to 75.8% | every corner | okthr |
+| BIAS_OK rising threshold, each of 30 mismatch samples | 77 to 83% | 77.6 to 82.2% | ss_cold and ff_hot, 30 samples | okthr |
+| BIAS_OK falling threshold, each of 30 mismatch samples | 72 to 78% | 73.0 to 77.4% | ss_cold and ff_hot, 30 samples | okthr |
 | Edges of BIAS_OK over the threshold sweep | 2 | 2 | every corner | okthr |
-| Bias-present level | under 60% | 21 to 29% | every corner | okthr |
+| Bias-present level | under 60% | 28 to 39% | every corner | okthr |
 | Mirror outputs and replica against a copy of the core's side | 3% | 1.39% | ss_cold | mirror_ratio (mirror.toml) |
-| Comparator's falling threshold over its rising one | 0.91 to 0.97 | 0.943 to 0.946 | every corner | cmp_hyst (cmp.toml) |
+| Comparator's falling threshold over its rising one | 0.91 to 0.97 | 0.956 to 0.957 | every corner | cmp_hyst (cmp.toml) |
 | On-resistance of a selected steering gate to ATEST at 0.5 V | 20 kohm | 3.34 kohm | ss_cold | mux_ron (mux.toml) |
+
+These figures come from the clean-clone run of .ci/run on the design as merged before the documents were last edited (commit 1ec1959, SIGNOFF PASS for every configuration).
 
 The drift of every one of 300 mismatch samples (`make records`, doc/records.md) is 1.38% at most at tt, 2.37% at ss_cold and 2.40% at ff_hot. Before the core pair was stacked, the same populations reached 2.86% at tt and 4.30% at ss_cold (the cause is in doc/failures.md and the design review's R11).
 
-The drift stretch row is unmet. With R2/R1 set for equal ends of the bow, the curvature that is left (mostly the product of the VBE slope and the resistors' tc1) takes about 1% at tt, and each resistor corner tilts it by about 1% at one end. Meeting 1.5% at every corner needs a correction of the tilt as well as of the bow, which a trim would give. Three attempts are recorded in doc/failures.md (the ratio for equal ends, a sweep of the ratio off the whole units, a curvature branch), and the design now reaches 1.98% at its worst corner.
+The drift stretch row is unmet. With R2/R1 set for equal ends of the bow, the curvature that is left (mostly the product of the VBE slope and the resistors' tc1) takes about 1% at tt, and each resistor corner tilts it by about 1% at one end. Meeting 1.5% at every corner needs a correction of the tilt as well as of the bow, which a trim would give. Three attempts are recorded in doc/failures.md (the ratio for equal ends, a sweep of the ratio off the whole units, a curvature branch), and the design now reaches 2.01% at its worst corner (ss_cold).
 
 ### Drawn against schematic
 
@@ -108,7 +120,14 @@ The three leaves drawn in this step (eb_mirror, eb_cmp and eb_mux) were run once
 
 With the schematics, BIAS_OK glitches at its falling threshold at tt and rises at 76.9% at ff_hot, both outside the rows. The extracted comparator meets them at every corner, because its wiring adds capacitance that its schematic no longer carries. The design review keeps this as N6.
 
-Each block's shortest bench was also run once at fifteen crossings of process, supply, temperature and passives (`make crossings`, outside CI). Every binding row was met at every crossing, and the drift stretch row was missed at 8 of the 15 (worst 2.04% at ff_hot_1v6). The tool's output is kept as doc/crossings.md.
+Each block's shortest bench was run once at fifteen crossings of process, supply, temperature and passives (`make crossings`, outside CI) on the design before the changes of this step (the PTAT-fed tail, the two-speed start-up, the resized comparator and PTAT tap, and the drawn PTAT tap). Every binding row was met at every crossing then, and the drift stretch row was missed at 8 of the 15 (worst 2.04% at ff_hot_1v6). The tool's output of that run is kept as doc/crossings.md, and `make crossings` was not rerun on the present design. On the way to the present design, these crossing runs were made, each with `signoff sim` outside CI. The commit each ran on is given, since the PTAT tap's OTA and PRESENT's delay came after some of them; neither moves the figures of these benches other than lstb's PTAT margin, which was run after the tap's change.
+
+| Run | Corners | Commit | Result |
+|---|---|---|---|
+| `signoff sim signoff/crossings.toml op okthr --samples 30` | sf_cold, fs_cold, sf_hot, fs_hot | 6863c29 | every op row met in every sample; BIAS_OK thresholds outside their windows in 5 of 30 samples at sf_hot and 2 of 30 at fs_cold (pending, design review N9) |
+| `signoff sim signoff/crossings.toml lstb --samples 30` | tt, sf_cold, fs_cold, sf_hot, fs_hot | d0d837c | core loop 81.0 deg and PTAT loop 58.2 deg at least, no sample off its operating point |
+| `signoff sim signoff/crossings.toml ramp --samples 0` | the ten crossings that crossings.toml adds | 6863c29 | every ramp at most 102.1% (10 us), 101.2% (1 ms and 10 ms) and 101.2% (power cycle); BIAS_OK never high while an output is over 125% |
+| `signoff sim signoff/bias.toml ramp --samples 30 --at ramp_us=10,1000` | tt, ss_cold, ff_cold_rhigh | 6863c29 | at most 105.6% (10 us, ss_cold) and 116.3% (1 ms, ff_cold_rhigh); BIAS_OK never high while an output is over 125% |
 
 ## What sets this design apart
 
@@ -175,18 +194,18 @@ models/eb_bias.va states one output's current against temperature as I(T) = M(T)
     make
     make check
 
-`make` writes the xschem netlists, the layouts of the drawn blocks and their extractions, the simulated copies with the restored resistor (build/sim), the synthesised sequencer and its SPICE netlist, and runs the whole-circuit bench at typical. `make check` runs the Tcl tests and `signoff run` on each sign-off configuration in signoff/ (bias, core, mirror, ptat, cmp and mux). signoff/crossings.toml is not one of them: it includes signoff/bias.toml and adds ten crossings as corners, and `make crossings` runs each block's shortest bench on it with `signoff sim` and keeps the tool's printed output as doc/crossings.md. The specification places the crossings outside CI, so `make check` leaves that file out. `make records` writes doc/records.md (40 min on 5 cores), `make schematics` runs the benches that drawing can move with the drawn leaves as their schematics, `make plots` draws the datasheet's curves from signoff sim runs and from the records' mismatch samples, `make pictures` redraws the schematics and the layout pictures, and `make flow` runs the sequencer's flow alone. None of them is run by CI. A whole `make check`, run by .ci/run in a fresh clone with an empty HOME, took 7 min 9 s of wall time and 40 min of processor time on this machine's 8 cores, since signoff spreads its runs over every core. On 2 cores it should take about 20 min (estimated from the processor time, not run). The sequencer runs in every whole-circuit bench as the kit's sky130_fd_sc_hd cells at transistor level, and no co-simulation stands in for it.
+`make` writes the xschem netlists, the layouts of the drawn blocks and their extractions, the simulated copies with the restored resistor (build/sim), the synthesised sequencer and its SPICE netlist, and runs the whole-circuit bench at typical. `make check` runs the Tcl tests and `signoff run` on each sign-off configuration in signoff/ (bias, core, mirror, ptat, cmp and mux). signoff/crossings.toml is not one of them: it includes signoff/bias.toml and adds ten crossings as corners, and `make crossings` runs each block's shortest bench on it with `signoff sim` and keeps the tool's printed output as doc/crossings.md. The specification places the crossings outside CI, so `make check` leaves that file out. `make records` writes doc/records.md (RECORDS_JOBS cores, 3 by default), `make schematics` runs the benches that drawing can move with the drawn leaves as their schematics, `make plots` draws the datasheet's curves from signoff sim runs and from the records' mismatch samples, `make pictures` redraws the schematics and the layout pictures, and `make flow` runs the sequencer's flow alone. None of them is run by CI. A whole `make check`, run by .ci/run in a fresh clone with an empty HOME, took 17 min 13 s of wall time and 72 min of processor time on this machine's 8 cores while `make records` held five of them, since signoff spreads its runs over every core. On 2 cores it should take about 40 min (estimated from the processor time, not run). The sequencer runs in every whole-circuit bench as the kit's sky130_fd_sc_hd cells at transistor level, and no co-simulation stands in for it.
 
 The project needs signoff, the sign-off tool installed on the machine, and its checks are signoff's own. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. It also needs ngspice 45, xschem, Magic, netgen, KLayout, Yosys with read_slang, OpenVAF, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, tclsh 8.6 with tcllib, and the SKY130 kit under $PDK_ROOT. The pictures need Debian's librsvg2-bin and the klayout Python module, and the plots Debian's gnuplot-nox. .ci/run installs the Debian packages it uses and stops with a clear message where a tool of the machine image is missing.
 
 ## Open items
 
-Every row, cell and fault of the specification is built. signoff/pending holds one row, under a key of the project's own: the drift stretch row (1.5%), unmet at 1.98% at ff_hot (tempco on the extracted blocks), out of reach after the three attempts in doc/failures.md. signoff prints it as a stretch row, which gates nothing, and refuses a pending row bias:spec:drift_stretch because nothing fails under it, so the row has a key without a colon.
+Every row, cell and fault of the specification is built, and every analog block is drawn and extracted. signoff/pending holds two entries, both under keys of the project's own. The drift stretch row (1.5%) is unmet at 2.01% at ss_cold (tempco on the extracted blocks), out of reach after the three attempts in doc/failures.md. signoff prints it as a stretch row, which gates nothing, and refuses a pending row bias:spec:drift_stretch because nothing fails under it, so the row has a key without a colon. The BIAS_OK thresholds over 30 mismatch samples at the process skews, which are crossings outside the configured corners, leave their windows in 5 of 30 samples at sf_hot and 2 of 30 at fs_cold (crossing_ok_thresholds, design review N9). The comparator senses the single-unit replica, whose ratio to the stacked core pair moves by about 2% with the skew. A trial comparator that senses the mirror's stacked copy centred every nominal threshold, but it is not adopted in this step.
 
-The five planted faults of bias.toml and core.toml are patches in tests/cases that signoff applies to a copy of the project. The start-up injector driven from the wrong inverter of its drive, in the schematic and the layout, is caught by iout_min (bias.toml). Half of the Q8 array cut from its emitter ring, in the schematic and the layout alike so that LVS still matches, is caught by model_agreement (bias.toml). A cut in the metal ring that joins the Q8 emitters in the layout alone is caught by LVS (core.toml). TEST_OK taken without the last synchronised BIAS_OK sample in rtl/eb_seq.sv is caught by sequencer_bench (bias.toml). The replica's steering switch taken out of eb_cmp, in the schematic and the layout, is caught by ok_in_dip (bias.toml).
+The six planted faults of bias.toml and core.toml are patches in tests/cases that signoff applies to a copy of the project. The start-up injector driven from the wrong inverter of its drive, in the schematic and the layout, is caught by iout_min (bias.toml). Half of the Q8 array cut from its emitter ring, in the schematic and the layout alike so that LVS still matches, is caught by model_agreement (bias.toml). A cut in the metal ring that joins the Q8 emitters in the layout alone is caught by LVS (core.toml). TEST_OK taken without the last synchronised BIAS_OK sample in rtl/eb_seq.sv is caught by sequencer_bench (bias.toml). The replica's steering switch taken out of eb_cmp, in the schematic and the layout, is caught by ok_in_dip (bias.toml). The OTA's tail fed from a copy of VG again, in the schematic and the layout, is caught by ramp_overshoot_1ms (bias.toml).
 
-Below about 0.8 V of supply the comparator loses its own bias, and only the bias-present gate, which needs no bias from the mirror, pulls BIAS_OK down. In dips of 50 us and 1 ms beyond the rows (`signoff sim signoff/bias.toml dip --corner tt,ss_cold,ff_hot,ff_cold_rhigh --at dip_v=0.6,0.7,0.8`), BIAS_OK stayed high while an output was under 60% for at most 1.6 us at 0.8 V and 7.9 us at 0.7 V (both at ss_cold). At 0.6 V it stayed high for 2.4 us at ff_cold_rhigh and for the whole dip at ss_cold (50.8 and 93.7 us), where no gate of the kit switches. These points are outside the project's rows and are not gated.
+Below about 0.8 V of supply the comparator loses its own bias, and only the bias-present gate, which needs no bias from the mirror, pulls BIAS_OK down. In dips of 50 us and 1 ms beyond the rows (`signoff sim signoff/bias.toml dip --corner tt,ss_cold,ff_hot,ff_cold_rhigh,fs_hot --at dip_v=0.6,0.7,0.8 --at dip_us=50,1000`), BIAS_OK stayed high while an output was under 60% for at most 2.6 us at 0.8 V and 10.6 us at 0.7 V (both at ss_cold). At 0.6 V it stayed high for 3.1 us at ff_cold_rhigh and for the whole dip at ss_cold (50.8 and 102.9 us), where no gate of the kit switches. These points are outside the project's rows and are not gated.
 
-The comparator's hysteresis depends on the capacitance of its own wiring (N6 in doc/design_review.rst): as its schematic, without wire loads, it glitches at the falling threshold at tt. The extracted comparator meets every BIAS_OK row at every corner.
+The core loop's bench core_loop (core.toml) finds its operating point by a DC solution on the kit's flat res_xhigh_po, which has a false solution (VB at 2.9 V) that a change of device order in the extraction once reached at ff_hot. The bench holds INJ at zero with a nodeset and checks the state it reads, so such a point fails loudly, but a sturdier start would need a transient.
 
 The whole-circuit benches simulate the sequencer as synthesised by synth/eb_seq.tcl, while the flow rows judge the netlist that the stock flow synthesises, buffers and routes from the same RTL. The two netlists are not compared. Design failures met on the way are in doc/failures.md, and the review's findings with the runs that cover them in doc/design_review.rst.
