@@ -47,33 +47,38 @@ escort-bias is a bias current reference for the analog blocks of a low-power rad
 
 ## Electrical characteristics
 
-Every output is sunk into 0.5 V through 10 kohm, and no trim is applied. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 85 C, low) and ff_cold_rhigh (ff, 1.98 V, -40 C, high). Minimum and maximum are over those corners unless the conditions say otherwise, and typical is tt. The source column says which netlists the figure comes from: "extracted" is the extraction of every drawn block (eb_core, eb_mirror, eb_cmp and eb_mux, with eb_ptat as its schematic with estimated wire loads), "model" is models/eb_bias.va. The run column names the testbench of `signoff run signoff/bias.toml` (make check), or of the make target given.
+Every output is sunk into 0.5 V through 10 kohm, and no trim is applied. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 85 C, low), ff_cold_rhigh (ff, 1.98 V, -40 C, high) and fs_hot (fs, 1.98 V, 85 C). Minimum and maximum are over those corners unless the conditions say otherwise, and typical is tt. The source column says which netlists the figure comes from: "extracted" is the extraction of every analog block (eb_core, eb_mirror, eb_ptat, eb_cmp and eb_mux), "model" is models/eb_bias.va. The run column names the testbench of `signoff run signoff/bias.toml` (make check, here the clean-clone run of commit 1ec1959), or of the make target given.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Output current, each output | 27 C at tt, corner temperature elsewhere | 0.845 | 0.998 | 1.160 | uA | extracted | op |
-| Drift from the 27 C value | -40 to 85 C, largest move of any output | | 0.96 | 1.98 | % | extracted | tempco |
-| Drift, each of 30 mismatch samples | -40 to 85 C, tt, ss_cold, ff_hot, ff_cold_rhigh | | | 2.37 | % | extracted | tempco |
+| Output current, each output | 27 C at tt, corner temperature elsewhere | 0.844 | 0.998 | 1.161 | uA | extracted | op |
+| Drift from the 27 C value | -40 to 85 C, largest move of any output | | 1.09 | 2.01 | % | extracted | tempco |
+| Drift, each of 30 mismatch samples | -40 to 85 C, at every corner | | | 2.38 | % | extracted | tempco |
 | Drift, each of 300 mismatch samples | -40 to 85 C, at tt, ss_cold and ff_hot | | | 2.40 | % | extracted | make records (tempco) |
-| Line regulation | 1.6 to 1.98 V, largest move of any output | | 0.48 | 0.66 | % | extracted | line |
+| Line regulation | 1.6 to 1.98 V, largest move of any output | | 0.48 | 0.65 | % | extracted | line |
 | Output compliance | IBIAS0 from 0.5 to 1.0 V | | 0.03 | 0.07 | % | extracted | make plots (compliance) |
 | Output-to-output mismatch, sigma | IBIAS0 against IBIAS1, 1.6 V, ss, -40 C, 30 samples | | | 0.57 | % | extracted | mc |
 | Output-to-output mismatch, sigma | as above, 300 samples | | | 0.65 | % | extracted | make records (mc) |
-| Supply current | outputs at 0.5 V, TEST_EN low | 10.1 | 12.2 | 14.7 | uA | extracted | op |
-| Start-up, last output at 90% | after a 10 us ramp from 0 to 1.6 V | | 3.72 | 8.94 | us | extracted | startup |
-| Start-up, 30 mismatch samples | as above, ss, -40 C | | | 9.04 | us | extracted | mc |
-| BIAS_OK asserted | from the start of the 10 us ramp to 1.6 V | 11.7 | 13.8 | 19.4 | us | extracted | startup |
-| BIAS_OK after every output passes 60% | same ramp | 0.41 | 0.46 | 0.80 | us | extracted | startup |
-| BIAS_OK high while an output is under 60% | after a 1 ms ramp, a dip to 0.9 V for 50 us or to 1.0 V for 1 ms | | | 0.65 | us | extracted | dip |
-| BIAS_OK rising threshold | mirror swept up, share of nominal current | 77.5 | 79.8 | 81.4 | % | extracted | okthr |
-| BIAS_OK falling threshold | mirror swept down | 72.6 | 74.5 | 76.0 | % | extracted | okthr |
-| Bias-present level | mirror swept up | 21.3 | 22.4 | 29.2 | % | extracted | okthr |
-| Phase margin, core loop | | 77.6 | 82.3 | 84.8 | deg | extracted | lstb |
-| Phase margin, PTAT tap loop | | 79.3 | 79.9 | 80.8 | deg | extracted | lstb |
-| PTAT tap through ATEST | tester mode, ATEST at 0.5 V | 0.140 | 0.245 | 0.391 | uA | extracted | top |
-| Model against the transistors | -40 to 85 C, largest difference as a share of the 27 C current | | 0.25 | 0.29 | % | model and extracted | model |
+| Supply current | outputs at 0.5 V, TEST_EN low | 10.5 | 13.2 | 16.3 | uA | extracted | op |
+| Start-up, last output at 90% | after a 10 us ramp from 0 to 1.6 V | | 4.73 | 8.16 | us | extracted | startup |
+| Start-up, 30 mismatch samples | as above, ss, -40 C | | | 10.6 | us | extracted | mc |
+| Settling, every output within 1% | after a 10 us ramp to the corner's supply | | 12.4 | 27.5 | us | extracted | settle |
+| Settling, every output within 0.1% | as above | | 24.9 | 50.7 | us | extracted | settle |
+| Greatest output over final | supply ramped from zero in 10 us, 1 ms or 10 ms, or cycled through zero | | | 104.4 | % | extracted | ramp |
+| BIAS_OK asserted | from the start of the 10 us ramp to 1.6 V | 14.4 | 17.1 | 20.6 | us | extracted | startup |
+| BIAS_OK after every output passes 60% | same ramp | 4.34 | 4.55 | 5.75 | us | extracted | startup |
+| BIAS_OK high while an output is under 60% | after a 1 ms ramp, a dip to 0.9 V for 50 us or to 1.0 V for 1 ms | | | 1.80 | us | extracted | dip |
+| BIAS_OK rising threshold | mirror swept up, share of the instance's own current | 79.9 | 80.5 | 80.5 | % | extracted | okthr |
+| BIAS_OK rising threshold, 30 mismatch samples | ss_cold and ff_hot | 77.6 | | 82.2 | % | extracted | okthr |
+| BIAS_OK falling threshold | mirror swept down | 75.2 | 75.8 | 75.8 | % | extracted | okthr |
+| BIAS_OK falling threshold, 30 mismatch samples | ss_cold and ff_hot | 73.0 | | 77.4 | % | extracted | okthr |
+| Bias-present level | mirror swept up | 28.2 | 30.6 | 38.5 | % | extracted | okthr |
+| Phase margin, core loop | | 82.0 | 83.6 | 84.8 | deg | extracted | lstb |
+| Phase margin, PTAT tap loop | | 58.1 | 62.2 | 67.0 | deg | extracted | lstb |
+| PTAT tap through ATEST | tester mode, ATEST at 0.5 V | 0.141 | 0.247 | 0.395 | uA | extracted | top |
+| Model against the transistors | -40 to 85 C, largest difference as a share of the 27 C current | | 0.34 | 0.44 | % | model and extracted | model |
 
-The start-up rows run at 1.6 V at every corner, so the typical start-up is tt at 1.6 V. Start-up at 1.5 V, a stretch row, takes 11.5 us at most (startup). The drift of 1.5% that the specification gives as a stretch is not met: the worst corner reaches 1.98%, and meeting 1.5% would need a trim of the tilt that each resistor corner gives the bow.
+The start-up rows run at 1.6 V at every corner, so the typical start-up is tt at 1.6 V. Start-up at 1.5 V, a stretch row, takes 10.1 us at most, and BIAS_OK then asserts within 23.1 us (startup). The drift of 1.5% that the specification gives as a stretch is not met: the worst corner reaches 2.01%, and meeting 1.5% would need a trim of the tilt that each resistor corner gives the bow. At the process skews sf and fs, outside the corners above, the BIAS_OK thresholds move by about 1.8 points and leave their windows in some mismatch samples (design review N9).
 
 ## Typical characteristics
 
@@ -201,11 +206,11 @@ Tester mode is entered by raising TEST_EN while TCK runs at 100 kHz (at most 1 M
 
 | Step | Rising edge of TCK after TEST_EN | Tap on ATEST | Window | Expected over the corners |
 |---|---|---|---|---|
-| 1 | 3rd | IBIAS0 | 0.6 to 1.6 uA | 0.845 to 1.160 uA |
-| 2 | 4th | IBIAS1 | 0.6 to 1.6 uA | 0.845 to 1.160 uA |
-| 3 | 5th | IBIAS2 | 0.6 to 1.6 uA | 0.845 to 1.160 uA |
-| 4 | 6th | IBIAS3 | 0.6 to 1.6 uA | 0.845 to 1.160 uA |
-| 5 | 7th | PTAT tap | 0.1 to 0.6 uA | 0.140 to 0.391 uA |
+| 1 | 3rd | IBIAS0 | 0.6 to 1.6 uA | 0.844 to 1.161 uA |
+| 2 | 4th | IBIAS1 | 0.6 to 1.6 uA | 0.844 to 1.161 uA |
+| 3 | 5th | IBIAS2 | 0.6 to 1.6 uA | 0.844 to 1.161 uA |
+| 4 | 6th | IBIAS3 | 0.6 to 1.6 uA | 0.844 to 1.161 uA |
+| 5 | 7th | PTAT tap | 0.1 to 0.6 uA | 0.141 to 0.395 uA |
 | 6, 7 | 8th, 9th | none | | |
 
 Each tap is read as the mean ATEST current over the second half of its period. While an output is on ATEST it is cut from its own pin and every other output keeps its pin. The four output readings of a part should agree within 2.0% of each other, three sigma of the output-to-output difference at 1.6 V, ss, -40 C over 300 mismatch samples (make records). When the PTAT tap is not selected its current goes to VSS.
