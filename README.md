@@ -102,23 +102,24 @@ The drift stretch row is unmet. With R2/R1 set for equal ends of the bow, the cu
 
 ### Drawn against schematic
 
-The three leaves drawn in this step (eb_mirror, eb_cmp and eb_mux) were run once more as their schematics, with the core still extracted (`make schematics`, outside CI, which writes build/schematics.toml from signoff/bias.toml with those three netlists replaced by build/sim/CELL.spice). The schematics have lost their estimated wire loads, which the extraction now replaces. The figures after drawing are those of the tables above.
+The four drawn leaves other than the core (eb_mirror, eb_ptat, eb_cmp and eb_mux) were run once more as their schematics, with the core still extracted (`make schematics`, outside CI, which writes build/schematics.toml from signoff/bias.toml with those four netlists replaced by build/sim/CELL.spice), at tt, ss_cold, ff_hot and ff_cold_rhigh. The schematics carry no estimated wire loads, which the extraction replaces. The extracted figures are those of the clean-clone run over the same four corners.
 
 | Row | Schematic | Drawn and extracted | Bench |
 |---|---|---|---|
-| Drift from 27 C, -40 to 85 C, worst corner | 1.98% (ff_hot) | 1.98% (ff_hot) | tempco |
-| Line, 1.6 to 1.98 V | 0.66% (ss_cold) | 0.66% (ss_cold) | line |
-| Start-up at 1.6 V, 90% after the ramp | 8.89 us (ss_cold) | 8.94 us (ss_cold) | startup |
-| BIAS_OK at 1.6 V, from the ramp's start | 19.2 us (ss_cold) | 19.4 us (ss_cold) | startup |
-| BIAS_OK after outputs at 60% | 0.28 us (tt) | 0.41 us (ff_cold_rhigh) | startup |
-| BIAS_OK rising threshold | 74.7% (tt) to 81.1% | 77.5% (ff_hot) to 81.4% | okthr |
-| BIAS_OK falling threshold | 72.6% (ff_hot) to 76.2% | 72.6% (ff_hot) to 76.0% | okthr |
-| Edges of BIAS_OK over the sweep | 4 (tt) | 2 | okthr |
-| Mismatch, sigma of output pair, 30 samples | 0.59% | 0.57% | mc |
-| Mismatch, every sample starts, 30 samples | 8.97 us | 9.04 us | mc |
-| Mismatch, least current in the 1x diode, 30 samples | 47.4 nA | 47.6 nA | mc |
+| Drift from 27 C, -40 to 85 C, worst corner | 2.02% (ss_cold) | 2.01% (ss_cold) | tempco |
+| Line, 1.6 to 1.98 V | 0.65% (ss_cold) | 0.65% (ss_cold) | line |
+| Phase margin, PTAT loop | 59.1 deg (ff_hot) | 58.1 deg (ff_hot) | lstb |
+| Start-up at 1.6 V, 90% after the ramp | 6.87 us (ss_cold) | 8.16 us (ss_cold) | startup |
+| BIAS_OK at 1.6 V, from the ramp's start | 19.3 us (ss_cold) | 20.6 us (ss_cold) | startup |
+| BIAS_OK after outputs at 60% | 3.10 us (ff_hot) | 4.34 us (ff_hot) | startup |
+| BIAS_OK rising threshold | 79.5% (ff_hot) to 80.1% | 79.9% (ff_cold_rhigh) to 80.5% | okthr |
+| BIAS_OK falling threshold | 75.5% to 76.1% (tt) | 75.2% (ff_cold_rhigh) to 75.8% | okthr |
+| Edges of BIAS_OK over the sweep | 2 | 2 | okthr |
+| Mismatch, sigma of output pair, 30 samples | 0.65% | 0.57% | mc |
+| Mismatch, every sample starts, 30 samples | 8.30 us | 10.6 us | mc |
+| Mismatch, least current in the 1x diode, 30 samples | 45.7 nA | 45.7 nA | mc |
 
-With the schematics, BIAS_OK glitches at its falling threshold at tt and rises at 76.9% at ff_hot, both outside the rows. The extracted comparator meets them at every corner, because its wiring adds capacitance that its schematic no longer carries. The design review keeps this as N6.
+The comparator now switches cleanly as its schematic too: one rise and one fall of BIAS_OK at every corner, so its hysteresis no longer leans on the capacitance of its wiring (N6 in doc/design_review.rst, closed).
 
 Each block's shortest bench was run once at fifteen crossings of process, supply, temperature and passives (`make crossings`, outside CI) on the design before the changes of this step (the PTAT-fed tail, the two-speed start-up, the resized comparator and PTAT tap, and the drawn PTAT tap). Every binding row was met at every crossing then, and the drift stretch row was missed at 8 of the 15 (worst 2.04% at ff_hot_1v6). The tool's output of that run is kept as doc/crossings.md, and `make crossings` was not rerun on the present design. On the way to the present design, these crossing runs were made, each with `signoff sim` outside CI. The commit each ran on is given, since the PTAT tap's OTA and PRESENT's delay came after some of them; neither moves the figures of these benches other than lstb's PTAT margin, which was run after the tap's change.
 
