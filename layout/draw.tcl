@@ -281,6 +281,61 @@ proc mos_row {devices chan x y gap} {
     return $x
 }
 
+# a row of devices, each listed as name type w l drain gate source body, with shared
+# rings where gap is 0. A dummy (MD*) has every terminal on its ring, a source on the
+# body is strapped, a gate given as strap is tied to the ring, and short devices
+# leave sideways.
+proc device_row {chan x y gap devices} {
+    foreach {name type w l d g s body} $devices {
+        set pfet [string match *pfet* $type]
+        set short [expr {$l < 1}]
+        set side [expr {$short && $s ne $body}]
+        if {$side} { set x [expr {$x + 0.8}] }
+        set cx [expr {$x + [ring_width $l] / 2.0}]
+        mos $name $type $w $l $cx [expr {$y + $w / 2.0 + ($pfet ? 0.83 : 0.785)}]
+        if {[string match MD* $name]} {
+            tie $name $chan $body
+            strap $name left
+            strap $name right
+            strap_gate $name
+            set x [expr {$x + [ring_width $l] + $gap}]
+            continue
+        }
+        if {$side} {
+            tie $name $chan $body top
+            source_out $name $chan $s
+        } else {
+            tie $name $chan $body
+            if {$s eq $body} {
+                strap $name left
+            } else {
+                source $name $chan $s
+            }
+        }
+        if {$short} {
+            drain_out $name $chan $d
+            set x [expr {$x + 0.8}]
+        } else {
+            drain $name $chan $d
+        }
+        if {$g eq "strap"} {
+            strap_gate $name
+        } else {
+            gate $name $chan $g
+        }
+
+        # the gate contacts of a short device hold too little metal1 on their own
+        if {$short} {
+            geometry $name
+            foreach sign {-1 1} {
+                square metal1 $cx [expr {$cy + $sign * ($gate + 0.045)}] 0.16
+            }
+        }
+        set x [expr {$x + [ring_width $l] + $gap}]
+    }
+    return $x
+}
+
 # a substrate tap ring on the centreline box, 0.17 contact in 0.41 tap
 proc tap_ring {x1 y1 x2 y2} {
     foreach {layer half} {psd 0.205 locali 0.165 psc 0.085} {

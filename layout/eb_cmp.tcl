@@ -77,53 +77,17 @@ riser $ux(R2,0) [expr {$res_y - $end(R2)}] res_bottom TAPF
 riser $ux(R3,0) [expr {$res_y - $end(R3)}] res_bottom TAPF
 riser $ux(R3,15) [expr {$res_y - $end(R3)}] res_bottom VSS
 
-# a row of devices: name type w l drain gate source, with the body from the type;
-# a source on the body is strapped, short devices leave sideways
+# a row of devices: name type w l drain gate source, with the body from the type
+# and the input pair in its own wells on TAIL
 proc row {chan y devices} {
     global row_x gap
-    set x $row_x
+    set listed {}
     foreach {name type w l d g s} $devices {
-        set pfet [string match *pfet* $type]
-        set body [expr {$pfet ? "VDD" : "VSS"}]
+        set body [expr {[string match *pfet* $type] ? "VDD" : "VSS"}]
         if {[string match M7* $name] || [string match M8* $name]} { set body TAIL }
-        set short [expr {$l < 1}]
-        set side [expr {$short && $s ne $body}]
-        if {$side} { set x [expr {$x + 0.8}] }
-        set cx [expr {$x + [ring_width $l] / 2.0}]
-        mos $name $type $w $l $cx [expr {$y + $w / 2.0 + ($pfet ? 0.83 : 0.785)}]
-        if {$side} {
-            tie $name $chan $body top
-            source_out $name $chan $s
-        } else {
-            tie $name $chan $body
-            if {$s eq $body} {
-                strap $name left
-            } else {
-                source $name $chan $s
-            }
-        }
-        if {$short} {
-            drain_out $name $chan $d
-            set x [expr {$x + 0.8}]
-        } else {
-            drain $name $chan $d
-        }
-        if {$g eq "strap"} {
-            strap_gate $name
-        } else {
-            gate $name $chan $g
-        }
-
-        # the gate contacts of a short device hold too little metal1 on their own
-        if {$short} {
-            geometry $name
-            foreach sign {-1 1} {
-                square metal1 $cx [expr {$cy + $sign * ($gate + 0.045)}] 0.16
-            }
-        }
-        set x [expr {$x + [ring_width $l] + $gap}]
+        lappend listed $name $type $w $l $d $g $s $body
     }
-    return $x
+    return [device_row $chan $row_x $y $gap $listed]
 }
 
 # bias mirror, the replica switch's pfet and Q1's extra current

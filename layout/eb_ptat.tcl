@@ -24,56 +24,6 @@ channel ota 33.0 {VSS A B E8 D1 GO TAIL NB}
 channel start 19.0 {VDD GATE VSS D1 GO NB SENSE KICK}
 channel long 5.0 {SENSE K1 K2 VSS}
 
-# a row of devices, each listed as name type w l drain gate source body, with shared
-# rings where gap is 0. A dummy (MD*) has every terminal on its ring, a source on the
-# body is strapped, and short devices leave sideways.
-proc row {chan x y gap devices} {
-    foreach {name type w l d g s body} $devices {
-        set pfet [string match *pfet* $type]
-        set short [expr {$l < 1}]
-        set side [expr {$short && $s ne $body}]
-        if {$side} { set x [expr {$x + 0.8}] }
-        set cx [expr {$x + [ring_width $l] / 2.0}]
-        mos $name $type $w $l $cx [expr {$y + $w / 2.0 + ($pfet ? 0.83 : 0.785)}]
-        if {[string match MD* $name]} {
-            tie $name $chan $body
-            strap $name left
-            strap $name right
-            strap_gate $name
-            set x [expr {$x + [ring_width $l] + $gap}]
-            continue
-        }
-        if {$side} {
-            tie $name $chan $body top
-            source_out $name $chan $s
-        } else {
-            tie $name $chan $body
-            if {$s eq $body} {
-                strap $name left
-            } else {
-                source $name $chan $s
-            }
-        }
-        if {$short} {
-            drain_out $name $chan $d
-            set x [expr {$x + 0.8}]
-        } else {
-            drain $name $chan $d
-        }
-        gate $name $chan $g
-
-        # the gate contacts of a short device hold too little metal1 on their own
-        if {$short} {
-            geometry $name
-            foreach sign {-1 1} {
-                square metal1 $cx [expr {$cy + $sign * ($gate + 0.045)}] 0.16
-            }
-        }
-        set x [expr {$x + [ring_width $l] + $gap}]
-    }
-    return $x
-}
-
 # Q1 in the centre of the eight Q8 units, whose emitters a metal1 loop joins
 set p $pnp_small_pitch
 set ring [pnp_small_array {Q8A Q8B Q8C Q8D Q1 Q8E Q8F Q8G Q8H} $q_x $q_y 3 3]
@@ -115,7 +65,7 @@ riser $x $rp_y ota VSS
 
 # the tap pair, its output and the core's tail copies in one row centred on MO,
 # between dummies, with shared rings
-set x [row mirror $row_x $row1_y 0 {
+set x [device_row mirror $row_x $row1_y 0 {
     MD_0 sky130_fd_pr__pfet_01v8_lvt 2 4 VDD   VDD  VDD VDD
     MT_0 sky130_fd_pr__pfet_01v8_lvt 2 4 ITAIL GATE VDD VDD
     MA   sky130_fd_pr__pfet_01v8_lvt 2 4 A     GATE VDD VDD
@@ -142,7 +92,7 @@ via3 $x $y
 reach mirror GATE $x
 
 # OTA pair M1 M2 M2 M1 and its tail mirror M7 M5 M5 M7, each between dummies
-set x [row ota $row_x $row2_y 0 {
+set x [device_row ota $row_x $row2_y 0 {
     MD_2  sky130_fd_pr__nfet_01v8_lvt 10 8 VSS VSS VSS  VSS
     M1_0  sky130_fd_pr__nfet_01v8_lvt 10 8 D1  B   TAIL VSS
     M2_0  sky130_fd_pr__nfet_01v8_lvt 10 8 GO  A   TAIL VSS
@@ -150,7 +100,7 @@ set x [row ota $row_x $row2_y 0 {
     M1_1  sky130_fd_pr__nfet_01v8_lvt 10 8 D1  B   TAIL VSS
     MD_3  sky130_fd_pr__nfet_01v8_lvt 10 8 VSS VSS VSS  VSS
 }]
-row ota [expr {$x + $gap}] $row2_y 0 {
+device_row ota [expr {$x + $gap}] $row2_y 0 {
     MD_4  sky130_fd_pr__nfet_01v8_lvt 0.5 4 VSS  VSS VSS VSS
     M7_0  sky130_fd_pr__nfet_01v8_lvt 0.5 4 NB   NB  VSS VSS
     M5_0  sky130_fd_pr__nfet_01v8_lvt 0.5 4 TAIL NB  VSS VSS
@@ -161,13 +111,13 @@ row ota [expr {$x + $gap}] $row2_y 0 {
 
 # OTA load M3 M4 M4 M3, whose outer fingers see the same ends on both sides, then
 # the tail bias copy and the start-up
-set x [row start $load_x $row3_y 0 {
+set x [device_row start $load_x $row3_y 0 {
     M3_0  sky130_fd_pr__pfet_01v8_lvt 1.25 20 D1  D1  VDD VDD
     M4_0  sky130_fd_pr__pfet_01v8_lvt 1.25 20 GO  D1  VDD VDD
     M4_1  sky130_fd_pr__pfet_01v8_lvt 1.25 20 GO  D1  VDD VDD
     M3_1  sky130_fd_pr__pfet_01v8_lvt 1.25 20 D1  D1  VDD VDD
 }]
-row start [expr {$x + $gap}] $row3_y $gap {
+device_row start [expr {$x + $gap}] $row3_y $gap {
     M6  sky130_fd_pr__pfet_01v8_lvt 0.5  4   NB    GATE  VDD VDD
     M8  sky130_fd_pr__pfet_01v8_lvt 1    4   SENSE GATE  VDD VDD
     M12 sky130_fd_pr__pfet_01v8     0.42 0.5 KICK  SENSE VDD VDD
@@ -176,7 +126,7 @@ row start [expr {$x + $gap}] $row3_y $gap {
 }
 
 # the sense node's pull-down: three long pfet, each in its own well on its source
-row long $row_x $row4_y $gap {
+device_row long $row_x $row4_y $gap {
     M9  sky130_fd_pr__pfet_01v8_lvt 0.42 20 K1  VSS SENSE SENSE
     M10 sky130_fd_pr__pfet_01v8_lvt 0.42 20 K2  VSS K1    K1
     M11 sky130_fd_pr__pfet_01v8_lvt 0.42 20 VSS VSS K2    K2
