@@ -50,6 +50,7 @@ Corners: tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and capacitors high)
 | Mismatch, least output | 0.6 uA | 0.822 uA | ss_cold, 30 samples | extracted | mc |
 | Mismatch, greatest output | 1.6 uA | 0.859 uA | ss_cold, 30 samples | extracted | mc |
 | Mismatch, sigma of output pair | 2% | 0.57% | ss_cold, 30 samples | extracted | mc |
+| Mismatch, sigma of output pair, 300 samples | 2% | 0.64% | ss_cold, 300 samples | extracted | mc in `make records` |
 | Supply current | 24 uA | 13.2 uA | tt | extracted | op |
 | DRC (KLayout and Magic), LVS | zero errors, match | zero, match | | every analog block | core.toml, mirror.toml, ptat.toml, cmp.toml, mux.toml |
 | Model against the transistors, -40 to 85 C | 1% | 0.44% | ff_cold_rhigh | extracted, and the model | model |
@@ -96,7 +97,7 @@ The project's own rows, from the same runs, on the extracted blocks:
 
 These figures come from the clean-clone run of .ci/run on the design as merged before the documents were last edited (commit 1ec1959, SIGNOFF PASS for every configuration).
 
-The drift of every one of 300 mismatch samples (`make records`, doc/records.md) is 1.38% at most at tt, 2.37% at ss_cold and 2.40% at ff_hot. Before the core pair was stacked, the same populations reached 2.86% at tt and 4.30% at ss_cold (the cause is in doc/failures.md and the design review's R11).
+The drift of every one of 300 mismatch samples (`make records`, doc/records.md, run on commit 1ec1959) is 1.59% at most at tt, 2.56% at ss_cold and 2.15% at ff_hot, and of 100 samples at fs_hot 1.45%, with no sample off its operating point and the injector's gate under 0.05 V at every point. Over 300 samples of mc at ss_cold the sigma of the output pair is 0.64% and the least 1x diode current 40.6 nA. Over 30 samples of okthr at each of the five corners the rising threshold stays within 77.6 to 82.2% and the falling one within 72.9 to 77.5%, with one rise and one fall in every sample. Before the core pair was stacked, the tempco populations reached 2.86% at tt and 4.30% at ss_cold (the cause is in doc/failures.md and the design review's R11).
 
 The drift stretch row is unmet. With R2/R1 set for equal ends of the bow, the curvature that is left (mostly the product of the VBE slope and the resistors' tc1) takes about 1% at tt, and each resistor corner tilts it by about 1% at one end. Meeting 1.5% at every corner needs a correction of the tilt as well as of the bow, which a trim would give. Three attempts are recorded in doc/failures.md (the ratio for equal ends, a sweep of the ratio off the whole units, a curvature branch), and the design now reaches 2.01% at its worst corner (ss_cold).
 
