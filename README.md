@@ -95,7 +95,7 @@ The project's own rows, from the same runs, on the extracted blocks:
 | Comparator's falling threshold over its rising one | 0.91 to 0.97 | 0.956 to 0.957 | every corner | cmp_hyst (cmp.toml) |
 | On-resistance of a selected steering gate to ATEST at 0.5 V | 20 kohm | 3.34 kohm | ss_cold | mux_ron (mux.toml) |
 
-These figures come from the clean-clone run of .ci/run on the design as merged before the documents were last edited (commit 1ec1959, SIGNOFF PASS for every configuration).
+These figures come from the clean-clone run of .ci/run on commit 1ec1959 (SIGNOFF PASS for every configuration). A second clean-clone run on 74222f4, after the documents, plots and one layout procedure shared between two blocks (with unchanged geometry), gave the same figures.
 
 The drift of every one of 300 mismatch samples (`make records`, doc/records.md, run on commit 1ec1959) is 1.59% at most at tt, 2.56% at ss_cold and 2.15% at ff_hot, and of 100 samples at fs_hot 1.45%, with no sample off its operating point and the injector's gate under 0.05 V at every point. Over 300 samples of mc at ss_cold the sigma of the output pair is 0.64% and the least 1x diode current 40.6 nA. Over 30 samples of okthr at each of the five corners the rising threshold stays within 77.6 to 82.2% and the falling one within 72.9 to 77.5%, with one rise and one fall in every sample. Before the core pair was stacked, the tempco populations reached 2.86% at tt and 4.30% at ss_cold (the cause is in doc/failures.md and the design review's R11).
 
@@ -196,7 +196,7 @@ models/eb_bias.va states one output's current against temperature as I(T) = M(T)
     make
     make check
 
-`make` writes the xschem netlists, the layouts of the drawn blocks and their extractions, the simulated copies with the restored resistor (build/sim), the synthesised sequencer and its SPICE netlist, and runs the whole-circuit bench at typical. `make check` runs the Tcl tests and `signoff run` on each sign-off configuration in signoff/ (bias, core, mirror, ptat, cmp and mux). signoff/crossings.toml is not one of them: it includes signoff/bias.toml and adds ten crossings as corners, and `make crossings` runs each block's shortest bench on it with `signoff sim` and keeps the tool's printed output as doc/crossings.md. The specification places the crossings outside CI, so `make check` leaves that file out. `make records` writes doc/records.md (RECORDS_JOBS cores, 3 by default), `make schematics` runs the benches that drawing can move with the drawn leaves as their schematics, `make plots` draws the datasheet's curves from signoff sim runs and from the records' mismatch samples, `make pictures` redraws the schematics and the layout pictures, and `make flow` runs the sequencer's flow alone. None of them is run by CI. A whole `make check`, run by .ci/run in a fresh clone with an empty HOME, took 17 min 13 s of wall time and 72 min of processor time on this machine's 8 cores while `make records` held five of them, since signoff spreads its runs over every core. On 2 cores it should take about 40 min (estimated from the processor time, not run). The sequencer runs in every whole-circuit bench as the kit's sky130_fd_sc_hd cells at transistor level, and no co-simulation stands in for it.
+`make` writes the xschem netlists, the layouts of the drawn blocks and their extractions, the simulated copies with the restored resistor (build/sim), the synthesised sequencer and its SPICE netlist, and runs the whole-circuit bench at typical. `make check` runs the Tcl tests and `signoff run` on each sign-off configuration in signoff/ (bias, core, mirror, ptat, cmp and mux). signoff/crossings.toml is not one of them: it includes signoff/bias.toml and adds ten crossings as corners, and `make crossings` runs each block's shortest bench on it with `signoff sim` and keeps the tool's printed output as doc/crossings.md. The specification places the crossings outside CI, so `make check` leaves that file out. `make records` writes doc/records.md (RECORDS_JOBS cores, 3 by default), `make schematics` runs the benches that drawing can move with the drawn leaves as their schematics, `make plots` draws the datasheet's curves from signoff sim runs and from the records' mismatch samples, `make pictures` redraws the schematics and the layout pictures, and `make flow` runs the sequencer's flow alone. None of them is run by CI. A whole `make check`, run by .ci/run in a fresh clone with an empty HOME, took 11 min 4 s of wall time and 58 min of processor time on this machine's 8 cores, since signoff spreads its runs over every core. On 2 cores it should take about 30 to 35 min (estimated from the processor time, not run). The sequencer runs in every whole-circuit bench as the kit's sky130_fd_sc_hd cells at transistor level, and no co-simulation stands in for it.
 
 The project needs signoff, the sign-off tool installed on the machine, and its checks are signoff's own. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. It also needs ngspice 45, xschem, Magic, netgen, KLayout, Yosys with read_slang, OpenVAF, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, tclsh 8.6 with tcllib, and the SKY130 kit under $PDK_ROOT. The pictures need Debian's librsvg2-bin and the klayout Python module, and the plots Debian's gnuplot-nox. .ci/run installs the Debian packages it uses and stops with a clear message where a tool of the machine image is missing.
 
