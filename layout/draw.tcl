@@ -206,7 +206,7 @@ proc drain {name chan net} {
     riser [expr {$cx + $sd}] $cy $chan $net
 }
 
-proc source {name chan net} {
+proc source_riser {name chan net} {
     geometry $name
     riser [expr {$cx - $sd}] $cy $chan $net
 }
@@ -267,7 +267,7 @@ proc mos_row {devices chan x y gap} {
         if {$s eq $body} {
             strap $name left
         } else {
-            source $name $chan $s
+            source_riser $name $chan $s
         }
         if {$l < 1} {
             drain_out $name $chan $d
@@ -309,7 +309,7 @@ proc device_row {chan x y gap devices} {
             if {$s eq $body} {
                 strap $name left
             } else {
-                source $name $chan $s
+                source_riser $name $chan $s
             }
         }
         if {$short} {

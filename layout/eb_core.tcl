@@ -53,7 +53,7 @@ foreach unit $core_units {
     } else {
         drain $upper upper $mid_net($unit)
         gate $upper upper VG
-        source $lower upper $mid_net($unit)
+        source_riser $lower upper $mid_net($unit)
         drain $lower core $core_net($unit)
         gate $lower core VG
     }
@@ -144,7 +144,7 @@ set cy [expr {$row2_y + 2.0 + 0.785}]
 foreach name {MN1_0 MN2_0 MN2_1 MN1_1} net {O1 VGO VGO O1} input {VB VA VA VB} {
     mos $name sky130_fd_pr__nfet_01v8_lvt 4 8 $x $cy
     tie $name ota VSS
-    source $name ota TAIL
+    source_riser $name ota TAIL
     drain $name ota $net
     gate $name ota $input
     set x [expr {$x + $pitch}]

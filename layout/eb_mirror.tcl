@@ -37,7 +37,7 @@ foreach unit $units {
         strap_gate $name
     } else {
         if {$unit eq "VL"} {
-            source $name copy MVM
+            source_riser $name copy MVM
         } else {
             strap $name left
         }
@@ -66,7 +66,7 @@ foreach unit $cascodes {
         strap $name right
         strap_gate $name
     } else {
-        source $name copy $source_net($unit)
+        source_riser $name copy $source_net($unit)
         drain $name cascode $out_net($unit)
         gate $name cascode VCAS
     }
