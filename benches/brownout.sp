@@ -5,10 +5,11 @@
 vsup vsrc 0 pwl 0 0 10m {vdd} 11m {vdd} 11.001m 0.8 11.051m 0.8 11.052m {vdd} 11.2m {vdd}
 rsup vsrc vdd 1
 
-xdut vdd 0 ibias0 ibias1 ibias2 ibias3 atest sel0 sel1 sel2 sel3 sel4 ok eb_analog
+xdut vdd 0 ibias0 ibias1 ibias2 ibias3 atest sel0 sel1 sel2 sel3 sel4 ok pd eb_analog
 
 .include outputs.spice
 .include taps_off.spice
+.include pd_low.spice
 
 .tran 1u 11.2m
 

@@ -6,9 +6,10 @@
 vsup vdd 0 {vdd}
 
 * the core with its own output mirror as the load of VG, and its OTA tail from the PTAT tap
-xcore vdd 0 vg vgo itail present eb_core
-xmirror vdd 0 vg i0 i1 i2 i3 irep icmpb icmpv eb_mirror
-xptat vdd 0 iptat pg pg itail eb_ptat
+xcore vdd 0 vg vgo itail present pd eb_core
+xmirror vdd 0 vg i0 i1 i2 i3 irep icmpb icmpv pd eb_mirror
+xptat vdd 0 iptat pg pg itail pd eb_ptat
+.include pd_low.spice
 
 * the mirror's outputs sunk into 0.5 V
 vo0 i0 0 0.5

@@ -10,10 +10,11 @@
 vsup vsrc 0 pwl 0 0 1m {vdd} {t_dip} {vdd} {t_dip + 1u} {dip_v} {t_back} {dip_v} {t_back + 1u} {vdd}
 rsup vsrc vdd 1
 
-xdut vdd 0 ibias0 ibias1 ibias2 ibias3 atest sel0 sel1 sel2 sel3 sel4 ok eb_analog
+xdut vdd 0 ibias0 ibias1 ibias2 ibias3 atest sel0 sel1 sel2 sel3 sel4 ok pd eb_analog
 
 .include outputs.spice
 .include taps_off.spice
+.include pd_low.spice
 
 .tran 0.2u {t_back + 200u}
 

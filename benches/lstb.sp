@@ -5,9 +5,10 @@
 vsup vdd 0 {vdd}
 
 * the blocks of eb_analog, each loop opened between its OTA output and the gates it drives
-xcore vdd 0 vg vgo itail present eb_core
-xmirror vdd 0 vg i0 i1 i2 i3 irep icmpb icmpv eb_mirror
-xptat vdd 0 iptat pg pgo itail eb_ptat
+xcore vdd 0 vg vgo itail present pd eb_core
+xmirror vdd 0 vg i0 i1 i2 i3 irep icmpb icmpv pd eb_mirror
+xptat vdd 0 iptat pg pgo itail pd eb_ptat
+.include pd_low.spice
 xcmp vdd 0 icmpb icmpv irep present ok eb_cmp
 xmux vdd 0 0 0 0 0 0 i0 i1 i2 i3 iptat ibias0 ibias1 ibias2 ibias3 atest eb_mux
 xload ok 0 0 vdd vdd okb sky130_fd_sc_hd__buf_2

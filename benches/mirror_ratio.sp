@@ -14,7 +14,8 @@ xb2 vg vg ma vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=20
 xa3 ma vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=20
 xb3 vg vg ma vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=20
 
-xdut vdd 0 vg i0 i1 i2 i3 irep icmpb icmpv eb_mirror
+xdut vdd 0 vg i0 i1 i2 i3 irep icmpb icmpv pd eb_mirror
+.include pd_low.spice
 
 * outputs into 0.5 V through 10 kohm, bias copies into their next stages' levels
 rl0 i0 l0 10k

@@ -7,10 +7,11 @@
 vsup vsrc 0 pwl 0 0 10u {vdd}
 rsup vsrc vdd 1
 
-xdut vdd 0 ibias0 ibias1 ibias2 ibias3 atest sel0 sel1 sel2 sel3 sel4 ok eb_analog
+xdut vdd 0 ibias0 ibias1 ibias2 ibias3 atest sel0 sel1 sel2 sel3 sel4 ok pd eb_analog
 
 .include outputs.spice
 .include taps_off.spice
+.include pd_low.spice
 
 .control
 foreach t 27 -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85

@@ -8,7 +8,8 @@
 .include model_mirror_point.spice
 
 vdd vdd 0 {vdd}
-xmirror vdd 0 vg o0 o1 o2 o3 orep ocmpb ocmpv eb_mirror
+xmirror vdd 0 vg o0 o1 o2 o3 orep ocmpb ocmpv pd eb_mirror
+.include pd_low.spice
 vo0 o0 0 0.5
 vo1 o1 0 0.5
 vo2 o2 0 0.5

@@ -6,9 +6,10 @@ vsup vsrc 0 pwl 0 0 10u {vdd}
 rsup vsrc vdd 1
 
 * the blocks of eb_analog, with the gates of the core and mirror tied to the supply
-xcore vdd 0 vg vgo itail present eb_core
-xmirror vdd 0 vg i0 i1 i2 i3 irep icmpb icmpv eb_mirror
-xptat vdd 0 iptat pg pg itail eb_ptat
+xcore vdd 0 vg vgo itail present pd eb_core
+xmirror vdd 0 vg i0 i1 i2 i3 irep icmpb icmpv pd eb_mirror
+xptat vdd 0 iptat pg pg itail pd eb_ptat
+.include pd_low.spice
 xcmp vdd 0 icmpb icmpv irep present ok eb_cmp
 xmux vdd 0 0 0 0 0 0 i0 i1 i2 i3 iptat ibias0 ibias1 ibias2 ibias3 atest eb_mux
 rhold vg vdd 100

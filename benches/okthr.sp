@@ -17,9 +17,10 @@ xdiode vd vd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=20 nf=1 ad=14.5 as=14.5 
 * of nominal would take over 100 us to pull them down; the sweep starts from 0.1, settled
 vshare share 0 pwl 0 1 50u 1 60u 0.1 100u 0.1 300u 1.1 500u 0.1
 
-xcore vdd 0 vg vgo itail present eb_core
-xmirror vdd 0 vg i0 i1 i2 i3 irep icmpb icmpv eb_mirror
-xptat vdd 0 iptat pg pg itail eb_ptat
+xcore vdd 0 vg vgo itail present pd eb_core
+xmirror vdd 0 vg i0 i1 i2 i3 irep icmpb icmpv pd eb_mirror
+xptat vdd 0 iptat pg pg itail pd eb_ptat
+.include pd_low.spice
 xcmp vdd 0 icmpb icmpv irep present ok eb_cmp
 xmux vdd 0 0 0 0 0 0 i0 i1 i2 i3 iptat ibias0 ibias1 ibias2 ibias3 atest eb_mux
 cgo vgo 0 10f

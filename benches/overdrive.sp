@@ -7,10 +7,11 @@ vsup vsrc 0 {vdd}
 rsup vsrc vdd 1
 .ic v(xdut.vg)=0
 
-xdut vdd 0 ibias0 ibias1 ibias2 ibias3 atest sel0 sel1 sel2 sel3 sel4 ok eb_analog
+xdut vdd 0 ibias0 ibias1 ibias2 ibias3 atest sel0 sel1 sel2 sel3 sel4 ok pd eb_analog
 
 .include outputs.spice
 .include taps_off.spice
+.include pd_low.spice
 
 .tran 50n 60u
 

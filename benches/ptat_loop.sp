@@ -8,9 +8,10 @@
 vsup vdd 0 {vdd}
 
 * the tap's next stages: its output into the steering cell, its tail copies into the core's OTA
-xptat vdd 0 iptat pg pgo itail eb_ptat
-xcore vdd 0 vg vg itail present eb_core
-xmirror vdd 0 vg i0 i1 i2 i3 irep icmpb icmpv eb_mirror
+xptat vdd 0 iptat pg pgo itail pd eb_ptat
+xcore vdd 0 vg vg itail present pd eb_core
+xmirror vdd 0 vg i0 i1 i2 i3 irep icmpb icmpv pd eb_mirror
+.include pd_low.spice
 xmux vdd 0 0 0 0 0 0 i0 i1 i2 i3 iptat ibias0 ibias1 ibias2 ibias3 atest eb_mux
 
 .include outputs.spice

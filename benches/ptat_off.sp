@@ -7,10 +7,11 @@
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 1
 
-xdut vdd 0 ibias0 ibias1 ibias2 ibias3 atest sel0 sel1 sel2 sel3 sel4 ok eb_analog
+xdut vdd 0 ibias0 ibias1 ibias2 ibias3 atest sel0 sel1 sel2 sel3 sel4 ok pd eb_analog
 
 .include outputs.spice
 .include taps_off.spice
+.include pd_low.spice
 
 .ic v(xdut.pg)={vdd} v(xdut.xptat.a)=0 v(xdut.xptat.b)=0 v(xdut.xptat.e8)=0
 + v(xdut.itail)=0 v(xdut.vg)={vdd} v(xdut.xcore.va)=0 v(xdut.xcore.vb)=0

@@ -14,10 +14,11 @@
 vsup vsrc 0 pwl 0 0 {t_top} {vdd} {t_fall} {vdd} {t_zero} 0 {t_back} 0 {t_up} {vdd} {t_up + 1} {vdd}
 rsup vsrc vdd 1
 
-xdut vdd 0 ibias0 ibias1 ibias2 ibias3 atest sel0 sel1 sel2 sel3 sel4 ok eb_analog
+xdut vdd 0 ibias0 ibias1 ibias2 ibias3 atest sel0 sel1 sel2 sel3 sel4 ok pd eb_analog
 
 .include outputs.spice
 .include taps_off.spice
+.include pd_low.spice
 
 .tran {t_end / 5000} {t_end}
 
