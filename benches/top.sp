@@ -1,6 +1,7 @@
 * top: the whole circuit in tester mode, every tap read through ATEST
 .include ../spice/eb_top.spice
 .param vdd=1.8
+.param pd=0
 
 * supply, then reset, then tester mode on a 100 kHz clock with 2 ns edges
 vsup vsrc 0 pwl 0 0 10u {vdd}
@@ -16,8 +17,11 @@ vtck tsrc 0 pwl(0n 0 5000n 0 5000.5n {vdd*0.25} 5001n {vdd*0.5} 5001.5n {vdd*0.7
 rtck tsrc tck 1k
 ven esrc 0 pwl 0 0 60u 0 60.1u {vdd}
 ren esrc test_en 1k
+* power-down, held for the whole run where pd is 1
+vpd pdsrc 0 {pd * vdd}
+rpd pdsrc pd 1k
 
-xdut vdd 0 ibias0 ibias1 ibias2 ibias3 atest bias_ok test_en tck rst_n test_ok eb_top
+xdut vdd 0 ibias0 ibias1 ibias2 ibias3 atest bias_ok test_en tck rst_n test_ok pd eb_top
 
 .include outputs.spice
 cok bias_ok 0 1p
