@@ -56,11 +56,11 @@ foreach k 0 1 2 3 4
   if $k = 4
     let good = (a$k gt 0.1u) & (a$k lt 0.6u)
   else
-    let good = (a$k gt 0.6u) & (a$k lt 1.6u) & (abs(a$k / p$k - 1) lt 0.02)
+    let good = (a$k gt 0.6u) & (a$k lt 1.6u) & (abs(a$k - p$k) lt 0.02 * p$k)
   end
   foreach j 0 1 2 3
     if $j ne $k
-      let good = good & (abs(q$j / p$j - 1) lt 0.02)
+      let good = good & (abs(q$j - p$j) lt 0.02 * p$j)
     end
   end
   let atap = a$k
