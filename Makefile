@@ -69,7 +69,7 @@ CROSSING_JOBS ?= $(shell nproc)
 .PHONY: crossings
 crossings: netlists
 	@mkdir -p build/crossings
-	signoff sim signoff/crossings.toml op tempco line lstb startup okthr --corner $(CROSSINGS) \
+	signoff sim signoff/crossings.toml op tempco line lstb startup okthr pd wake --corner $(CROSSINGS) \
 		--samples 0 -j $(CROSSING_JOBS) --out build/crossings/benches > build/crossings/benches.log 2>&1; \
 		echo $$? > build/crossings/benches.status
 	signoff sim signoff/crossings.toml top --corner $(TOP_CROSSINGS) \
@@ -77,7 +77,7 @@ crossings: netlists
 		echo $$? > build/crossings/top.status
 	{ echo 'This file is written by `make crossings` from signoff/crossings.toml, and edits by hand are lost on its next run.'; \
 	  echo; echo '# Crossings'; echo; \
-	  echo '`signoff sim signoff/crossings.toml op tempco line lstb startup okthr --corner $(CROSSINGS) --samples 0`,' \
+	  echo '`signoff sim signoff/crossings.toml op tempco line lstb startup okthr pd wake --corner $(CROSSINGS) --samples 0`,' \
 	       'exit status '"$$(cat build/crossings/benches.status)"':'; \
 	  echo; echo '```'; cat build/crossings/benches.log; echo '```'; echo; \
 	  echo '`signoff sim signoff/crossings.toml top --corner $(TOP_CROSSINGS) --samples 0`,' \

@@ -10,7 +10,8 @@ set work build/records
 set record doc/records.md
 set jobs [expr {[info exists env(RECORDS_JOBS)] ? $env(RECORDS_JOBS) : 3}]
 
-# bench, corner, samples, the figure whose worst sample is named, and whether its worst is the greatest
+# bench, corner, samples, the figure whose worst sample is named, whether its worst is the
+# greatest, and the bench's parameter where it has one
 set populations {
     {tempco tt 300 drift_pct greatest}
     {tempco ss_cold 300 drift_pct greatest}
@@ -22,6 +23,7 @@ set populations {
     {okthr ff_hot 30 rise_pct least}
     {okthr ff_cold_rhigh 30 rise_pct least}
     {okthr fs_hot 30 rise_pct least}
+    {ramp ff_cold_rhigh 200 overshoot_pct greatest ramp_us=1000}
 }
 
 # corner names of a configuration and of the files that it includes, in their order
@@ -167,17 +169,24 @@ if {$sweep_notes ne ""} {
 lappend lines "## Mismatch populations of the transistors" "" \
     "The model has no mismatch, so the mismatch populations are run on the transistors, with every analog block extracted as signoff/bias.toml lists it and signoff's fixed seeds. Each figure that the bench prints is summarised over the samples that printed it; a sample fails where its run printed none of the bench's figures or signoff's run log of it holds an error." ""
 foreach population $populations {
-    lassign $population bench corner samples main direction
+    lassign $population bench corner samples main direction at
     set out [file join $work ${bench}_$corner]
-    set command "signoff sim $config $bench --corner $corner --samples $samples -j $jobs --out $out"
+    set options [list --corner $corner --samples $samples -j $jobs --out $out]
+    set pattern ${corner}_sample_*
+    if {$at ne ""} {
+        lappend options --at $at
+        set pattern ${corner}_*_sample_*
+    }
+    set command "signoff sim $config $bench $options"
     set begun [clock seconds]
-    lassign [signoff_sim $config $bench --corner $corner --samples $samples -j $jobs --out $out] code output
+    lassign [signoff_sim $config $bench {*}$options] code output
     set minutes [expr {([clock seconds] - $begun) / 60.0}]
     lappend lines "### $bench at $corner" "" "\`$command\`: exit $code, [format %.1f $minutes] min." ""
     set values {}
     set mains {}
+    set where {}
     set failed {}
-    set runs [lsort -dictionary [glob -nocomplain -directory [file join $out spec $bench] -type d "${corner}_sample_*"]]
+    set runs [lsort -dictionary [glob -nocomplain -directory [file join $out spec $bench] -type d $pattern]]
     foreach run $runs {
         set log [file join $run run.log]
         set found 0
@@ -190,6 +199,7 @@ foreach population $populations {
                 if {$name eq $main} {
                     regexp {_sample_(\d+)$} $run -> sample
                     lappend mains [list $sample $number]
+                    dict set where $sample $run
                 }
                 incr found
             }
@@ -204,7 +214,7 @@ foreach population $populations {
     } else {
         lassign $summary sample worst mean spread
         lappend lines [format "%s: worst %.4g in sample %s (%s), mean %.4g, sigma %.4g over %d samples." \
-            $main $worst $sample [file join $out spec $bench ${corner}_sample_$sample] $mean $spread [llength $mains]] ""
+            $main $worst $sample [dict get $where $sample] $mean $spread [llength $mains]] ""
     }
     lappend lines "| Figure | Samples | Least | Greatest | Mean | Sigma |" "|---|---|---|---|---|---|"
     dict for {name list} $values {
