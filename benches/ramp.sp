@@ -56,5 +56,15 @@ let over_us = mean(step * over[1,last]) * last * 1e6
 let under_us = mean(step * under[1,last]) * last * 1e6
 let overshoot_pct = vecmax(most) * 100
 print overshoot_pct ok_over_high_us over_us under_us
+
+* the release is SO leaving the supply (its last fall through 90% of the supply as it stands), and
+* the injector is off once INJ falls through half of it; a missing crossing voids the run rather
+* than reading as no lag
+let so_over = v(xdut.xcore.so) - 0.9 * v(vdd)
+let inj_over = v(xdut.xcore.inj) - v(vdd) / 2
+meas tran t_so_fall when so_over = 0 fall = last
+meas tran t_inj_fall when inj_over = 0 fall = last
+let inj_lag_us = (t_inj_fall - t_so_fall) * 1e6
+print inj_lag_us
 .endc
 .end

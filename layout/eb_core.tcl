@@ -20,9 +20,9 @@ set gap 2.5
 channel res_top 136.0 {VA VB VSS RA2 RB2 RC2}
 channel upper 155.0 {VDD VG MA MB MSC MPS}
 channel core 121.0 {VDD VG SC PS VA VB}
-channel ota 75.0 {VDD VSS VA VB Q8 O1 VGO TAIL ITAIL}
-channel start 56.0 {VDD VSS VG VREF SOD SO SC ST VA VGO INJ SON PS PSN PRESENT ITAIL INJS DET DETN TAIL BOOST PRU}
-channel long 33.0 {PS VSS}
+channel ota 75.0 {VDD VSS VA VB Q8 O1 VGO TAIL ITAIL ISTR}
+channel start 56.0 {VDD VSS VG VREF SOD SO SC ST VA VGO INJ SON PS PSN PRESENT ITAIL INJS DET DETN TAIL BOOST PRU PD PDN INJP ISTR}
+channel long 29.0 {PS VSS}
 channel res_bottom 6.5 {RA1 RA3 RB1 RB3 RC1 Q8 VSS RC3}
 
 # core pair and its copies: each unit finger a stack of two devices, the upper
@@ -162,6 +162,13 @@ foreach {name w drain} {MNT 2 TAIL MND 2 ITAIL} {
     set x [expr {$x + [ring_width 8] + $gap}]
 }
 
+# strong injector path, ten times ITAIL, in the tail's row
+set strong {
+    MISC_0 sky130_fd_pr__nfet_01v8 10 8 ISTR ITAIL VSS
+    MISC_1 sky130_fd_pr__nfet_01v8 10 8 ISTR ITAIL VSS
+}
+mos_row $strong ota $x $row2_y $gap
+
 # start-up, injector and its detector, bias-present and overdrive recovery: one row of small devices
 set startup {
     MS2   sky130_fd_pr__pfet_01v8_lvt 1    20  VREF    VG    VDD
@@ -173,16 +180,18 @@ set startup {
     MSR   sky130_fd_pr__nfet_01v8_lvt 4    2   SOD     VREF  ST
     MI    sky130_fd_pr__nfet_01v8     1    1   VGO     INJ   INJS
     MIW   sky130_fd_pr__nfet_01v8     3    8   INJS    ITAIL VSS
-    MIS   sky130_fd_pr__nfet_01v8     0.42 8   INJS    DETN  VSS
+    MIS   sky130_fd_pr__nfet_01v8     1    1   INJS    DETN  ISTR
     MCOPY sky130_fd_pr__pfet_01v8_lvt 4    8   DET     VG    VDD
     MSINK sky130_fd_pr__nfet_01v8     0.42 16  DET     ITAIL VSS
     MINVP sky130_fd_pr__pfet_01v8     0.42 1   DETN    DET   VDD
     MINVN sky130_fd_pr__nfet_01v8     0.42 1   DETN    DET   VSS
     MVF   sky130_fd_pr__nfet_01v8     0.42 0.5 SON     PSN   VSS
-    MV1P  sky130_fd_pr__pfet_01v8     0.42 1   SON     SO    VDD
+    MV1P  sky130_fd_pr__pfet_01v8_lvt 0.42 1   SON     SO    VDD
     MV1N  sky130_fd_pr__nfet_01v8     0.42 4   SON     SO    VSS
-    MV2P  sky130_fd_pr__pfet_01v8     0.42 1   INJ     SON   VDD
+    MV2Q  sky130_fd_pr__pfet_01v8     0.42 1   INJP    PD    VDD
+    MV2P  sky130_fd_pr__pfet_01v8     0.42 1   INJ     SON   INJP
     MV2N  sky130_fd_pr__nfet_01v8     0.42 1   INJ     SON   VSS
+    MV2R  sky130_fd_pr__nfet_01v8     0.42 1   INJ     PD    VSS
     MB1P  sky130_fd_pr__pfet_01v8     0.42 1   PSN     PS    VDD
     MB1N  sky130_fd_pr__nfet_01v8     0.42 1   PSN     PS    VSS
     MB2P  sky130_fd_pr__pfet_01v8     0.42 1   PRESENT PSN   PRU
@@ -191,6 +200,17 @@ set startup {
     MBD   sky130_fd_pr__pfet_01v8     1    1   BOOST   BOOST VDD
     MBU   sky130_fd_pr__pfet_01v8     8    1   VGO     BOOST VDD
     MB2S  sky130_fd_pr__pfet_01v8_lvt 1    8   PRU     VG    VDD
+    MPDP  sky130_fd_pr__pfet_01v8     0.42 1   PDN     PD    VDD
+    MPDN  sky130_fd_pr__nfet_01v8     0.42 1   PDN     PD    VSS
+    MGU   sky130_fd_pr__pfet_01v8     2    0.5 VG      PDN   VDD
+    MDU   sky130_fd_pr__pfet_01v8     0.42 0.5 DET     PDN   VDD
+    MSU   sky130_fd_pr__pfet_01v8     0.42 0.5 SO      PDN   VDD
+    MBP   sky130_fd_pr__pfet_01v8     0.42 0.5 BOOST   PDN   VDD
+    MTI   sky130_fd_pr__nfet_01v8     1    0.5 ITAIL   PD    VSS
+    MTT   sky130_fd_pr__nfet_01v8     0.42 0.5 TAIL    PD    VSS
+    MPR   sky130_fd_pr__nfet_01v8     1    0.5 PRESENT PD    VSS
+    MSCD  sky130_fd_pr__nfet_01v8     0.42 0.5 SC      PD    VSS
+    MVRD  sky130_fd_pr__nfet_01v8     0.42 0.5 VREF    PD    VSS
 }
 set x [mos_row $startup start $row3_x $row3_y $gap]
 
@@ -249,7 +269,7 @@ trunk VA 29.0 {res_top core ota start}
 trunk VB 30.0 {res_top core ota}
 trunk VDD 31.0 {upper core ota start}
 set x 262.0
-foreach {net chans} {VG {upper core start} SC {core start} PS {core start long} VGO {ota start} ITAIL {ota start} TAIL {ota start}} {
+foreach {net chans} {VG {upper core start} SC {core start} PS {core start long} VGO {ota start} ITAIL {ota start} TAIL {ota start} ISTR {ota start}} {
     trunk $net $x $chans
     set x [expr {$x + 1.0}]
 }
@@ -258,7 +278,7 @@ draw_tracks
 
 # ports in the schematic's order, and the nets that benches probe
 set index 1
-foreach {chan net} {core VDD ota VSS core VG ota VGO ota ITAIL start PRESENT} {
+foreach {chan net} {core VDD ota VSS core VG ota VGO ota ITAIL start PRESENT start PD} {
     label_track $chan $net $index
     incr index
 }

@@ -21,10 +21,12 @@ tail is one itail, which does not grow with the core's
 current (two cost 28 deg of phase margin at ss_cold)} 1450 490 0 0 0.25 0.25 {}
 T {injector drive} 1490 585 0 0 0.45 0.45 {}
 T {mi enables the injector until va passes vref;
-mis pulls vg down fast until mcopy outweighs
-msink, about a tenth of nominal, then miw (1.5
-itail) leaves the false states slowly enough
-that the release, 0.5 us behind vg, is in time} 1990 1000 0 0 0.25 0.25 {}
+misc, ten times itail switched by mis, pulls vg
+down fast until mcopy outweighs msink, about a
+tenth of nominal, then miw (1.5 itail) leaves the
+false states slowly enough that the release, 0.5 us
+behind vg, is in time; a bounded current, so a
+wake-up at 1.98 V slews vg no faster than a ramp} 1990 1000 0 0 0.25 0.25 {}
 T {start-up} 0 815 0 0 0.45 0.45 {}
 T {vref is 1/50 unit into four pnp, about
 45 mV under va at the operating point} 0 862 0 0 0.25 0.25 {}
@@ -44,6 +46,7 @@ C {devices/ipin.sym} 350 200 0 0 {name=p3 lab=VG}
 C {devices/opin.sym} 1910 215 0 0 {name=p4 lab=VGO}
 C {devices/ipin.sym} 1450 350 0 0 {name=p5 lab=ITAIL}
 C {devices/opin.sym} 2110 1125 0 0 {name=p6 lab=PRESENT}
+C {devices/ipin.sym} 2420 105 0 0 {name=p7 lab=PD}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 300 150 0 1 {name=MP1[3:0] W=25 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 300 60 0 1 {name=MP1U[3:0] W=25 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 480 150 0 0 {name=MP2[3:0] W=25 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -75,7 +78,7 @@ C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1550 280 0 0 {name=MN1[1:0] W=4 L=8 body=VSS
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1790 280 0 1 {name=MN2[1:0] W=4 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1650 400 0 0 {name=MNT W=2 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1550 400 0 1 {name=MND W=2 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1530 695 0 0 {name=MV1P W=0.42 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1530 695 0 0 {name=MV1P W=0.42 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1530 795 0 0 {name=MV1N W=0.42 L=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 1690 695 0 0 {name=MV2P W=0.42 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1690 795 0 0 {name=MV2N W=0.42 L=1 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -250,7 +253,6 @@ N 1550 665 1550 635 {}
 N 1550 825 1550 865 {}
 N 1670 695 1670 795 {}
 N 1710 725 1710 765 {}
-N 1710 665 1710 635 {}
 N 1710 825 1710 865 {}
 N 1550 745 1670 745 {}
 N 1710 745 1810 745 {}
@@ -258,7 +260,6 @@ N 1810 745 1810 795 {}
 N 1810 795 1830 795 {}
 N 1870 765 1870 215 {}
 N 1870 825 1870 870 {}
-N 1550 635 1710 635 {}
 N 1550 865 1710 865 {}
 N 1510 745 1480 745 {}
 N 120 1040 120 1080 {}
@@ -342,12 +343,10 @@ N 2020 870 2020 890 {}
 N 2170 870 2170 890 {}
 C {devices/lab_wire.sym} 1950 870 0 0 {name=l60 lab=INJS}
 C {sky130_fd_pr/nfet3_01v8.sym} 2000 920 0 0 {name=MIW W=3 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2150 920 0 0 {name=MIS W=0.42 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2150 920 0 0 {name=MIS W=1 L=1 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 920 0 0 {name=l61 lab=ITAIL}
 C {devices/lab_pin.sym} 2130 920 0 0 {name=l62 lab=DETN}
 N 2020 950 2020 980 {}
-N 2170 950 2170 980 {}
-N 2020 980 2170 980 {}
 C {devices/lab_pin.sym} 2020 980 0 0 {name=l63 lab=VSS}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2000 650 0 0 {name=MCOPY W=4 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 2000 760 0 0 {name=MSINK W=0.42 L=16 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -410,3 +409,71 @@ T {mb2s limits the pull-up to a copy of vg,
 so cp delays the rise of present by 3.5 to 7 us,
 until the comparator's first stage has settled;
 mb2n still discharges it within 0.1 us} 1700 1440 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1710 665 0 0 {name=l101 lab=INJP}
+C {devices/lab_pin.sym} 2170 950 0 0 {name=l102 lab=ISTR}
+C {sky130_fd_pr/nfet3_01v8.sym} 2420 960 0 0 {name=MISC[1:0] W=10 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2440 930 0 1 {name=l103 lab=ISTR}
+C {devices/lab_pin.sym} 2400 960 0 0 {name=l104 lab=ITAIL}
+C {devices/lab_pin.sym} 2440 990 0 1 {name=l105 lab=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 2480 60 0 0 {name=MPDP W=0.42 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2480 150 0 0 {name=MPDN W=0.42 L=1 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2420 105 2460 105 {}
+N 2460 60 2460 150 {}
+N 2500 90 2500 120 {}
+N 2500 105 2560 105 {}
+C {devices/lab_pin.sym} 2560 105 0 1 {name=l106 lab=PDN}
+C {devices/lab_pin.sym} 2500 30 0 1 {name=l107 lab=VDD}
+C {devices/lab_pin.sym} 2500 180 0 1 {name=l108 lab=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 2440 300 0 0 {name=MGU W=2 L=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 300 0 0 {name=l109 lab=PDN}
+C {devices/lab_pin.sym} 2460 270 0 1 {name=l110 lab=VDD}
+C {devices/lab_pin.sym} 2460 330 0 1 {name=l111 lab=VG}
+C {sky130_fd_pr/pfet3_01v8.sym} 2700 300 0 0 {name=MDU W=0.42 L=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2680 300 0 0 {name=l112 lab=PDN}
+C {devices/lab_pin.sym} 2720 270 0 1 {name=l113 lab=VDD}
+C {devices/lab_pin.sym} 2720 330 0 1 {name=l114 lab=DET}
+C {sky130_fd_pr/pfet3_01v8.sym} 2960 300 0 0 {name=MSU W=0.42 L=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2940 300 0 0 {name=l115 lab=PDN}
+C {devices/lab_pin.sym} 2980 270 0 1 {name=l116 lab=VDD}
+C {devices/lab_pin.sym} 2980 330 0 1 {name=l117 lab=SO}
+C {sky130_fd_pr/pfet3_01v8.sym} 3220 300 0 0 {name=MBP W=0.42 L=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3200 300 0 0 {name=l118 lab=PDN}
+C {devices/lab_pin.sym} 3240 270 0 1 {name=l119 lab=VDD}
+C {devices/lab_pin.sym} 3240 330 0 1 {name=l120 lab=BOOST}
+C {sky130_fd_pr/nfet3_01v8.sym} 2440 480 0 0 {name=MTI W=1 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 480 0 0 {name=l121 lab=PD}
+C {devices/lab_pin.sym} 2460 450 0 1 {name=l122 lab=ITAIL}
+C {devices/lab_pin.sym} 2460 510 0 1 {name=l123 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 2700 480 0 0 {name=MTT W=0.42 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2680 480 0 0 {name=l124 lab=PD}
+C {devices/lab_pin.sym} 2720 450 0 1 {name=l125 lab=TAIL}
+C {devices/lab_pin.sym} 2720 510 0 1 {name=l126 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 2960 480 0 0 {name=MPR W=1 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2940 480 0 0 {name=l127 lab=PD}
+C {devices/lab_pin.sym} 2980 450 0 1 {name=l128 lab=PRESENT}
+C {devices/lab_pin.sym} 2980 510 0 1 {name=l129 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 3220 480 0 0 {name=MV2R W=0.42 L=1 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3200 480 0 0 {name=l130 lab=PD}
+C {devices/lab_pin.sym} 3240 450 0 1 {name=l131 lab=INJ}
+C {devices/lab_pin.sym} 3240 510 0 1 {name=l132 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 3480 480 0 0 {name=MSCD W=0.42 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3460 480 0 0 {name=l133 lab=PD}
+C {devices/lab_pin.sym} 3500 450 0 1 {name=l134 lab=SC}
+C {devices/lab_pin.sym} 3500 510 0 1 {name=l135 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 3740 480 0 0 {name=MVRD W=0.42 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 480 0 0 {name=l136 lab=PD}
+C {devices/lab_pin.sym} 3760 450 0 1 {name=l137 lab=VREF}
+C {devices/lab_pin.sym} 3760 510 0 1 {name=l138 lab=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 2440 620 0 0 {name=MV2Q W=0.42 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 620 0 0 {name=l139 lab=PD}
+C {devices/lab_pin.sym} 2460 590 0 1 {name=l140 lab=VDD}
+C {devices/lab_pin.sym} 2460 650 0 1 {name=l141 lab=INJP}
+T {mv1p is lvt so that son rises within a us of the
+release at 0.93 V and -40 C; mv1n, long, lets it read
+so at 0.86 V (fs, 85 C) as released} 1180 800 0 0 0.25 0.25 {}
+T {power-down} 2400 -90 0 0 0.45 0.45 {}
+T {pull-ups on pdn and pull-downs on pd give every
+node that sets a current a rail, vg pulled high turns
+off the core and every copy, present falls at once} 2400 -40 0 0 0.25 0.25 {}
+T {mv2q and mv2r make the injector's last stage a nor
+of son and pd, so inj falls through its own pull-down} 2400 700 0 0 0.25 0.25 {}
