@@ -7,7 +7,7 @@ begin_cell eb_cmp
 # trunks run beside them, and four rows of devices at the right each sit above
 # their own channel
 set res_y 68.0
-set row_x 61.5
+set row_x 63.5
 set row1_y 131.0
 set row2_y 109.0
 set row3_y 89.5
@@ -15,11 +15,11 @@ set row4_y 70.0
 set gap 2.5
 
 channel res_top 142.0 {REP IV TAPR VSS}
-channel res_bottom 4.0 {TAPF VSS}
+channel res_bottom 4.0 {VTH TAPH VSS}
 channel bias 127.0 {VDD PB TAIL REP IREP IV VSS B}
 channel pair 105.0 {TAIL ND A VTH REP IV C EN OUT VDD VSS B}
 channel load 86.0 {PB IB A ND VSS B}
-channel logic 62.0 {B VSS OUT C TAPR TAPF VTH REP IREP VDD X EN}
+channel logic 62.0 {B VSS OUT C TAPH REP IREP VDD X EN}
 
 # resistor heads: metal1 joins two neighbouring units, risers take the ends out
 proc join_units {x1 x2 y half} {
@@ -54,10 +54,11 @@ join_units $rx(3) $rx(4) $bottom 0.3
 riser $rx(4) $top res_top VSS
 ring_tie [expr {$rep_x - 2.5 * $rep_pitch - 1.27}] $rep_end
 
-# threshold divider, 0.35 um wide: R1 of six units, R2 of one, R3 of sixteen,
-# each chained at alternate ends; the series units add up to the schematic's lengths
+# threshold divider, 0.35 um wide: R1 of six units, R2 of one, R3 of sixteen and
+# R5 of one, each chained at alternate ends; the series units add up to the
+# schematic's lengths
 set div_pitch 0.83
-foreach {name cx l n} {R1 18.43 94.465 6 R2 23.66 30.535 1 R3 33.005 92.405 16} {
+foreach {name cx l n} {R1 18.43 94.465 6 R2 23.66 30.535 1 R3 33.005 92.405 16 R5 42.35 111.835 1} {
     device $name sky130_fd_pr__res_xhigh_po_0p35 $cx $res_y w 0.35 l $l nx $n guard 1
     set end($name) [expr {$l / 2 + 0.9975}]
     for {set k 0} {$k < $n} {incr k} {
@@ -73,9 +74,11 @@ foreach {name cx l n} {R1 18.43 94.465 6 R2 23.66 30.535 1 R3 33.005 92.405 16} 
 riser $ux(R1,0) [expr {$res_y + $end(R1)}] res_top IV
 riser $ux(R1,5) [expr {$res_y + $end(R1)}] res_top TAPR
 riser $ux(R2,0) [expr {$res_y + $end(R2)}] res_top TAPR
-riser $ux(R2,0) [expr {$res_y - $end(R2)}] res_bottom TAPF
-riser $ux(R3,0) [expr {$res_y - $end(R3)}] res_bottom TAPF
-riser $ux(R3,15) [expr {$res_y - $end(R3)}] res_bottom VSS
+riser $ux(R2,0) [expr {$res_y - $end(R2)}] res_bottom VTH
+riser $ux(R3,0) [expr {$res_y - $end(R3)}] res_bottom VTH
+riser $ux(R3,15) [expr {$res_y - $end(R3)}] res_bottom TAPH
+riser $ux(R5,0) [expr {$res_y - $end(R5)}] res_bottom TAPH
+riser $ux(R5,0) [expr {$res_y + $end(R5)}] res_top VSS
 
 # a row of devices: name type w l drain gate source, with the body from the type
 # and the input pair in its own wells on TAIL
@@ -123,7 +126,7 @@ row pair [expr {$row2_y - 2.0}] {
     M5 sky130_fd_pr__pfet_01v8 0.84 0.15 C   EN VDD
     M6 sky130_fd_pr__pfet_01v8 0.42 0.15 OUT C  VDD
 }
-set row_x 61.5
+set row_x 63.5
 
 # first-stage load in common centroid, M10 M11 M11 M10, then the bias diodes and M12
 row load [expr {$row3_y - 1.0}] {
@@ -136,12 +139,11 @@ row load [expr {$row3_y - 1.0}] {
     M12   sky130_fd_pr__nfet_01v8_lvt 2 4 B  A  VSS
 }
 
-# pull-down, gating, output, hysteresis switches and the replica switch's nfet
+# pull-down, gating, output, hysteresis switch and the replica switch's nfet
 row logic [expr {$row4_y - 5.0}] {
     M13 sky130_fd_pr__nfet_01v8_lvt 10   0.15 B    strap VSS
     M14 sky130_fd_pr__nfet_01v8_lvt 1    0.15 OUT  C     VSS
-    M16 sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 TAPR C     VTH
-    M17 sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 TAPF OUT   VTH
+    M16 sky130_fd_pr__nfet_01v8     1    0.5  TAPH OUT   VSS
     MS1 sky130_fd_pr__nfet_01v8     1    0.15 IREP VDD   REP
     M18 sky130_fd_pr__nfet_01v8     0.42 1    C    B     X
     M19 sky130_fd_pr__nfet_01v8     0.42 1    X    EN    VSS
@@ -149,15 +151,14 @@ row logic [expr {$row4_y - 5.0}] {
 
 # trunks between channels; B floats while the comparator has no bias, so its tracks
 # and trunk lie beside VSS and away from the nets that follow the supply on a ramp
-set x 42.5
+set x 45.5
 foreach {net chans} {
     B    {bias pair load logic}
     VSS  {res_top bias pair load logic res_bottom}
     VDD  {bias pair logic}
     REP  {res_top bias pair logic}
     IV   {res_top bias pair}
-    TAPR {res_top logic}
-    TAPF {logic res_bottom}
+    TAPH {logic res_bottom}
     IREP {bias logic}
     PB   {bias load}
     TAIL {bias pair}
@@ -166,7 +167,7 @@ foreach {net chans} {
     OUT  {pair logic}
     ND   {pair load}
     A    {pair load}
-    VTH  {pair logic}
+    VTH  {pair res_bottom}
 } {
     trunk $net $x $chans
     set x [expr {$x + 1.0}]
@@ -180,7 +181,7 @@ foreach {chan net} {bias VDD load VSS load IB pair IV bias IREP logic EN logic O
     label_track $chan $net $index
     incr index
 }
-foreach {chan net} {pair VTH pair REP pair A pair B pair C} {
+foreach {chan net} {pair VTH pair REP pair A pair B pair C logic TAPH} {
     label_track $chan $net
 }
 

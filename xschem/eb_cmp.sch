@@ -32,8 +32,12 @@ T {q1 takes m20's 1 uA as well, about 300 times
 the core diode's density, so k x vbe falls
 with temperature as rrep does} 300 1020 0 0 0.25 0.25 {}
 T {r1 of 6 units of 94.465 um, r3 of
-16 of 92.405 um} 780 860 0 0 0.25 0.25 {}
-T {r2 sets the hysteresis} 660 1140 0 0 0.25 0.25 {}
+16 of 92.405 um, r5 of one unit} 780 860 0 0 0.25 0.25 {}
+T {vth is a fixed tap with no switch in its path.
+m16 shorts r5 while out is high, from ground, so it
+keeps its drive at the lowest supply that raises out;
+a pass switch into vth lost it near 1 V and left vth
+floating through a brown-out} 940 1000 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -100 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 600 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 500 345 0 0 {name=p3 lab=IB}
@@ -69,13 +73,18 @@ C {sky130_fd_pr/pnp_05v5.sym} 380 950 0 0 {name=Q1 model=pnp_05v5_W0p68L0p68 m=1
 C {sky130_fd_pr/res_xhigh_po.sym} 620 890 0 0 {name=R1 W=0.35 L=566.79 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po.sym} 620 990 0 0 {name=R2 W=0.35 L=30.535 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po.sym} 620 1090 0 0 {name=R3 W=0.35 L=1478.48 model=res_xhigh_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 800 970 0 0 {name=M16 W=0.42 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 920 1070 0 0 {name=M17 W=0.42 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 100 760 0 0 {name=MS1 W=1 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 320 760 0 1 {name=MS2 W=1 L=0.25 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 760 0 0 {name=l36 lab=VDD}
 C {devices/lab_pin.sym} 340 760 0 1 {name=l37 lab=VSS}
 C {devices/lab_wire.sym} 220 805 0 0 {name=l38 lab=REP}
+C {sky130_fd_pr/res_xhigh_po.sym} 760 1170 0 0 {name=R5 W=0.35 L=111.835 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet3_01v8.sym} 880 1170 0 0 {name=M16 W=1 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 1170 0 0 {name=l17 lab=OUT}
+C {devices/lab_wire.sym} 700 1140 0 0 {name=l18 lab=TAPH}
+C {devices/lab_pin.sym} 760 1220 0 0 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 900 1220 0 1 {name=l20 lab=VSS}
+C {devices/lab_pin.sym} 720 1170 0 0 {name=l21 lab=VSS}
 C {devices/lab_wire.sym} 210 190 0 0 {name=l1 lab=TAIL}
 C {devices/lab_pin.sym} 80 250 0 0 {name=l2 lab=VTH}
 C {devices/lab_pin.sym} 400 250 0 1 {name=l3 lab=REP}
@@ -90,11 +99,8 @@ C {devices/lab_pin.sym} 40 1180 0 0 {name=l11 lab=VSS}
 C {devices/lab_wire.sym} 140 920 0 0 {name=l12 lab=RR1 hide_texts=true}
 C {devices/lab_wire.sym} 140 990 0 0 {name=l13 lab=RR2 hide_texts=true}
 C {devices/lab_wire.sym} 140 1060 0 0 {name=l14 lab=RR3 hide_texts=true}
-C {devices/lab_wire.sym} 680 940 0 0 {name=l15 lab=TAPR}
-C {devices/lab_wire.sym} 680 1040 0 0 {name=l16 lab=TAPF}
-C {devices/lab_pin.sym} 780 970 0 0 {name=l17 lab=C}
-C {devices/lab_pin.sym} 900 1070 0 0 {name=l18 lab=OUT}
-C {devices/lab_wire.sym} 980 1015 0 0 {name=l19 lab=VTH}
+C {devices/lab_wire.sym} 620 940 0 0 {name=l15 lab=TAPR hide_texts=true}
+C {devices/lab_wire.sym} 680 1040 0 0 {name=l16 lab=VTH}
 N 0 -100 0 0 {}
 N 240 130 240 190 {}
 N 120 220 120 190 {}
@@ -190,16 +196,15 @@ N 360 950 360 1180 {}
 N 400 980 400 1180 {}
 N 620 920 620 960 {}
 N 620 1020 620 1060 {}
-N 620 1120 620 1180 {}
 N 600 890 575 890 {}
 N 600 990 575 990 {}
 N 600 1090 575 1090 {}
 N 575 890 575 1180 {}
-N 620 940 820 940 {}
-N 620 1040 940 1040 {}
-N 820 1000 820 1015 {}
-N 820 1015 1000 1015 {}
-N 940 1100 940 1130 {}
-N 940 1130 1000 1130 {}
-N 1000 1130 1000 1015 {}
+N 620 1040 700 1040 {}
 N 40 1180 620 1180 {}
+N 620 1120 620 1140 {}
+N 620 1140 760 1140 {}
+N 760 1140 900 1140 {}
+N 760 1200 760 1220 {}
+N 900 1200 900 1220 {}
+N 740 1170 720 1170 {}
