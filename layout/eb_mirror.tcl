@@ -14,7 +14,7 @@ set gap 2.5
 
 channel copy 58.0 {VDD VG D0 D1 D2 D3 DR DB DV MVM}
 channel cascode 40.1 {VDD VCAS IOUT0 IOUT1 IOUT2 IOUT3 IREP ICMPB ICMPV}
-channel bias 18.0 {VDD VSS VG VCAS NB}
+channel bias 18.0 {VDD VSS VG VCAS NB PD PDN}
 
 # outputs, replica and comparator copies in one common-centroid row of the core's
 # 25/20 device, every group centred on the middle unit, with a dummy at each end;
@@ -80,7 +80,15 @@ set bias {
     MBD  sky130_fd_pr__nfet_01v8     1  8  NB    NB   VSS
     MBS  sky130_fd_pr__nfet_01v8     1  8  VCAS  NB   VSS
 }
-mos_row $bias bias $row_x $bias_y $gap
+set x [mos_row $bias bias $row_x $bias_y $gap]
+
+# power-down: PD's inverter, VCAS to the rail and NB to ground
+device_row bias $x $bias_y $gap {
+    MP_INV sky130_fd_pr__pfet_01v8 0.84 0.35 PDN  PD  VDD VDD
+    MN_INV sky130_fd_pr__nfet_01v8 0.42 0.15 PDN  PD  VSS VSS
+    MP_CAS sky130_fd_pr__pfet_01v8 0.42 1    VCAS PDN VDD VDD
+    MN_NB  sky130_fd_pr__nfet_01v8 0.42 1    NB   PD  VSS VSS
+}
 
 # trunks between channels
 trunk VDD 1.5 {copy cascode bias}
@@ -92,7 +100,7 @@ draw_tracks
 # ports in the schematic's order, and the cascode bias that the bench op probes
 set index 1
 foreach {chan net} {copy VDD bias VSS copy VG cascode IOUT0 cascode IOUT1 cascode IOUT2 \
-        cascode IOUT3 cascode IREP cascode ICMPB cascode ICMPV} {
+        cascode IOUT3 cascode IREP cascode ICMPB cascode ICMPV bias PD} {
     label_track $chan $net $index
     incr index
 }

@@ -18,6 +18,13 @@ T {bias copies} 0 590 0 0 0.45 0.45 {}
 T {comparator 0.5 uA
 and its vbe branch 0.25 uA, a stack of
 two units as in the core} 0 638 0 0 0.25 0.25 {}
+T {power-down} 1380 600 0 0 0.45 0.45 {}
+T {vcas to the rail, so that the cascodes
+start from one state after a power-down
+of any length; nb to ground, so that mbs
+is off and no node that sets a current floats} 1380 638 0 0 0.25 0.25 {}
+T {long l keeps the off leakage into vcas
+and nb to picoamperes at ff, 85 C} 1580 900 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -100 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 450 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 0 150 0 0 {name=p3 lab=VG}
@@ -28,6 +35,7 @@ C {devices/opin.sym} 1140 330 0 0 {name=p7 lab=IOUT3}
 C {devices/opin.sym} 1320 330 0 0 {name=p8 lab=IREP}
 C {devices/opin.sym} 420 1030 0 0 {name=p10 lab=ICMPB}
 C {devices/opin.sym} 600 1030 0 0 {name=p11 lab=ICMPV}
+C {devices/ipin.sym} 1400 800 0 0 {name=p12 lab=PD}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 100 0 0 {name=MBP W=5 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 220 380 0 1 {name=MBD W=1 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 360 100 0 0 {name=MBC W=1 L=20 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -126,3 +134,25 @@ N 80 850 520 850 {}
 N 80 880 520 880 {}
 C {devices/lab_pin.sym} 520 740 0 0 {name=l14 lab=VG}
 C {devices/lab_pin.sym} 560 770 0 1 {name=l15 lab=MVM}
+C {sky130_fd_pr/pfet3_01v8.sym} 1480 750 0 0 {name=MP_INV W=0.84 L=0.35 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1480 850 0 0 {name=MN_INV W=0.42 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1620 800 0 0 {name=MP_CAS W=0.42 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1740 800 0 0 {name=MN_NB W=0.42 L=1 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 700 0 1 {name=l16 lab=VDD}
+C {devices/lab_pin.sym} 1500 900 0 1 {name=l17 lab=VSS}
+C {devices/lab_wire.sym} 1560 800 0 0 {name=l18 lab=PDN}
+C {devices/lab_pin.sym} 1640 740 0 1 {name=l19 lab=VDD}
+C {devices/lab_pin.sym} 1640 860 0 1 {name=l20 lab=VCAS}
+C {devices/lab_pin.sym} 1720 800 0 0 {name=l21 lab=PD}
+C {devices/lab_pin.sym} 1760 740 0 1 {name=l22 lab=NB}
+C {devices/lab_pin.sym} 1760 860 0 1 {name=l23 lab=VSS}
+N 1400 800 1460 800 {}
+N 1460 750 1460 850 {}
+N 1500 720 1500 700 {}
+N 1500 780 1500 820 {}
+N 1500 880 1500 900 {}
+N 1500 800 1600 800 {}
+N 1640 770 1640 740 {}
+N 1640 830 1640 860 {}
+N 1760 770 1760 740 {}
+N 1760 830 1760 860 {}
