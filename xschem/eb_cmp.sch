@@ -79,11 +79,11 @@ C {devices/lab_pin.sym} 80 760 0 0 {name=l36 lab=VDD}
 C {devices/lab_pin.sym} 340 760 0 1 {name=l37 lab=VSS}
 C {devices/lab_wire.sym} 220 805 0 0 {name=l38 lab=REP}
 C {sky130_fd_pr/res_xhigh_po.sym} 760 1170 0 0 {name=R5 W=0.35 L=111.835 model=res_xhigh_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet3_01v8.sym} 880 1170 0 0 {name=M16 W=1 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 1170 0 0 {name=l17 lab=OUT}
+C {sky130_fd_pr/nfet3_01v8.sym} 1000 1170 0 0 {name=M16 W=1 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1170 0 0 {name=l17 lab=OUT}
 C {devices/lab_wire.sym} 700 1140 0 0 {name=l18 lab=TAPH}
 C {devices/lab_pin.sym} 760 1220 0 0 {name=l19 lab=VSS}
-C {devices/lab_pin.sym} 900 1220 0 1 {name=l20 lab=VSS}
+C {devices/lab_pin.sym} 1020 1220 0 1 {name=l20 lab=VSS}
 C {devices/lab_pin.sym} 720 1170 0 0 {name=l21 lab=VSS}
 C {devices/lab_wire.sym} 210 190 0 0 {name=l1 lab=TAIL}
 C {devices/lab_pin.sym} 80 250 0 0 {name=l2 lab=VTH}
@@ -204,7 +204,7 @@ N 620 1040 700 1040 {}
 N 40 1180 620 1180 {}
 N 620 1120 620 1140 {}
 N 620 1140 760 1140 {}
-N 760 1140 900 1140 {}
+N 760 1140 1020 1140 {}
 N 760 1200 760 1220 {}
-N 900 1200 900 1220 {}
+N 1020 1200 1020 1220 {}
 N 740 1170 720 1170 {}
