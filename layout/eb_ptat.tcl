@@ -5,7 +5,8 @@ begin_cell eb_ptat
 
 # floorplan (um): the pnp array and RP at the left above the OTA's channel, the
 # trunks beside them, and four rows of devices, each above its own channel; the
-# capacitor ends the top row, and the load's row runs under the pnp array
+# capacitor ends the top row, and the load's row runs under the pnp array. A fifth
+# row under the long pull-downs shares their channel, its risers rising to it
 set q_x 3.0
 set q_y 36.5
 set rp_x 22.0
@@ -16,13 +17,14 @@ set row1_y 53.5
 set row2_y 35.5
 set row3_y 21.5
 set row4_y 7.5
+set row5_y -9.5
 set gap 2.5
 set cap_side 25.0
 
 channel mirror 51.0 {VDD GATE A B IPTAT ITAIL}
 channel ota 33.0 {VSS A B E8 D1 GO TAIL NB}
-channel start 19.0 {VDD GATE VSS D1 GO NB SENSE KICK}
-channel long 5.0 {SENSE K1 K2 VSS}
+channel start 19.0 {VDD GATE VSS D1 GO NB SENSE}
+channel long 5.0 {SENSE K1 K2 VSS GO GATE VDD KICK PD PDN KS KN0 KN1}
 
 # Q1 in the centre of the eight Q8 units, whose emitters a metal1 loop joins
 set p $pnp_small_pitch
@@ -120,9 +122,6 @@ set x [device_row start $load_x $row3_y 0 {
 device_row start [expr {$x + $gap}] $row3_y $gap {
     M6  sky130_fd_pr__pfet_01v8_lvt 0.5  4   NB    GATE  VDD VDD
     M8  sky130_fd_pr__pfet_01v8_lvt 1    4   SENSE GATE  VDD VDD
-    M12 sky130_fd_pr__pfet_01v8     0.42 0.5 KICK  SENSE VDD VDD
-    M13 sky130_fd_pr__nfet_01v8     0.42 0.5 KICK  SENSE VSS VSS
-    M14 sky130_fd_pr__nfet_01v8     0.42 1   GO    KICK  VSS VSS
 }
 
 # the sense node's pull-down: three long pfet, each in its own well on its source
@@ -132,16 +131,32 @@ device_row long $row_x $row4_y $gap {
     M11 sky130_fd_pr__pfet_01v8_lvt 0.42 20 VSS VSS K2    K2
 }
 
+# the kick gate, the power-down switches and the kick's three long units; the
+# devices on SENSE sit left of the long pull-downs, whose risers come down to it
+device_row long $load_x $row5_y $gap {
+    M12   sky130_fd_pr__pfet_01v8 0.42 0.5 KICK  SENSE KS   VDD
+    M13   sky130_fd_pr__nfet_01v8 0.42 0.5 KICK  SENSE VSS  VSS
+    M17   sky130_fd_pr__nfet_01v8 0.42 0.5 SENSE PD    VSS  VSS
+    M15   sky130_fd_pr__pfet_01v8 0.42 0.5 KS    PD    VDD  VDD
+    M16   sky130_fd_pr__nfet_01v8 0.42 0.5 KICK  PD    VSS  VSS
+    M18   sky130_fd_pr__nfet_01v8 0.42 0.5 PDN   PD    VSS  VSS
+    M19   sky130_fd_pr__pfet_01v8 0.42 0.5 PDN   PD    VDD  VDD
+    M20   sky130_fd_pr__pfet_01v8 0.42 0.5 GATE  PDN   VDD  VDD
+    M14_2 sky130_fd_pr__nfet_01v8 0.42 18  GO    KICK  KN1  VSS
+    M14_1 sky130_fd_pr__nfet_01v8 0.42 18  KN1   KICK  KN0  VSS
+    M14_0 sky130_fd_pr__nfet_01v8 0.42 18  KN0   KICK  VSS  VSS
+}
+
 # trunks between channels
 set x 26.0
 foreach {net chans} {
     VSS   {ota start long}
     A     {mirror ota}
     B     {mirror ota}
-    VDD   {mirror start}
-    GATE  {mirror start}
+    VDD   {mirror start long}
+    GATE  {mirror start long}
     D1    {ota start}
-    GO    {ota start}
+    GO    {ota start long}
     NB    {ota start}
     SENSE {start long}
 } {
@@ -153,11 +168,11 @@ draw_tracks
 
 # ports in the schematic's order, and the nets that benches probe
 set index 1
-foreach {chan net} {mirror VDD ota VSS mirror IPTAT mirror GATE ota GO mirror ITAIL} {
+foreach {chan net} {mirror VDD ota VSS mirror IPTAT mirror GATE ota GO mirror ITAIL long PD} {
     label_track $chan $net $index
     incr index
 }
-foreach {chan net} {ota A ota B ota E8 ota TAIL ota D1 start SENSE start KICK} {
+foreach {chan net} {ota A ota B ota E8 ota TAIL ota D1 start SENSE long KICK} {
     label_track $chan $net
 }
 

@@ -20,10 +20,8 @@ T {start-up} 60 740 0 0 0.45 0.45 {}
 T {start-up sense} 300 820 0 0 0.25 0.25 {}
 T {long pull-down, three wells} 300 1060 0 0 0.25 0.25 {}
 T {each clamp device has its own well, so that the sense node
-stays below the kick inverter threshold while the cell is off,
-even at ss and -40 C} 840 1080 0 0 0.25 0.25 {}
-T {kick inverter} 640 820 0 0 0.25 0.25 {}
-T {injector} 840 990 0 0 0.25 0.25 {}
+stays below the kick gate's threshold while the cell is off,
+even at ss and -40 C} 180 1270 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -100 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 620 0 1 {name=p2 lab=VSS}
 C {devices/opin.sym} 860 200 0 0 {name=p3 lab=IPTAT}
@@ -54,9 +52,6 @@ C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 900 0 0 {name=M8 W=1 L=4 body=VDD nf=1 m
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 1010 0 0 {name=M9 W=0.42 L=20 body=SENSE nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 1100 0 0 {name=M10 W=0.42 L=20 body=K1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 1190 0 0 {name=M11 W=0.42 L=20 body=K2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 520 900 0 0 {name=M12 W=0.42 L=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 520 1010 0 0 {name=M13 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 720 1010 0 0 {name=M14 W=0.42 L=1 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 250 200 0 0 {name=l1 lab=A}
 C {devices/lab_wire.sym} 600 195 0 0 {name=l2 lab=B}
 C {devices/lab_wire.sym} 700 330 0 0 {name=l3 lab=E8}
@@ -72,8 +67,6 @@ C {devices/lab_pin.sym} 160 900 0 0 {name=l12 lab=GATE}
 C {devices/lab_wire.sym} 200 1070 0 0 {name=l13 lab=K1 hide_texts=true}
 C {devices/lab_wire.sym} 200 1160 0 0 {name=l14 lab=K2 hide_texts=true}
 C {devices/lab_wire.sym} 270 955 0 0 {name=l15 lab=SENSE}
-C {devices/lab_wire.sym} 610 955 0 0 {name=l16 lab=KICK}
-C {devices/lab_pin.sym} 740 940 0 1 {name=l17 lab=GO}
 N 0 -100 0 0 {}
 N 320 100 450 100 {}
 N 450 100 580 100 {}
@@ -178,18 +171,7 @@ N 130 1100 130 1190 {}
 N 130 1190 130 1240 {}
 N 200 1220 200 1240 {}
 N 200 955 500 955 {}
-N 500 900 500 955 {}
-N 500 955 500 1010 {}
-N 540 930 540 980 {}
-N 540 870 540 800 {}
-N 540 1040 540 1240 {}
-N 540 955 660 955 {}
-N 660 955 660 1010 {}
-N 660 1010 700 1010 {}
-N 740 980 740 940 {}
-N 740 1040 740 1240 {}
 N 100 800 540 800 {}
-N 100 1240 740 1240 {}
 T {ota tail of the core, two copies of the tap} 940 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1000 100 0 0 {name=MT[1:0] W=2 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1020 70 1020 0 {}
@@ -201,3 +183,67 @@ C {devices/lab_pin.sym} 560 220 0 0 {name=l20 lab=B,RPN[2:0]}
 N 620 220 560 220 {}
 C {devices/lab_pin.sym} 560 280 0 0 {name=l21 lab=RPN[2:0],E8}
 N 620 280 560 280 {}
+T {kick gate, pd in series with the sense inverter,
+so that in power-down nothing drives kick against a clamp} 580 780 0 0 0.25 0.25 {}
+T {kick of about 1 uA, so that a wake-up does not start
+the core's tail several times too large; three 18 um
+units in series, since the models bin nfet_01v8 only
+up to 20 um and a 20 um unit fails the operating
+point at ss, -40 C} 760 1150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 520 875 0 0 {name=M15 W=0.42 L=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 520 955 0 0 {name=M12 W=0.42 L=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 520 1065 0 0 {name=M13 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 640 1065 0 0 {name=M16 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 1065 0 0 {name=M14[2:0] W=0.42 L=18 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 875 0 0 {name=l22 lab=PD}
+C {devices/lab_pin.sym} 620 1065 0 0 {name=l23 lab=PD}
+C {devices/lab_wire.sym} 600 1010 0 0 {name=l16 lab=KICK}
+C {devices/lab_pin.sym} 820 990 0 1 {name=l17 lab=GO,KN[1:0]}
+C {devices/lab_pin.sym} 820 1120 0 1 {name=l31 lab=KN[1:0],VSS}
+N 500 955 500 1065 {}
+N 540 800 540 845 {}
+N 540 905 540 925 {}
+C {devices/lab_wire.sym} 540 915 0 1 {name=l30 lab=KS hide_texts=true}
+N 540 985 540 1010 {}
+N 540 1010 540 1035 {}
+N 540 1010 660 1010 {}
+N 660 1010 660 1035 {}
+N 660 1010 740 1010 {}
+N 740 1010 740 1065 {}
+N 740 1065 780 1065 {}
+N 820 1035 820 990 {}
+N 540 1095 540 1240 {}
+N 660 1095 660 1240 {}
+N 820 1095 820 1120 {}
+N 100 1240 660 1240 {}
+T {power-down} 1040 740 0 0 0.45 0.45 {}
+T {pd inverter} 1060 830 0 0 0.25 0.25 {}
+T {holds the gate at the supply,
+so every copy of the tap is off} 1320 850 0 0 0.25 0.25 {}
+T {takes sense to ground, where the long
+pull-down alone leaves it near 0.15 V} 1520 1050 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1160 900 0 0 {name=M19 W=0.42 L=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1160 1010 0 0 {name=M18 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1280 955 0 0 {name=M20 W=0.42 L=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1420 1010 0 0 {name=M17 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 800 0 0 {name=l24 lab=VDD}
+C {devices/lab_pin.sym} 1060 1100 0 0 {name=l25 lab=VSS}
+C {devices/lab_pin.sym} 1300 1030 0 1 {name=l26 lab=GATE}
+C {devices/lab_pin.sym} 1440 940 0 1 {name=l27 lab=SENSE}
+C {devices/lab_pin.sym} 1400 1010 0 0 {name=l28 lab=PD}
+C {devices/lab_wire.sym} 1210 955 0 0 {name=l29 lab=PDN}
+N 1060 800 1300 800 {}
+N 1180 800 1180 870 {}
+N 1300 800 1300 925 {}
+N 1140 900 1140 955 {}
+N 1140 955 1140 1010 {}
+N 1180 930 1180 955 {}
+N 1180 955 1180 980 {}
+N 1180 955 1260 955 {}
+N 1300 985 1300 1030 {}
+N 1440 980 1440 940 {}
+N 1060 1100 1440 1100 {}
+N 1180 1040 1180 1100 {}
+N 1440 1040 1440 1100 {}
+N 1060 955 1140 955 {}
+C {devices/ipin.sym} 1060 955 0 0 {name=p7 lab=PD}
