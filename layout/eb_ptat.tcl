@@ -121,7 +121,7 @@ set x [device_row start $load_x $row3_y 0 {
 }]
 device_row start [expr {$x + $gap}] $row3_y $gap {
     M6  sky130_fd_pr__pfet_01v8_lvt 0.5  4   NB    GATE  VDD VDD
-    M8  sky130_fd_pr__pfet_01v8_lvt 1    4   SENSE GATE  VDD VDD
+    M8  sky130_fd_pr__pfet_01v8_lvt 2    4   SENSE GATE  VDD VDD
 }
 
 # the sense node's pull-down: three long pfet, each in its own well on its source
