@@ -21,7 +21,7 @@ channel res_top 136.0 {VA VB VSS RA2 RB2 RC2}
 channel upper 155.0 {VDD VG MA MB MSC MPS}
 channel core 121.0 {VDD VG SC PS VA VB}
 channel ota 75.0 {VDD VSS VA VB Q8 O1 VGO TAIL ITAIL ISTR}
-channel start 56.0 {VDD VSS VG VREF SOD SO SC ST VA VGO INJ SON PS PSN PRESENT ITAIL INJS DET DETN TAIL BOOST PRU PD PDN INJP ISTR}
+channel start 56.0 {VDD DET VSS VG VREF SOD SO SC ST VA VGO INJ SON PS PSN PRESENT ITAIL INJS DETN TAIL BOOST PRU PD PDN INJP ISTR}
 channel long 29.0 {PS VSS}
 channel res_bottom 6.5 {RA1 RA3 RB1 RB3 RC1 Q8 VSS RC3}
 
@@ -169,7 +169,9 @@ set strong {
 }
 mos_row $strong ota $x $row2_y $gap
 
-# start-up, injector and its detector, bias-present and overdrive recovery: one row of small devices
+# start-up, injector and its detector, bias-present and overdrive recovery: one row of small devices;
+# the detector's devices stand together with DET on the channel's second track, since wiring on DET
+# delays the strong path's release while VG slews
 set startup {
     MS2   sky130_fd_pr__pfet_01v8_lvt 1    20  VREF    VG    VDD
     MSPD  sky130_fd_pr__pfet_01v8_lvt 1    4   SOD     SOD   VDD
@@ -181,10 +183,11 @@ set startup {
     MI    sky130_fd_pr__nfet_01v8     1    1   VGO     INJ   INJS
     MIW   sky130_fd_pr__nfet_01v8     3    8   INJS    ITAIL VSS
     MIS   sky130_fd_pr__nfet_01v8     1    1   INJS    DETN  ISTR
-    MCOPY sky130_fd_pr__pfet_01v8_lvt 4    8   DET     VG    VDD
-    MSINK sky130_fd_pr__nfet_01v8     0.42 16  DET     ITAIL VSS
+    MCOPY sky130_fd_pr__pfet_01v8_lvt 4    2   DET     VG    VDD
+    MSINK sky130_fd_pr__nfet_01v8     0.84 8   DET     ITAIL VSS
     MINVP sky130_fd_pr__pfet_01v8     0.42 1   DETN    DET   VDD
     MINVN sky130_fd_pr__nfet_01v8     0.42 1   DETN    DET   VSS
+    MDU   sky130_fd_pr__pfet_01v8     0.42 0.5 DET     PDN   VDD
     MVF   sky130_fd_pr__nfet_01v8     0.42 0.5 SON     PSN   VSS
     MV1P  sky130_fd_pr__pfet_01v8_lvt 0.42 1   SON     SO    VDD
     MV1N  sky130_fd_pr__nfet_01v8     0.42 4   SON     SO    VSS
@@ -203,7 +206,6 @@ set startup {
     MPDP  sky130_fd_pr__pfet_01v8     0.42 1   PDN     PD    VDD
     MPDN  sky130_fd_pr__nfet_01v8     0.42 1   PDN     PD    VSS
     MGU   sky130_fd_pr__pfet_01v8     2    0.5 VG      PDN   VDD
-    MDU   sky130_fd_pr__pfet_01v8     0.42 0.5 DET     PDN   VDD
     MSU   sky130_fd_pr__pfet_01v8     0.42 0.5 SO      PDN   VDD
     MBP   sky130_fd_pr__pfet_01v8     0.42 0.5 BOOST   PDN   VDD
     MTI   sky130_fd_pr__nfet_01v8     1    0.5 ITAIL   PD    VSS
