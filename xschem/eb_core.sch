@@ -20,16 +20,13 @@ pair of two 32 um2 units per side, for offset; the
 tail is one itail, which does not grow with the core's
 current (two cost 28 deg of phase margin at ss_cold)} 1450 490 0 0 0.25 0.25 {}
 T {injector drive} 1490 585 0 0 0.45 0.45 {}
-T {mi enables the injector until va passes vref;
-misc, ten times itail switched by mis, pulls vg
-down fast until mcopy outweighs msink, near 0.15
-of nominal; msink sinks 0.37 itail, because at a
-tenth of that the wiring on det held mis on while
-vg ran past its final level; then miw (1.5 itail)
-leaves the false states slowly enough that the
-release, 0.5 us behind vg, is in time; a bounded
-current, so a wake-up at 1.98 V slews vg no faster
-than a ramp} 1990 1000 0 0 0.25 0.25 {}
+T {mi enables the injector until va passes vref; misc, ten times
+itail switched by mis, pulls vg down fast until mcopy outweighs
+msink, near 0.15 of nominal; msink sinks 0.37 itail so that det
+turns mis off before vg passes its final level despite its wiring;
+then miw (1.5 itail) leaves the false states slowly enough that the
+release, 0.5 us behind vg, is in time; a bounded current, so a
+wake-up at 1.98 V slews vg no faster than a ramp} 1990 1000 0 0 0.25 0.25 {}
 T {start-up} 0 815 0 0 0.45 0.45 {}
 T {vref is 1/50 unit into four pnp, about
 45 mV under va at the operating point} 0 862 0 0 0.25 0.25 {}
