@@ -17,14 +17,14 @@ set row1_y 53.5
 set row2_y 35.5
 set row3_y 21.5
 set row4_y 7.5
-set row5_y -9.5
+set row5_y -12.5
 set gap 2.5
 set cap_side 25.0
 
 channel mirror 51.0 {VDD GATE A B IPTAT ITAIL}
 channel ota 33.0 {VSS A B E8 D1 GO TAIL NB}
 channel start 19.0 {VDD GATE VSS D1 GO NB SENSE}
-channel long 5.0 {SENSE K1 K2 VSS GO GATE VDD KICK PD PDN KS KN0 KN1}
+channel long 5.0 {SENSE K1 K2 VSS GO GATE VDD KICK PD PDN KS KN0 KN1 D1 NB KICKN}
 
 # Q1 in the centre of the eight Q8 units, whose emitters a metal1 loop joins
 set p $pnp_small_pitch
@@ -131,8 +131,9 @@ device_row long $row_x $row4_y $gap {
     M11 sky130_fd_pr__pfet_01v8_lvt 0.42 20 VSS VSS K2    K2
 }
 
-# the kick gate, the power-down switches and the kick's three long units; the
-# devices on SENSE sit left of the long pull-downs, whose risers come down to it
+# the kick gate, the power-down switches, the kick's three long units and the
+# mirror's wake-up switches; the devices on SENSE sit left of the long pull-downs,
+# whose risers come down to it
 device_row long $load_x $row5_y $gap {
     M12   sky130_fd_pr__pfet_01v8 0.42 0.5 KICK  SENSE KS   VDD
     M13   sky130_fd_pr__nfet_01v8 0.42 0.5 KICK  SENSE VSS  VSS
@@ -145,6 +146,11 @@ device_row long $load_x $row5_y $gap {
     M14_2 sky130_fd_pr__nfet_01v8 0.42 18  GO    KICK  KN1  VSS
     M14_1 sky130_fd_pr__nfet_01v8 0.42 18  KN1   KICK  KN0  VSS
     M14_0 sky130_fd_pr__nfet_01v8 0.42 18  KN0   KICK  VSS  VSS
+    M21   sky130_fd_pr__pfet_01v8 0.42 0.5 KICKN KICK  VDD  VDD
+    M22   sky130_fd_pr__nfet_01v8 0.42 0.5 KICKN KICK  VSS  VSS
+    M23   sky130_fd_pr__pfet_01v8_lvt 1 0.5 GO  KICKN D1   VDD
+    M24   sky130_fd_pr__pfet_01v8 0.42 1   D1    PDN   VDD  VDD
+    M25   sky130_fd_pr__nfet_01v8 0.42 0.5 NB    PD    VSS  VSS
 }
 
 # trunks between channels
@@ -155,9 +161,9 @@ foreach {net chans} {
     B     {mirror ota}
     VDD   {mirror start long}
     GATE  {mirror start long}
-    D1    {ota start}
+    D1    {ota start long}
     GO    {ota start long}
-    NB    {ota start}
+    NB    {ota start long}
     SENSE {start long}
 } {
     trunk $net $x $chans

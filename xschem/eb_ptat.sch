@@ -249,3 +249,44 @@ N 1180 1040 1180 1100 {}
 N 1440 1040 1440 1100 {}
 N 1060 955 1140 955 {}
 C {devices/ipin.sym} 1060 955 0 0 {name=p7 lab=PD}
+T {ota mirror in power-down and wake-up} 1640 740 0 0 0.45 0.45 {}
+T {kick inverter} 1640 1090 0 0 0.25 0.25 {}
+T {joins D1 to GO while the kick runs, so that the
+mirror starts at the gate's level however long the
+power-down was; lvt, since both sit near 0.85 V
+at ss, -40 C} 1760 1000 0 0 0.25 0.25 {}
+T {holds D1 at the supply in power-down,
+where M3 and M4 are off; 1 um long for
+little leakage at the operating point} 2040 800 0 0 0.25 0.25 {}
+T {tail bias to ground in power-down} 2040 1020 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1680 880 0 0 {name=M21 W=0.42 L=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1680 990 0 0 {name=M22 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1840 935 0 0 {name=M23 W=1 L=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1980 880 0 0 {name=M24 W=0.42 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1980 1020 0 0 {name=M25 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 800 0 0 {name=l40 lab=VDD}
+C {devices/lab_pin.sym} 1700 1060 0 0 {name=l41 lab=VSS}
+C {devices/lab_pin.sym} 1620 935 0 0 {name=l42 lab=KICK}
+C {devices/lab_pin.sym} 1860 880 0 1 {name=l43 lab=D1}
+C {devices/lab_pin.sym} 1860 990 0 1 {name=l44 lab=GO}
+C {devices/lab_pin.sym} 2000 800 0 1 {name=l45 lab=VDD}
+C {devices/lab_pin.sym} 2000 940 0 1 {name=l46 lab=D1}
+C {devices/lab_pin.sym} 1960 880 0 0 {name=l47 lab=PDN}
+C {devices/lab_pin.sym} 2000 960 0 1 {name=l48 lab=NB}
+C {devices/lab_pin.sym} 2000 1080 0 1 {name=l49 lab=VSS}
+C {devices/lab_pin.sym} 1960 1020 0 0 {name=l50 lab=PD}
+C {devices/lab_wire.sym} 1770 935 0 0 {name=l51 lab=KICKN}
+N 1700 800 1700 850 {}
+N 1700 1020 1700 1060 {}
+N 1660 880 1660 935 {}
+N 1660 935 1660 990 {}
+N 1620 935 1660 935 {}
+N 1700 910 1700 935 {}
+N 1700 935 1700 960 {}
+N 1700 935 1820 935 {}
+N 1860 880 1860 905 {}
+N 1860 965 1860 990 {}
+N 2000 800 2000 850 {}
+N 2000 910 2000 940 {}
+N 2000 960 2000 990 {}
+N 2000 1050 2000 1080 {}
