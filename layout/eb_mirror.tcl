@@ -83,11 +83,23 @@ set bias {
 set x [mos_row $bias bias $row_x $bias_y $gap]
 
 # power-down: PD's inverter, VCAS to the rail and NB to ground
-device_row bias $x $bias_y $gap {
+set x [device_row bias $x $bias_y $gap {
     MP_INV sky130_fd_pr__pfet_01v8 0.84 0.35 PDN  PD  VDD VDD
     MN_INV sky130_fd_pr__nfet_01v8 0.42 0.15 PDN  PD  VSS VSS
     MP_CAS sky130_fd_pr__pfet_01v8 0.42 1    VCAS PDN VDD VDD
     MN_NB  sky130_fd_pr__nfet_01v8 0.42 1    NB   PD  VSS VSS
+}]
+
+# power-down: each copy's drain to ground, its drain rising straight to the copy
+# channel past the free end of the cascode row
+foreach net {D0 D1 D2 D3 DR} {
+    set name MN_$net
+    mos $name sky130_fd_pr__nfet_01v8 0.42 1 [expr {$x + [ring_width 1] / 2.0}] [expr {$bias_y + 0.995}]
+    tie $name bias VSS
+    strap $name left
+    drain $name copy $net
+    gate $name bias PD
+    set x [expr {$x + [ring_width 1] + $gap}]
 }
 
 # trunks between channels

@@ -25,6 +25,9 @@ of any length; nb to ground, so that mbs
 is off and no node that sets a current floats} 1380 638 0 0 0.25 0.25 {}
 T {long l keeps the off leakage into vcas
 and nb to picoamperes at ff, 85 C} 1580 900 0 0 0.25 0.25 {}
+T {d0 to d3 and dr to ground, so that each cascode
+stands under a reverse gate bias and blocks the off
+current of its 25/20 copy (about 2 nA at fs, 85 C)} 1380 1110 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -100 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 450 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 0 150 0 0 {name=p3 lab=VG}
@@ -146,6 +149,22 @@ C {devices/lab_pin.sym} 1640 860 0 1 {name=l20 lab=VCAS}
 C {devices/lab_pin.sym} 1720 800 0 0 {name=l21 lab=PD}
 C {devices/lab_pin.sym} 1760 740 0 1 {name=l22 lab=NB}
 C {devices/lab_pin.sym} 1760 860 0 1 {name=l23 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 1460 1000 0 0 {name=MN_D0 W=0.42 L=1 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1440 1000 0 0 {name=l24 lab=PD}
+C {devices/lab_pin.sym} 1480 940 0 1 {name=l25 lab=D0}
+C {sky130_fd_pr/nfet3_01v8.sym} 1560 1000 0 0 {name=MN_D1 W=0.42 L=1 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1540 1000 0 0 {name=l26 lab=PD}
+C {devices/lab_pin.sym} 1580 940 0 1 {name=l27 lab=D1}
+C {sky130_fd_pr/nfet3_01v8.sym} 1660 1000 0 0 {name=MN_D2 W=0.42 L=1 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1640 1000 0 0 {name=l28 lab=PD}
+C {devices/lab_pin.sym} 1680 940 0 1 {name=l29 lab=D2}
+C {sky130_fd_pr/nfet3_01v8.sym} 1760 1000 0 0 {name=MN_D3 W=0.42 L=1 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 1000 0 0 {name=l30 lab=PD}
+C {devices/lab_pin.sym} 1780 940 0 1 {name=l31 lab=D3}
+C {sky130_fd_pr/nfet3_01v8.sym} 1860 1000 0 0 {name=MN_DR W=0.42 L=1 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1000 0 0 {name=l32 lab=PD}
+C {devices/lab_pin.sym} 1880 940 0 1 {name=l33 lab=DR}
+C {devices/lab_pin.sym} 1880 1060 0 1 {name=l34 lab=VSS}
 N 1400 800 1460 800 {}
 N 1460 750 1460 850 {}
 N 1500 720 1500 700 {}
@@ -156,3 +175,14 @@ N 1640 770 1640 740 {}
 N 1640 830 1640 860 {}
 N 1760 770 1760 740 {}
 N 1760 830 1760 860 {}
+N 1480 970 1480 940 {}
+N 1480 1030 1480 1060 {}
+N 1580 970 1580 940 {}
+N 1580 1030 1580 1060 {}
+N 1680 970 1680 940 {}
+N 1680 1030 1680 1060 {}
+N 1780 970 1780 940 {}
+N 1780 1030 1780 1060 {}
+N 1880 970 1880 940 {}
+N 1880 1030 1880 1060 {}
+N 1480 1060 1880 1060 {}
