@@ -21,7 +21,7 @@ channel res_top 136.0 {VA VB VSS RA2 RB2 RC2}
 channel upper 155.0 {VDD VG MA MB MSC MPS}
 channel core 121.0 {VDD VG SC PS VA VB}
 channel ota 75.0 {VDD VSS VA VB Q8 O1 VGO TAIL ITAIL ISTR}
-channel start 56.0 {VDD DET VSS VG VREF SOD SO SC ST VA VGO INJ SON PS PSN PRESENT ITAIL INJS DETN TAIL BOOST PRU PD PDN INJP ISTR}
+channel start 56.0 {VDD DET VREF VSS VG SOD SO SC ST VA VGO INJ SON PS PSN PRESENT ITAIL INJS DETN TAIL BOOST PRU PD PDN INJP ISTR}
 channel long 29.0 {PS VSS}
 channel res_bottom 6.5 {RA1 RA3 RB1 RB3 RC1 Q8 VSS RC3}
 
@@ -169,17 +169,31 @@ set strong {
 }
 mos_row $strong ota $x $row2_y $gap
 
+# release reference: four pnp in a row, apart from the core array, at the head of the start-up
+# row next to MS2 and MSR, since VREF carries 1/50 of a unit and wiring on it moves the release
+set qr_x $row3_x
+set qr_y [expr {$row3_y + 1.2}]
+set ring [pnp_array {QR1 QR2 QR3 QR4} $qr_x $qr_y 4 1]
+lassign [emitter $qr_x $qr_y] xa ya
+lassign [emitter [expr {$qr_x + 3 * $pnp_pitch}] $qr_y] xb yb
+rect metal1 [expr {$xa - 0.5}] [expr {$ya - 0.5}] [expr {$xb + 0.5}] [expr {$ya + 0.5}]
+riser $xb $yb start VREF
+set x [expr {$qr_x + 3.35 + $pnp_pitch / 2.0}]
+mcon $x [lindex $ring 1]
+riser $x [lindex $ring 1] start VSS
+
 # start-up, injector and its detector, bias-present and overdrive recovery: one row of small devices;
 # the detector's devices stand together with DET on the channel's second track, since wiring on DET
 # delays the strong path's release while VG slews
 set startup {
+    MVRD  sky130_fd_pr__nfet_01v8     0.42 0.5 VREF    PD    VSS
     MS2   sky130_fd_pr__pfet_01v8_lvt 1    20  VREF    VG    VDD
+    MSR   sky130_fd_pr__nfet_01v8_lvt 4    2   SOD     VREF  ST
+    MSA   sky130_fd_pr__nfet_01v8_lvt 4    2   SO      VA    ST
+    MST   sky130_fd_pr__nfet_01v8     4    4   ST      SC    VSS
+    MSD   sky130_fd_pr__nfet_01v8     4    4   SC      SC    VSS
     MSPD  sky130_fd_pr__pfet_01v8_lvt 1    4   SOD     SOD   VDD
     MSPO  sky130_fd_pr__pfet_01v8_lvt 1    4   SO      SOD   VDD
-    MSD   sky130_fd_pr__nfet_01v8     4    4   SC      SC    VSS
-    MST   sky130_fd_pr__nfet_01v8     4    4   ST      SC    VSS
-    MSA   sky130_fd_pr__nfet_01v8_lvt 4    2   SO      VA    ST
-    MSR   sky130_fd_pr__nfet_01v8_lvt 4    2   SOD     VREF  ST
     MI    sky130_fd_pr__nfet_01v8     1    1   VGO     INJ   INJS
     MIW   sky130_fd_pr__nfet_01v8     3    8   INJS    ITAIL VSS
     MIS   sky130_fd_pr__nfet_01v8     1    1   INJS    DETN  ISTR
@@ -212,21 +226,8 @@ set startup {
     MTT   sky130_fd_pr__nfet_01v8     0.42 0.5 TAIL    PD    VSS
     MPR   sky130_fd_pr__nfet_01v8     1    0.5 PRESENT PD    VSS
     MSCD  sky130_fd_pr__nfet_01v8     0.42 0.5 SC      PD    VSS
-    MVRD  sky130_fd_pr__nfet_01v8     0.42 0.5 VREF    PD    VSS
 }
-set x [mos_row $startup start $row3_x $row3_y $gap]
-
-# release reference: four pnp in a row, apart from the core array
-set qr_x [expr {$x + 2.0}]
-set qr_y [expr {$row3_y + 1.2}]
-set ring [pnp_array {QR1 QR2 QR3 QR4} $qr_x $qr_y 4 1]
-lassign [emitter $qr_x $qr_y] xa ya
-lassign [emitter [expr {$qr_x + 3 * $pnp_pitch}] $qr_y] xb yb
-rect metal1 [expr {$xa - 0.5}] [expr {$ya - 0.5}] [expr {$xb + 0.5}] [expr {$ya + 0.5}]
-riser $xa $ya start VREF
-set x [expr {$qr_x + 3.35 + $pnp_pitch / 2.0}]
-mcon $x [lindex $ring 1]
-riser $x [lindex $ring 1] start VSS
+mos_row $startup start [expr {[lindex $ring 2] + $gap}] $row3_y $gap
 
 # bias-present resistors: four units lying in one row, chained at their ends
 set rp_x 145.0
