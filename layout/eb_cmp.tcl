@@ -12,6 +12,7 @@ set row1_y 131.0
 set row2_y 109.0
 set row3_y 89.5
 set row4_y 70.0
+set quad_y 69.5
 set gap 2.5
 
 channel res_top 142.0 {REP IV TAPR VSS}
@@ -55,10 +56,10 @@ riser $rx(4) $top res_top VSS
 ring_tie [expr {$rep_x - 2.5 * $rep_pitch - 1.27}] $rep_end
 
 # threshold divider, 0.35 um wide: R1 of six units, R2 of one, R3 of sixteen and
-# R5 of one, each chained at alternate ends; the series units add up to the
+# R5 of two, each chained at alternate ends; the series units add up to the
 # schematic's lengths
 set div_pitch 0.83
-foreach {name cx l n} {R1 18.43 94.465 6 R2 23.66 30.535 1 R3 33.005 92.405 16 R5 42.35 111.835 1} {
+foreach {name cx l n} {R1 18.43 95.65 6 R2 23.66 30.535 1 R3 33.005 92.405 16 R5 42.8 65.385 2} {
     device $name sky130_fd_pr__res_xhigh_po_0p35 $cx $res_y w 0.35 l $l nx $n guard 1
     set end($name) [expr {$l / 2 + 0.9975}]
     for {set k 0} {$k < $n} {incr k} {
@@ -78,7 +79,7 @@ riser $ux(R2,0) [expr {$res_y - $end(R2)}] res_bottom VTH
 riser $ux(R3,0) [expr {$res_y - $end(R3)}] res_bottom VTH
 riser $ux(R3,15) [expr {$res_y - $end(R3)}] res_bottom TAPH
 riser $ux(R5,0) [expr {$res_y - $end(R5)}] res_bottom TAPH
-riser $ux(R5,0) [expr {$res_y + $end(R5)}] res_top VSS
+riser $ux(R5,1) [expr {$res_y - $end(R5)}] res_bottom VSS
 
 # a row of devices: name type w l drain gate source, with the body from the type
 # and the input pair in its own wells on TAIL
@@ -128,16 +129,22 @@ row pair [expr {$row2_y - 2.0}] {
 }
 set row_x 63.5
 
-# first-stage load in common centroid, M10 M11 M11 M10, then the bias diodes and M12
+# first-stage load as a cross-quad of 4/4 fingers, M10 M11 over M11 M10; the lower
+# pair sits clear of M13, 4 um to the right so that the risers of the two pairs
+# miss each other; then the bias diodes and M12
 row load [expr {$row3_y - 1.0}] {
-    M10_0 sky130_fd_pr__nfet_01v8     1 4 ND ND VSS
-    M11_0 sky130_fd_pr__nfet_01v8     1 4 A  ND VSS
-    M11_1 sky130_fd_pr__nfet_01v8     1 4 A  ND VSS
-    M10_1 sky130_fd_pr__nfet_01v8     1 4 ND ND VSS
+    M10_0 sky130_fd_pr__nfet_01v8     4 4 ND ND VSS
+    M11_0 sky130_fd_pr__nfet_01v8     4 4 A  ND VSS
     M9    sky130_fd_pr__nfet_01v8     2 4 IB IB VSS
     M15   sky130_fd_pr__nfet_01v8     1 4 PB IB VSS
     M12   sky130_fd_pr__nfet_01v8_lvt 2 4 B  A  VSS
 }
+set row_x 67.5
+row load $quad_y {
+    M11_1 sky130_fd_pr__nfet_01v8     4 4 A  ND VSS
+    M10_1 sky130_fd_pr__nfet_01v8     4 4 ND ND VSS
+}
+set row_x 63.5
 
 # pull-down, gating, output, hysteresis switch and the replica switch's nfet
 row logic [expr {$row4_y - 5.0}] {

@@ -6,12 +6,13 @@ S {}
 E {}
 T {stage 1} 100 -100 0 0 0.45 0.45 {}
 T {own well, no body effect} 420 200 0 0 0.25 0.25 {}
-T {16/8: offset about 1.8 mV sigma with the
-load, the threshold's main error} 420 470 0 0 0.25 0.25 {}
+T {pair 16/8 and load 2/16: offset about 1.5 mV
+sigma at ss, -40 C, against 2.7 mV with a 2/4 load,
+whose mismatch dominated; long l keeps the load
+in strong inversion, so its gm is low} 420 470 0 0 0.25 0.25 {}
 T {bias} 520 -100 0 0 0.45 0.45 {}
 T {long l, low leakage copy} 520 -60 0 0 0.25 0.25 {}
 T {stage 2} 840 -100 0 0 0.45 0.45 {}
-T {w/l of the load m10, m11} 840 470 0 0 0.25 0.25 {}
 T {short, so its gate loads pb little
 and the bias settles on a fast start-up} 780 720 0 0 0.25 0.25 {}
 T {lvt, since a stays below the tail
@@ -31,8 +32,8 @@ as the core's r2a} 170 1130 0 0 0.25 0.25 {}
 T {q1 takes m20's 1 uA as well, about 300 times
 the core diode's density, so k x vbe falls
 with temperature as rrep does} 300 1020 0 0 0.25 0.25 {}
-T {r1 of 6 units of 94.465 um, r3 of
-16 of 92.405 um, r5 of one unit} 780 860 0 0 0.25 0.25 {}
+T {r1 of 6 units of 95.65 um, r3 of
+16 of 92.405 um, r5 of 2 of 65.385 um} 780 860 0 0 0.25 0.25 {}
 T {vth is a fixed tap with no switch in its path.
 m16 shorts r5 while out is high, from ground, so it
 keeps its drive at the lowest supply that raises out;
@@ -48,8 +49,8 @@ C {devices/opin.sym} 1680 200 0 0 {name=p7 lab=OUT}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 260 100 0 1 {name=M2 W=2 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 100 250 0 0 {name=M7 W=16 L=8 body=TAIL nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 380 250 0 1 {name=M8 W=16 L=8 body=TAIL nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 140 400 0 1 {name=M10 W=2 L=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 340 400 0 0 {name=M11 W=2 L=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 140 400 0 1 {name=M10 W=8 L=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 340 400 0 0 {name=M11 W=8 L=4 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 680 100 0 0 {name=M1 W=1 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 600 760 0 0 {name=M20 W=2 L=4 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 730 0 1 {name=l39 lab=VDD}
@@ -70,7 +71,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 140 960 0 0 {name=R4B W=1.41 L=116.25 model=re
 C {sky130_fd_pr/res_xhigh_po.sym} 140 1030 0 0 {name=R4C W=1.41 L=116.25 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po.sym} 140 1100 0 0 {name=R4D W=1.41 L=116.25 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pnp_05v5.sym} 380 950 0 0 {name=Q1 model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po.sym} 620 890 0 0 {name=R1 W=0.35 L=566.79 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 620 890 0 0 {name=R1 W=0.35 L=573.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po.sym} 620 990 0 0 {name=R2 W=0.35 L=30.535 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po.sym} 620 1090 0 0 {name=R3 W=0.35 L=1478.48 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet3_01v8.sym} 100 760 0 0 {name=MS1 W=1 L=0.15 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -78,7 +79,7 @@ C {sky130_fd_pr/pfet3_01v8.sym} 320 760 0 1 {name=MS2 W=1 L=0.25 body=VDD nf=1 m
 C {devices/lab_pin.sym} 80 760 0 0 {name=l36 lab=VDD}
 C {devices/lab_pin.sym} 340 760 0 1 {name=l37 lab=VSS}
 C {devices/lab_wire.sym} 220 805 0 0 {name=l38 lab=REP}
-C {sky130_fd_pr/res_xhigh_po.sym} 760 1170 0 0 {name=R5 W=0.35 L=111.835 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 760 1170 0 0 {name=R5 W=0.35 L=130.77 model=res_xhigh_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet3_01v8.sym} 1000 1170 0 0 {name=M16 W=1 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1170 0 0 {name=l17 lab=OUT}
 C {devices/lab_wire.sym} 700 1140 0 0 {name=l18 lab=TAPH}
