@@ -6,10 +6,10 @@ S {}
 E {}
 T {stage 1} 100 -100 0 0 0.45 0.45 {}
 T {own well, no body effect} 420 200 0 0 0.25 0.25 {}
-T {pair 16/8 and load 2/16: offset about 1.5 mV
-sigma at ss, -40 C, against 2.7 mV with a 2/4 load,
-whose mismatch dominated; long l keeps the load
-in strong inversion, so its gm is low} 420 470 0 0 0.25 0.25 {}
+T {pair 16/8, load 8/4: offset about 1.6 mV sigma
+at ss, -40 C (2.7 mV with a 2/4 load); a longer
+load raises nd and puts the pair in triode at
+fs, 85 C, where tail stands only 0.2 V above nd} 420 470 0 0 0.25 0.25 {}
 T {bias} 520 -100 0 0 0.45 0.45 {}
 T {long l, low leakage copy} 520 -60 0 0 0.25 0.25 {}
 T {stage 2} 840 -100 0 0 0.45 0.45 {}
