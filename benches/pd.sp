@@ -23,8 +23,8 @@ ctok test_ok 0 1p
 
 .control
 * nodes that set a current, by the rail where each must rest in power-down
-set low = ( xcore.inj xcore.son xcore.detn itail xptat.kick xptat.sense present )
-set high = ( xcore.so xcore.det xmirror.vcas pg vg )
+set low = ( xcore.inj xcore.son xcore.detn itail xptat.kick xptat.sense xptat.nb xmirror.nb present )
+set high = ( xcore.so xcore.det xptat.d1 xmirror.vcas pg vg )
 
 op
 let idd_op = -i(vsup)
