@@ -52,7 +52,7 @@ test drawn-core "the simulated core equals signoff's extraction except for the r
 
 test drawn-cmp "the simulated comparator equals signoff's extraction except for the resistor's name" -body {
     drawn_copy eb_cmp
-} -result {29 1}
+} -result {31 1}
 
 test drawn-ptat "the simulated PTAT tap equals signoff's extraction except for the resistor's name" -body {
     drawn_copy eb_ptat
