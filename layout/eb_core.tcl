@@ -197,8 +197,8 @@ set startup {
     MI    sky130_fd_pr__nfet_01v8     1    1   VGO     INJ   INJS
     MIW   sky130_fd_pr__nfet_01v8     3    8   INJS    ITAIL VSS
     MIS   sky130_fd_pr__nfet_01v8     1    1   INJS    DETN  ISTR
-    MCOPY sky130_fd_pr__pfet_01v8_lvt 4    2   DET     VG    VDD
-    MSINK sky130_fd_pr__nfet_01v8     0.84 8   DET     ITAIL VSS
+    MCOPY sky130_fd_pr__pfet_01v8_lvt 4    8   DET     VG    VDD
+    MSINK sky130_fd_pr__nfet_01v8     0.42 16  DET     ITAIL VSS
     MINVP sky130_fd_pr__pfet_01v8     0.42 1   DETN    DET   VDD
     MINVN sky130_fd_pr__nfet_01v8     0.42 1   DETN    DET   VSS
     MDU   sky130_fd_pr__pfet_01v8     0.42 0.5 DET     PDN   VDD

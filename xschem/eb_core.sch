@@ -22,8 +22,8 @@ current (two cost 28 deg of phase margin at ss_cold)} 1450 490 0 0 0.25 0.25 {}
 T {injector drive} 1490 585 0 0 0.45 0.45 {}
 T {mi enables the injector until va passes vref; misc, ten times
 itail switched by mis, pulls vg down fast until mcopy outweighs
-msink, near 0.15 of nominal; msink sinks 0.37 itail so that det
-turns mis off before vg passes its final level despite its wiring;
+msink, near 0.23 of nominal; det is drawn short, since its wiring
+once held mis on while vg ran past its final level;
 then miw (1.5 itail) leaves the false states slowly enough that the
 release, 0.5 us behind vg, is in time; a bounded current, so a
 wake-up at 1.98 V slews vg no faster than a ramp} 1990 1000 0 0 0.25 0.25 {}
@@ -348,8 +348,8 @@ C {devices/lab_pin.sym} 1980 920 0 0 {name=l61 lab=ITAIL}
 C {devices/lab_pin.sym} 2130 920 0 0 {name=l62 lab=DETN}
 N 2020 950 2020 980 {}
 C {devices/lab_pin.sym} 2020 980 0 0 {name=l63 lab=VSS}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2000 650 0 0 {name=MCOPY W=4 L=2 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2000 760 0 0 {name=MSINK W=0.84 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2000 650 0 0 {name=MCOPY W=4 L=8 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2000 760 0 0 {name=MSINK W=0.42 L=16 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 2150 650 0 0 {name=MINVP W=0.42 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 2150 760 0 0 {name=MINVN W=0.42 L=1 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 650 0 0 {name=l64 lab=VG}
