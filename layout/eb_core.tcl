@@ -195,7 +195,7 @@ set startup {
     MSPD  sky130_fd_pr__pfet_01v8_lvt 1    4   SOD     SOD   VDD
     MSPO  sky130_fd_pr__pfet_01v8_lvt 1    4   SO      SOD   VDD
     MI    sky130_fd_pr__nfet_01v8     1    1   VGO     INJ   INJS
-    MIW   sky130_fd_pr__nfet_01v8     3    8   INJS    ITAIL VSS
+    MIW   sky130_fd_pr__nfet_01v8     4    8   INJS    ITAIL VSS
     MIS   sky130_fd_pr__nfet_01v8     1    1   INJS    DETN  ISTR
     MCOPY sky130_fd_pr__pfet_01v8_lvt 4    8   DET     VG    VDD
     MSINK sky130_fd_pr__nfet_01v8     0.42 16  DET     ITAIL VSS

@@ -24,7 +24,7 @@ T {mi enables the injector until va passes vref; misc, ten times
 itail switched by mis, pulls vg down fast until mcopy outweighs
 msink, near 0.23 of nominal; det is drawn short, since its wiring
 once held mis on while vg ran past its final level;
-then miw (1.5 itail) leaves the false states slowly enough that the
+then miw (2 itail) leaves the false states slowly enough that the
 release, 0.5 us behind vg, is in time; a bounded current, so a
 wake-up at 1.98 V slews vg no faster than a ramp} 1990 1000 0 0 0.25 0.25 {}
 T {start-up} 0 815 0 0 0.45 0.45 {}
@@ -342,7 +342,7 @@ N 1870 870 2170 870 {}
 N 2020 870 2020 890 {}
 N 2170 870 2170 890 {}
 C {devices/lab_wire.sym} 1950 870 0 0 {name=l60 lab=INJS}
-C {sky130_fd_pr/nfet3_01v8.sym} 2000 920 0 0 {name=MIW W=3 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2000 920 0 0 {name=MIW W=4 L=8 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 2150 920 0 0 {name=MIS W=1 L=1 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 920 0 0 {name=l61 lab=ITAIL}
 C {devices/lab_pin.sym} 2130 920 0 0 {name=l62 lab=DETN}
