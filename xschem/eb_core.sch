@@ -436,10 +436,10 @@ C {sky130_fd_pr/pfet3_01v8.sym} 2960 300 0 0 {name=MSU W=0.42 L=0.5 body=VDD nf=
 C {devices/lab_pin.sym} 2940 300 0 0 {name=l115 lab=PDN}
 C {devices/lab_pin.sym} 2980 270 0 1 {name=l116 lab=VDD}
 C {devices/lab_pin.sym} 2980 330 0 1 {name=l117 lab=SO}
-C {sky130_fd_pr/pfet3_01v8.sym} 3220 300 0 0 {name=MBP W=0.42 L=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3200 300 0 0 {name=l118 lab=PDN}
-C {devices/lab_pin.sym} 3240 270 0 1 {name=l119 lab=VDD}
-C {devices/lab_pin.sym} 3240 330 0 1 {name=l120 lab=BOOST}
+C {sky130_fd_pr/pfet3_01v8.sym} 2700 620 0 0 {name=MBP W=0.42 L=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2680 620 0 0 {name=l118 lab=PDN}
+C {devices/lab_pin.sym} 2720 590 0 1 {name=l119 lab=VDD}
+C {devices/lab_pin.sym} 2720 650 0 1 {name=l120 lab=BOOST}
 C {sky130_fd_pr/nfet3_01v8.sym} 2440 480 0 0 {name=MTI W=1 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 480 0 0 {name=l121 lab=PD}
 C {devices/lab_pin.sym} 2460 450 0 1 {name=l122 lab=ITAIL}
@@ -452,18 +452,18 @@ C {sky130_fd_pr/nfet3_01v8.sym} 2960 480 0 0 {name=MPR W=1 L=0.5 body=VSS nf=1 m
 C {devices/lab_pin.sym} 2940 480 0 0 {name=l127 lab=PD}
 C {devices/lab_pin.sym} 2980 450 0 1 {name=l128 lab=PRESENT}
 C {devices/lab_pin.sym} 2980 510 0 1 {name=l129 lab=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} 3220 480 0 0 {name=MV2R W=0.42 L=1 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3200 480 0 0 {name=l130 lab=PD}
-C {devices/lab_pin.sym} 3240 450 0 1 {name=l131 lab=INJ}
-C {devices/lab_pin.sym} 3240 510 0 1 {name=l132 lab=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} 3480 480 0 0 {name=MSCD W=0.42 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3460 480 0 0 {name=l133 lab=PD}
-C {devices/lab_pin.sym} 3500 450 0 1 {name=l134 lab=SC}
-C {devices/lab_pin.sym} 3500 510 0 1 {name=l135 lab=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} 3740 480 0 0 {name=MVRD W=0.42 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3720 480 0 0 {name=l136 lab=PD}
-C {devices/lab_pin.sym} 3760 450 0 1 {name=l137 lab=VREF}
-C {devices/lab_pin.sym} 3760 510 0 1 {name=l138 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 2960 620 0 0 {name=MV2R W=0.42 L=1 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2940 620 0 0 {name=l130 lab=PD}
+C {devices/lab_pin.sym} 2980 590 0 1 {name=l131 lab=INJ}
+C {devices/lab_pin.sym} 2980 650 0 1 {name=l132 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 2700 1000 0 0 {name=MSCD W=0.42 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2680 1000 0 0 {name=l133 lab=PD}
+C {devices/lab_pin.sym} 2720 970 0 1 {name=l134 lab=SC}
+C {devices/lab_pin.sym} 2720 1030 0 1 {name=l135 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 2960 1000 0 0 {name=MVRD W=0.42 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2940 1000 0 0 {name=l136 lab=PD}
+C {devices/lab_pin.sym} 2980 970 0 1 {name=l137 lab=VREF}
+C {devices/lab_pin.sym} 2980 1030 0 1 {name=l138 lab=VSS}
 C {sky130_fd_pr/pfet3_01v8.sym} 2440 620 0 0 {name=MV2Q W=0.42 L=1 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 620 0 0 {name=l139 lab=PD}
 C {devices/lab_pin.sym} 2460 590 0 1 {name=l140 lab=VDD}

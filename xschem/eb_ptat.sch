@@ -225,7 +225,7 @@ T {pd inverter} 1060 830 0 0 0.25 0.25 {}
 T {holds the gate at the supply,
 so every copy of the tap is off} 1320 850 0 0 0.25 0.25 {}
 T {takes sense to ground, where the long
-pull-down alone leaves it near 0.15 V} 1520 1050 0 0 0.25 0.25 {}
+pull-down alone leaves it near 0.15 V} 1240 1095 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1160 900 0 0 {name=M19 W=0.42 L=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1160 1010 0 0 {name=M18 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 1280 955 0 0 {name=M20 W=0.42 L=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -252,15 +252,15 @@ N 1440 1040 1440 1100 {}
 N 1060 955 1140 955 {}
 C {devices/ipin.sym} 1060 955 0 0 {name=p7 lab=PD}
 T {ota mirror in power-down and wake-up} 1640 740 0 0 0.45 0.45 {}
-T {kick inverter} 1640 1090 0 0 0.25 0.25 {}
-T {joins D1 to GO while the kick runs, so that the
+T {m21, m22: kick inverter} 1730 1060 0 0 0.25 0.25 {}
+T {m23 joins D1 to GO while the kick runs, so that the
 mirror starts at the gate's level however long the
 power-down was; lvt, since both sit near 0.85 V
-at ss, -40 C} 1760 1000 0 0 0.25 0.25 {}
-T {holds D1 at the supply in power-down,
-where M3 and M4 are off; 1 um long for
-little leakage at the operating point} 2040 800 0 0 0.25 0.25 {}
-T {tail bias to ground in power-down} 2040 1020 0 0 0.25 0.25 {}
+at ss, -40 C} 1640 1090 0 0 0.25 0.25 {}
+T {m24 holds D1 at the supply in power-down, where M3
+and M4 are off; 1 um long for little leakage at the
+operating point} 1640 1180 0 0 0.25 0.25 {}
+T {m25 takes the tail bias to ground in power-down} 1640 1250 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1680 880 0 0 {name=M21 W=0.42 L=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1680 990 0 0 {name=M22 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1840 935 0 0 {name=M23 W=1 L=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
