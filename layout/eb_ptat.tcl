@@ -135,7 +135,7 @@ device_row long $row_x $row4_y $gap {
 # mirror's wake-up switches; the devices on SENSE sit left of the long pull-downs,
 # whose risers come down to it
 device_row long $load_x $row5_y $gap {
-    M12   sky130_fd_pr__pfet_01v8_lvt 0.42 0.5 KICK  SENSE KS   VDD
+    M12   sky130_fd_pr__pfet_01v8 0.42 0.5 KICK  SENSE KS   VDD
     M13   sky130_fd_pr__nfet_01v8 0.42 0.5 KICK  SENSE VSS  VSS
     M17   sky130_fd_pr__nfet_01v8 0.42 0.5 SENSE PD    VSS  VSS
     M15   sky130_fd_pr__pfet_01v8 0.42 0.5 KS    PD    VDD  VDD

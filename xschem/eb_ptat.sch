@@ -186,16 +186,14 @@ N 620 220 560 220 {}
 C {devices/lab_pin.sym} 560 280 0 0 {name=l21 lab=RPN[2:0],E8}
 N 620 280 560 280 {}
 T {kick gate, pd in series with the sense inverter,
-so that in power-down nothing drives kick against a clamp;
-m12 lvt, which turns on with sense at mid-rail at sf, -40 C,
-where a tap left near off by a power cycle holds sense} 580 740 0 0 0.25 0.25 {}
+so that in power-down nothing drives kick against a clamp} 580 780 0 0 0.25 0.25 {}
 T {kick of about 1 uA, so that a wake-up does not start
 the core's tail several times too large; three 18 um
 units in series, since the models bin nfet_01v8 only
 up to 20 um and a 20 um unit fails the operating
 point at ss, -40 C} 760 1150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 520 875 0 0 {name=M15 W=0.42 L=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 520 955 0 0 {name=M12 W=0.42 L=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 520 955 0 0 {name=M12 W=0.42 L=0.5 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 520 1065 0 0 {name=M13 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 640 1065 0 0 {name=M16 W=0.42 L=0.5 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 800 1065 0 0 {name=M14[2:0] W=0.42 L=18 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
