@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation. A second reading of the plan added the cases SR1 to SR3, and the first simulations added N1 and N2. The first cut was then read as netlists and run at cases outside its three corners (R1 to R6), and the revised plan was read once more (R7 to R9). Closing those cases added N3 and N4, and the verification of the sequencer added N5. The circuit with its core drawn and its model was then run at cases outside its locked rows (R10 to R12), and running the newly drawn leaves as their schematics added N6. The circuit with eb_core, eb_mirror, eb_cmp and eb_mux drawn was run on slow supply ramps, a power cycle and mismatch at the sf and fs crossings (R13 to R16), and the runs that closed those cases added N7 to N10. Each row gives the failing case, its severity, the fix, and the run or test that covers it. A run named BENCH is ``signoff run signoff/bias.toml``, which runs that bench at every corner its rows name; the rows are in signoff/bias.toml.
+The plan was reviewed before any circuit existed, by reading and hand calculation. A second reading of the plan added the cases SR1 to SR3, and the first simulations added N1 and N2. The first cut was then read as netlists and run at cases outside its three corners (R1 to R6), and the revised plan was read once more (R7 to R9). Closing those cases added N3 and N4, and the verification of the sequencer added N5. The circuit with its core drawn and its model was then run at cases outside its locked rows (R10 to R12), and running the newly drawn leaves as their schematics added N6. The circuit with eb_core, eb_mirror, eb_cmp and eb_mux drawn was run on slow supply ramps, a power cycle and mismatch at the sf and fs crossings (R13 to R16), and the runs that closed those cases added N7 to N10. The circuit with all five analog blocks drawn was then run on 1 ms ramps over 50 mismatch samples and on shallow dips swept in level (R17 and R18), and the planned power-down was read (R19 to R23, estimates by reading, each confirmed or refuted by a run as its row says). Building and running the power-down added N11 to N17. Each row gives the failing case, its severity, the fix, and the run or test that covers it. A run named BENCH is ``signoff run signoff/bias.toml``, which runs that bench at every corner its rows name; the rows are in signoff/bias.toml.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,74 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - With the two-speed start-up and the comparator's larger pair together, BIAS_OK pulsed during the 10 us ramp to 1.6 V at tt, ss_cold and ff_cold_rhigh, and at tt it first rose 0.17 us before every output had passed 60%, against the locked row ok_after_outputs. PRESENT rose before the comparator's first stage had settled, and its starved output let BIAS_OK follow the second stage.
      - PRESENT rises through a pull-up fed by a copy of VG into a MIM capacitor, 3.7 to 6.9 us after the detector trips, and falls at once.
      - startup at every corner at 1.6 and 1.5 V (ok_after_outputs, startup_ok); startup over 30 samples at tt and ff_hot (outside CI); dip, ok_off and okthr at every corner
+
+   * - R17
+     - medium
+     - Over 50 mismatch samples of a 1 ms ramp at ff_cold_rhigh the outputs peaked at up to 137% of final, and at sf_cold at up to 120%. The release comparator's output SO fell as VA reached its release level at about 0.93 V of supply, but the injector drive's regular-threshold inverters switched only at 1.01 V, 31 to 41 us later, while the gentle injector kept pulling VG down.
+     - The drive's first inverter MV1 is an lvt pull-up of 0.42/1 over a regular-threshold pull-down of 0.42/4, so it switches within about 1 us of the release at 0.93 V and -40 C and still reads SO at its highest level at fs, 85 C as released. The ramp bench prints the lag from SO's fall to INJ's fall on ramps of 100 us and longer.
+     - ramp: injector_release_lag on the 1 ms ramp at every corner (at most 2 us; 0.30 to 1.13 us), ramp_overshoot_1ms_samples over 30 samples at ff_cold_rhigh and ss_cold (at most 125%; 101.4%); ``make records``: the 1 ms ramp over 200 samples at ff_cold_rhigh (doc/records.md)
+   * - R18
+     - medium
+     - After a 1 ms ramp at ss_cold a 50 us dip to 1.05 V held every output at 50 to 52% while the buffered BIAS_OK stayed high for 20.4 us of it. The dip rows, at 0.9 and 1.0 V, passed.
+     - Run with the comparator's nodes probed: the replica fell to 59% with the outputs, so it was not the cause. The falling threshold VTH reached the input pair through nfet_01v8_lvt pass switches whose gate, OUT at the supply, left them off at 1.05 V, so VTH floated, was coupled down by the supply step under the replica's voltage, and crept back on leakage for about 20 us. VTH is now a fixed tap of the divider, and the hysteresis a fifth resistor R5 under R3 that M16 (nfet_01v8 1/0.5, gate OUT) shorts while BIAS_OK is high, with its full drive at any supply at which OUT is high.
+     - dip: ok_in_dip swept from 0.9 to 1.2 V in steps of 0.025 V for 50 us at every corner (at most 5 us; 4.40 us at ss_cold and 1.05 V); ok_in_long_dip; okthr and cmp_hyst (cmp.toml); the planted fault replica_switch, still caught by ok_in_dip
+   * - R19
+     - high
+     - Estimate by reading: holds that clamp a node in power-down fight the drives that power-down itself turns on, the injector's clamp against MV2P and the tap's kick clamp against M12, each at 10 to 20 uA.
+     - Every drive is gated in series and no output is clamped: the injector's last stage is a NOR of SON and PD, the tap's kick a NOR of SENSE and PD, and PD turns off the tap's and the core's sources in series. Confirmed by a run for the tap: the planted fault ptat_kick leaves the kick's NOR without its PD inputs, and the tap then draws 0.85 to 2.1 uA in power-down at four of the five corners (1.07 uA at tt). The core's clamp variant was never built and was not run.
+     - pd: pd_supply at every corner (at most 1 uA; 74.4 nA at fs_hot) and pd_supply_typical at tt (at most 10 nA; 1.05 nA), each the larger of an operating point with PD high and 1 ms of transient; the planted fault ptat_kick, caught by pd_supply
+   * - R20
+     - high
+     - Estimate by reading: ITAIL and DET float in power-down and drift through mid-rail for milliseconds, and the detector's inverter then conducts up to 5 uA; a bench that reads the current within 10 ms passes.
+     - MTI pulls ITAIL and MTT the OTA's tail node to ground, MDU pulls DET to the supply, and every other node that sets a current is held (VG, SO, BOOST, PRESENT, VCAS, the tap's GATE, SENSE, D1 and NB, the mirror's NB and inner nodes). Confirmed by a run in kind: with the ITAIL and DET holds taken out of a copy, the operating point with PD high at tt put DET at mid-rail and ITAIL at 0.18 V and drew 350 nA, while 1 ms of transient from the operating point with PD low read 17 nA. The pd bench therefore reads both and keeps the larger.
+     - pd: pd_nodes at every corner (0 of INJ, SON, SO, DET, DETN, ITAIL, KICK, SENSE, VCAS, PRESENT, GATE, VG and the tap's D1 and NB and the mirror's NB more than 50 mV from their rail), pd_supply from an operating point with PD high
+   * - R21
+     - medium
+     - Estimate by reading: a wake-up at full supply overshoots to 125 to 130%, through an unbounded strong injector path and a large tap kick.
+     - The strong path is MIS (1/1) over MISC (10/8), ten copies of the OTA's tail, gated by DETN, and the tap's kick is three nfet_01v8 units of 0.42/18 in series (about 1 uA). The design was built with both from the start, so the estimate's own case was not run. The first design with power-down in every block still peaked at 169.7% on waking after 1 ms at ff_cold_rhigh, from two causes that runs found: the tap's OTA mirror node D1 drifted to the supply over a long power-down, so the core's tail started 1.75 to 5.9 times too large, and the drawn core's long DET wire (31.8 fF) held the strong path on. The tap now holds D1 at the supply and NB at ground in power-down and joins D1 to GO while its kick runs, and DET and VREF are drawn short. A lower detector trip (about a tenth of nominal) was tried for the same overshoot and dropped, since it slowed the start-up from the supply ramp by about 4 us.
+     - wake: wake_overshoot at every corner after 1 us, 10 us and 1 ms of power-down (at most 125%; 105.3%), wake_ramp_overshoot from a ramp held in power-down (106.1%), wake_t90 (at most 20 us; 17.5 us at tt), wake_ok and wake_ok_after_outputs
+   * - R22
+     - low
+     - Estimate by reading: VCAS keeps a history of the power-down, so the outputs' wake-up moves by about 1.5 us with its length.
+     - MP_CAS pulls VCAS to the supply in power-down. Confirmed by a run, with a larger effect than estimated: with MP_CAS taken out of a copy, wake_t90 at tt after 1 us of power-down was 10.8 us against 7.3 us with it. The run without MP_CAS was not repeated after 10 us and 1 ms.
+     - wake: wake_t90 after 1 us, 10 us and 1 ms at every corner (at most 20 us); pd_nodes (VCAS within 50 mV of the supply)
+   * - R23
+     - low
+     - Estimate by reading: an inverter drive of the injector cannot meet R14 and R17 together.
+     - Refuted by runs. The inverter of R17, with its lvt pull-up over a longer regular-threshold pull-down, meets both: the release lag is 0.30 to 1.13 us at every corner, and over 30 samples of tempco at fs_hot every sample drifts 1.35% at most with INJ under 0.05 V at every point.
+     - drift_samples over 30 samples at fs_hot (INJ over 0.05 V counted as off); injector_release_lag; ``make records``: tempco over 100 samples at fs_hot
+   * - N11
+     - medium
+     - The first design with power-down reached 169.7% on waking after 1 ms of power-down at ff_cold_rhigh and 136% on the 10 us ramp held in power-down at ss_cold (R21 has the causes).
+     - The tap's D1 and NB held in power-down and D1 joined to GO during the kick; DET and VREF drawn short in the core.
+     - wake at every corner, pd_us of 1, 10 and 1000 and the ramp held in power-down
+   * - N12
+     - low
+     - With the lvt release drive and the bounded strong path, the planted fault tail_copy (the OTA's tail from a copy of VG) no longer latches the core on the 1 ms ramp, so the row that caught it, ramp_overshoot_1ms, passed with the fault in place. On the 10 ms ramp the faulted core still reaches 9.5 to 33 times final at tt, ff_hot and ff_cold_rhigh.
+     - The fault is judged by ramp_overshoot_10ms. The fault itself is unchanged.
+     - the planted fault tail_copy (signoff/bias.toml)
+   * - N13
+     - medium
+     - The rows ok_rise_samples and ok_fall_samples draw their 30 samples from signoff's fixed seed, so any change of a netlist draws a new population. With the sigma of about 0.8 points that the comparator's offset and the core's own current give, one such draw on the way to this design put sample 5 at ss_cold at 83.24% rising, over the 83% window, and the present design's draw reaches 82.61%. The row passes by about three sigma and not by a wide margin.
+     - None in this step. The thresholds are centred (79.5 to 80.5% rising at the five corners), and a smaller spread needs a larger comparator pair or a replica that shares the core pair's stack (N9).
+     - okthr over 30 samples at ss_cold and ff_hot (rows ok_rise_samples and ok_fall_samples); ``make records``: okthr over 30 samples at all five corners
+   * - N14
+     - low
+     - In power-down the supply current rises with temperature to 74.4 nA at fs_hot and 30.4 nA at ff_hot, against 0.7 to 1.4 nA at tt, ss_cold and ff_cold_rhigh, by the leakage of the off devices at 85 C (not split by device in any run); no row holds it under 10 nA at 85 C.
+     - None needed for the rows: pd_supply allows 1 uA at every corner, and the budget of 10 nA is the typical one.
+     - pd: pd_supply at every corner, pd_supply_typical at tt
+   * - N15
+     - medium
+     - With power-down in every block the start-up from the 10 us ramp to 1.6 V took 15.4 us at fs_hot (startup_t90, at most 20 us), against 8.16 us at worst before, and 18.8 us in one of 10 mismatch samples at fs_hot. Probed at fs_hot: the tap's kick of about 1 uA starts the tap, and with it the core's OTA tail ITAIL, only near the end of the ramp (ITAIL 0.12 V at 7 us, 0.54 V at 10 us), and the detector, whose sink is a copy of ITAIL, trips only then, at 11 us. The strong path took VG from 1.545 to 1.36 V by 14 us, where the core passed the detector's trip near 0.23 of nominal, and the gentle path of 1.5 tails then took 8 us for the last 110 mV before the release at 22 us.
+     - The gentle path MIW is now twice the tail (4/8 against MND's 2/8). Tried on that sample and the nominal at fs_hot with the extracted core edited: a detector copy MCOPY of 3/8 or 2/8 (trip near 0.3 and 0.46 of nominal) gained under 1 us, MIW of 4/8 gained 5.1 and 6.4 us. The start-up now takes 10.4 us at worst (ss_cold) and 12.2 us over 30 samples at ss_cold; the 10 us ramp peaks at 108.2% (ss_cold), against 103.5% with 1.5 tails.
+     - startup at every corner at 1.6 and 1.5 V; mc_start over 30 samples at ss_cold; ramp and wake overshoot rows; startup over 10 samples at the sf and fs crossings and fs_hot (outside CI, README)
+   * - N16
+     - low
+     - The wake-up time depends on the length of the power-down: every output reaches 90% 17.5 us after a power-down of 1 us at tt against 8.7 us after 1 ms, and 14.1 against 9.6 us at ff_hot (wake_t90, at most 20 us). Probed at tt: after 1 us of power-down VG stands at 1.792 V of 1.80 V and VA at 0.096 V when PD falls, so the state is not yet the one that a long power-down leaves; the release then comes with VG 19 mV above its operating point (outputs at 79%), against 4 mV after 1 ms, and the loop closes the rest at about 1 mV a microsecond, as in R16.
+     - None in this step; wake_t90 is met with 2.5 us to spare. A release that waits for VG near its operating point, or a stronger hold of VG and VA in power-down, would remove the dependence.
+     - wake at every corner after 1 us, 10 us and 1 ms of power-down; wake after 1 us over 10 samples at tt and the sf and fs crossings (outside CI, README)
+   * - N17
+     - high
+     - A power cycle at the cold crossings leaves the reference off: after the supply has fallen to zero and risen again every output stays at about 5 pA with BIAS_OK low, in 27 of 30 mismatch samples at sf_cold, 10 of 30 at ss_cold_rlow and 1 of 30 at ss_cold_typ; the nominal corners of the rows and the other crossings restart. The tap comes up near off with SENSE at 0.64 V, since its pull-down chain of pfets with their gates at ground cannot take it lower, and the kick gate's two regular-threshold pull-ups in series (M15, added for power-down, and M12) do not raise KICK at -40 C; with the tap near off the core's tail and both injector paths carry almost nothing.
+     - Open. An lvt M12, with or without an lvt M15 and a weaker M13, left 3 of 10 samples at sf_cold unrestarted and moved the release on the 1 ms ramp at fs_hot to 0.86 V of supply, where injector_release_lag read 3.0 to 3.4 us against 2 us, so none was kept (doc/failures.md). A sense that reaches ground, or a kick independent of SENSE's level, with a release comparator fast on a slowly rising supply, is needed. Listed in signoff/pending (power_cycle_cold).
+     - ramp with cycle=1 at the eleven crossings and over 30 samples there (outside CI, README); cycle_overshoot at every corner; signoff/pending

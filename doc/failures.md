@@ -149,3 +149,37 @@ Once the core's OTA tail came from eb_ptat, lstb read the core loop's margin at 
 ## BIAS_OK pulse at start-up once the core started faster
 
 With the two-speed injector and the larger comparator pair together, the locked row ok_after_outputs read -0.17 us at tt (`signoff sim signoff/bias.toml startup --corner tt --at vdd=1.6`), and BIAS_OK rose twice during the 10 us ramp at tt, ss_cold and ff_cold_rhigh (at tt it rose at 12.35 us with the outputs at 57%, fell at 13.2 us and rose again at 15.7 us). Each change had met the row alone. While the comparator's first stage is still starved its output A stays low and B high, so BIAS_OK follows B as soon as PRESENT rises, and the faster core brought PRESENT up about a microsecond before A. PRESENT's pull-up MB2P is now fed by MB2S, a small copy of VG, and charges a 12 by 12 um MIM capacitor CP, so PRESENT rises 3.7 to 6.9 us after the detector trips and still falls at once through MB2N. BIAS_OK now rises once at every corner, 3.8 us or more after the outputs pass 60%.
+
+## Injector released late on a slow ramp at -40 C
+
+Over 50 mismatch samples of a 1 ms ramp at ff_cold_rhigh the outputs peaked at up to 137% of final (design review R17). The release comparator's output SO fell when VA reached its release level at about 0.93 V of supply, but the injector drive, two inverters of regular-threshold devices, did not switch until 1.01 V, 31 to 41 us later, and the gentle injector kept pulling VG down meanwhile (lag 36.7 us at ff_cold_rhigh and 6.7 us at ss_cold, `signoff sim signoff/bias.toml ramp --at ramp_us=1000`). The first inverter (MV1) now has an lvt pull-up of 0.42/1 over a regular-threshold pull-down of 0.42/4. Its threshold sits high, so it switches within about 1 us at 0.93 V and -40 C, and still reads SO at 0.86 V (fs_hot) as released. The lag is 0.5 to 0.9 us at every corner and the 1 ms ramp stays within 101.4% over 30 samples at ff_cold_rhigh and ss_cold.
+
+## Release lag read as negative, then not at all on the 10 us ramp
+
+The bench ramp first took the release at SO's fall through half of the supply. The new drive trips before SO gets there, so the lag read -0.12 us, which signoff fails against a lone maximum. Taken at 90% of the supply it is positive, but on the 10 us ramp SO never comes within 10% of the supply before the release, the measure found no crossing and voided every 10 us run. The lag is now measured on ramps of 100 us and longer only, and its row reads the 1 ms ramp.
+
+## BIAS_OK held high in a shallow dip by a floating threshold
+
+In a 50 us dip of the supply to 1.05 V at ss_cold every output sat at 50 to 52% while the buffered BIAS_OK stayed high for 20.4 us (design review R18). The replica was not the cause: it fell to 59% with the outputs. The falling threshold reached the gate of M7 through nfet_01v8_lvt pass switches whose gate, OUT at the supply, passes only about 0.6 V, so at 1.05 V they were off and VTH floated. The supply step coupled VTH from 0.61 to 0.40 V, under the replica's voltage, and it crept back on leakage until it passed the replica about 20 us into the dip. VTH is now a fixed tap of the divider with no switch in its path, and the hysteresis is a fifth resistor R5 under R3, shorted to ground by M16 (nfet_01v8 1/0.5) while OUT is high, which has its full gate drive at any supply at which OUT is high. R5's length gives the same two tap ratios as before. Over the sweep from 0.9 to 1.2 V at every corner BIAS_OK now stays high for 3.6 us at most while an output is under 60%.
+
+## Kick units beyond the model's length
+
+The small kick of eb_ptat was first one nfet_01v8 of L = 20 um in series. At ss_cold the operating point failed with it, while a unit of 19 um solved, near the upper end of the kit's binned lengths for that device. The kick is three units of 18 um in series.
+
+## Wake-up after a long power-down took its start from a drifted OTA
+
+The first design with power-down in every block peaked at 169.7% of final on waking after 1 ms of power-down at ff_cold_rhigh, and the 10 us ramp held in power-down at 136% at ss_cold (`signoff sim signoff/bias.toml wake --at pd_us=1000` and `wake --at pd_ramp=1`, on the merged schematics). Two causes were measured. In power-down the tap's OTA mirror node D1 floated, and over a long power-down it leaked up towards the supply, so on waking the mirror started off and the tap's GO, with it the core's OTA tail ITAIL, ran 1.75 to 5.9 times its final value until the OTA caught up; the core then slewed VG past its point. And in the drawn core the detector's node DET, wired across the cell (31.8 fF extracted), held the strong injector path on for longer than the schematic did. The tap now holds D1 at the supply in power-down (M24), ties the tail bias NB to ground (M25) and joins D1 to GO while its kick runs (M23), so that every wake-up starts from the same state; the core's DET and VREF are drawn short. The greatest output on waking is now 100.8% at most after 1 us, 10 us and 1 ms of power-down and 102.3% from the ramp held in power-down (wake at every corner, on commit ed044d0; with the larger gentle path of the next note, 105.3% and 106.1%).
+
+## Lower detector trip slowed the start-up
+
+While the wake-up overshoot was being chased, the detector that ends the strong injector path was moved to trip near a tenth of nominal (MSINK and MCOPY resized). It cut the strong path short on the supply ramp as well, and the gentle path then had to carry VG most of the way: the start-up from the 10 us ramp took about 4 us longer (startup_t90 17.4 us at fs_hot and startup_ok 27.9 us at ss_cold, and one of 30 samples of mc at ss_cold took 20.8 us against the 20 us row). The short DET wire alone held the wake-up overshoot, so the detector went back to MSINK 0.42/16 and MCOPY 4/8 (trip near 0.23 of nominal): startup_t90 15.4 us, startup_ok 24.3 us and mc_start 14.0 us at worst (commit ed044d0), which the next note shortens.
+
+## Start-up slowed by the small tap kick
+
+With power-down in every block the start-up from the 10 us ramp took 15.4 us at fs_hot (`signoff sim signoff/bias.toml startup --at vdd=1.6`, commit ed044d0) against 8.2 us at worst before, and 18.8 us in one of 10 mismatch samples at fs_hot, close to the 20 us row. The tap's kick of about 1 uA (the fix for R21) starts the tap, and the core's OTA tail with it, only near the end of the ramp. The detector, whose sink is a copy of that tail, then trips late, and after the strong path the gentle path of 1.5 tails took 8 us to bring VG the last 110 mV. The gentle path MIW is now twice the tail (W 4 um against 3): the start-up takes 10.4 us at worst and 12.4 us in that sample, and the 10 us ramp peaks at 108.2% against 103.5%. A higher detector trip (MCOPY of 3/8 or 2/8) gained under 1 us and was not kept.
+
+## No restart after a power cycle at the cold crossings
+
+A power cycle (1 ms ramp to 1.6 V, down to zero at 1 V/ms, 0.2 ms at zero, up again) at the sf_cold crossing left every output at about 5 pA (`signoff sim signoff/crossings.toml ramp --corner sf_cold,fs_cold,sf_hot,fs_hot --samples 10 --at ramp_us=1000`, commit 8c72d35; the same at ed044d0), and over 30 mismatch samples of the cycle 27 did not restart at sf_cold, 10 at ss_cold_rlow and 1 at ss_cold_typ (commit 86882e5). The first ramp started normally. After the fall the tap's gate GATE had been coupled to -0.24 V, and on the second ramp the tap came up near off, with GATE 0.45 V under the supply: its sense device M8 still carried about as much as the long pull-down chain, so SENSE stood at 0.64 V, and the kick gate's pull-ups, two regular-threshold pfets in series (M15 for power-down, added in this step, and M12), did not conduct at -40 C, so KICK stayed low. With the tap near off the core's tail, and with it both injector paths, carried almost nothing.
+
+Three changes were tried, and none is kept. With M12 and M15 both pfet_01v8_lvt (commit 687462a) the nominal cycle at sf_cold restarted at 103.9%, but the kick fired at a lower supply at the hot corners, the core's release on the 1 ms ramp at fs_hot came at 0.86 V of supply, where VA nears VREF at the ramp's slow rate and SO falls over a few microseconds, and injector_release_lag read 3.40 us at fs_hot and 2.20 us at ff_hot against its 2 us, while the power-down leakage at fs_hot rose from 74 to 135 nA. With M12 alone lvt (commit 5d866bc) fs_hot read 3.36 us, and 3 of 10 mismatch samples of the cycle at sf_cold still did not restart within the run: SENSE came up at 0.7 V, where M13 conducts as well and KICK stood at mid-rail. A weaker M13 (L 4 um) beside it, on the extracted netlist edited, gave 3.04 us at fs_hot and left that sample unrestarted. SENSE's pull-down chain, three pfets with their gates at ground, cannot take SENSE below about their threshold, so a tap left near off holds SENSE at mid-rail; the cure is a sense that reaches ground, or a kick that does not rely on SENSE's level, together with a release that is fast on a slowly rising supply. The power cycle at the cold crossings stays a listed miss in signoff/pending.
