@@ -5,7 +5,7 @@
 vsup vsrc 0 pwl 0 0 10u {vdd}
 rsup vsrc vdd 1
 
-xdut vdd 0 ibias0 ibias1 ibias2 ibias3 atest sel0 sel1 sel2 sel3 sel4 ok eb_analog
+xdut vdd 0 ibias0 ibias1 ibias2 ibias3 atest sel0 sel1 sel2 sel3 sel4 ok pd eb_analog
 
 rl0 ibias0 l0 10k
 vl0 l0 0 pwl 0 0 100u 0 1100u 1.2
@@ -18,6 +18,7 @@ vl3 l3 0 0.5
 rat atest at 10k
 vat at 0 0.5
 .include ../benches/taps_off.spice
+.include ../benches/pd_low.spice
 
 .tran 1u 1100u
 

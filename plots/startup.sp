@@ -5,10 +5,11 @@
 vsup vsrc 0 pwl 0 0 10u {vdd}
 rsup vsrc vdd 1
 
-xdut vdd 0 ibias0 ibias1 ibias2 ibias3 atest sel0 sel1 sel2 sel3 sel4 ok eb_analog
+xdut vdd 0 ibias0 ibias1 ibias2 ibias3 atest sel0 sel1 sel2 sel3 sel4 ok pd eb_analog
 
 .include ../benches/outputs.spice
 .include ../benches/taps_off.spice
+.include ../benches/pd_low.spice
 
 .tran 50n 40u
 

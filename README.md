@@ -52,7 +52,7 @@ Corners: tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and capacitors high)
 | Mismatch, least output | 0.6 uA | 0.824 uA | ss_cold, 30 samples | extracted | mc |
 | Mismatch, greatest output | 1.6 uA | 0.864 uA | ss_cold, 30 samples | extracted | mc |
 | Mismatch, sigma of output pair | 2% | 0.67% | ss_cold, 30 samples | extracted | mc |
-| Mismatch, sigma of output pair, 300 samples | 2% | 0.64% | ss_cold, 300 samples | extracted | mc in `make records` |
+| Mismatch, sigma of output pair, 300 samples | 2% | 0.66% | ss_cold, 300 samples | extracted | mc in `make records` |
 | Supply current | 24 uA | 13.3 uA | tt | extracted | op |
 | DRC (KLayout and Magic), LVS | zero errors, match | zero, match | | every analog block | core.toml, mirror.toml, ptat.toml, cmp.toml, mux.toml |
 | Model against the transistors, -40 to 85 C | 1% | 0.44% | ff_cold_rhigh | extracted, and the model | model |
@@ -112,7 +112,7 @@ The project's own rows, from the same runs, on the extracted blocks:
 
 These figures come from `signoff sim signoff/bias.toml` runs of every bench but seq and flow, at their rows' corners and samples, on commit 8c72d35, the design of this step; the drawn blocks' own rows and the sequencer's come from signoff run on their configurations in the clean-clone run of .ci/run given under Build and check, which ran every bench again.
 
-The drift of every one of 300 mismatch samples (`make records`, doc/records.md, run on commit 1ec1959) is 1.59% at most at tt, 2.56% at ss_cold and 2.15% at ff_hot, and of 100 samples at fs_hot 1.45%, with no sample off its operating point and the injector's gate under 0.05 V at every point. Over 300 samples of mc at ss_cold the sigma of the output pair is 0.64% and the least 1x diode current 40.6 nA. Over 30 samples of okthr at each of the five corners the rising threshold stays within 77.6 to 82.2% and the falling one within 72.9 to 77.5%, with one rise and one fall in every sample. Before the core pair was stacked, the tempco populations reached 2.86% at tt and 4.30% at ss_cold (the cause is in doc/failures.md and the design review's R11).
+The drift of every one of 300 mismatch samples (`make records`, doc/records.md, run on commit 6399a90) is 1.65% at most at tt, 2.65% at ss_cold and 2.15% at ff_hot, and of 100 samples at fs_hot 1.54%. Over 300 samples of mc at ss_cold the sigma of the output pair is 0.66%, the least 1x diode current 37.2 nA, the least output 0.811 uA and the slowest start 13.0 us. Over 30 samples of okthr at each of the five corners the rising threshold stays within 77.4 to 82.6% and the falling one within 72.3 to 77.5%. Over 200 samples of the 1 ms ramp at ff_cold_rhigh the greatest output is 101.4% of final (sample 115), BIAS_OK is never high while an output is over 125%, and the injector releases 0.28 to 0.57 us after the release comparator. No sample of any population failed to run. Before the core pair was stacked, the tempco populations reached 2.86% at tt and 4.30% at ss_cold (the cause is in doc/failures.md and the design review's R11).
 
 The drift stretch row is unmet. With R2/R1 set for equal ends of the bow, the curvature that is left (mostly the product of the VBE slope and the resistors' tc1) takes about 1% at tt, and each resistor corner tilts it by about 1% at one end. Meeting 1.5% at every corner needs a correction of the tilt as well as of the bow, which a trim would give. Three attempts are recorded in doc/failures.md (the ratio for equal ends, a sweep of the ratio off the whole units, a curvature branch), and the design now reaches 2.01% at its worst corner (ss_cold).
 
@@ -149,8 +149,8 @@ These runs at the crossings, each with `signoff sim` outside CI, went beyond the
 | `signoff sim signoff/crossings.toml wake --samples 10 --at pd_us=1` | tt, sf_cold, fs_cold, sf_hot, fs_hot | 8c72d35 | 90% within 17.9 us (tt), overshoot at most 104.9%, BIAS_OK 3.5 us at least after the outputs |
 | `signoff sim signoff/crossings.toml ramp --samples 10 --at ramp_us=1000` | sf_cold, fs_cold, sf_hot, fs_hot | 86882e5 | at most 101.2%; injector_release_lag at most 1.13 us (fs_hot) |
 | `signoff sim signoff/crossings.toml ramp --at cycle=1 --at ramp_us=1000` | the eleven crossings that crossings.toml adds, 30 samples each | 86882e5 | the reference stays off after the cycle in 27 of 30 samples at sf_cold, 10 of 30 at ss_cold_rlow and 1 of 30 at ss_cold_typ, and in the nominal sf_cold run (pending power_cycle_cold, design review N17); every other run at most 108.1% |
-| `signoff sim signoff/crossings.toml dip --at dip_v=0.9,...,1.2` | the eleven crossings | DIPCOMMIT | DIPRESULT |
-| `signoff sim signoff/crossings.toml ramp --at ramp_us=10000` | the eleven crossings | RAMPCOMMIT | RAMPRESULT |
+| `signoff sim signoff/crossings.toml dip --at dip_v=0.9,0.925,...,1.2` | the eleven crossings | 6399a90 | BIAS_OK high while an output is under 60% for at most 4.07 us in every 50 us dip but one: 5.41 us at sf_cold and 1.1 V, over the 5 us of ok_in_dip (pending dip_sf_cold, design review N18) |
+| `signoff sim signoff/crossings.toml ramp --at ramp_us=10000 --at cycle=0 --samples 0` | the eleven crossings | 6399a90 | at most 100.8% (sf_hot), BIAS_OK never high while an output is over 125%; the run also prints injector_release_lag, a row of the 1 ms ramp, which on this ten times slower ramp reads up to 341 us and is not judged here |
 
 ## What sets this design apart
 
@@ -218,15 +218,17 @@ models/eb_bias.va states one output's current against temperature as I(T) = M(T)
     make
     make check
 
-`make` writes the xschem netlists, the layouts of the drawn blocks and their extractions, the simulated copies with the restored resistor (build/sim), the synthesised sequencer and its SPICE netlist, and runs the whole-circuit bench at typical. `make check` runs the Tcl tests and `signoff run` on each sign-off configuration in signoff/ (bias, core, mirror, ptat, cmp and mux). signoff/crossings.toml is not one of them: it includes signoff/bias.toml and adds ten crossings as corners, and `make crossings` runs each block's shortest bench on it with `signoff sim` and keeps the tool's printed output as doc/crossings.md. The specification places the crossings outside CI, so `make check` leaves that file out. `make records` writes doc/records.md (RECORDS_JOBS cores, 3 by default), `make schematics` runs the benches that drawing can move with the drawn leaves as their schematics, `make plots` draws the datasheet's curves from signoff sim runs and from the records' mismatch samples, `make pictures` redraws the schematics and the layout pictures, and `make flow` runs the sequencer's flow alone. None of them is run by CI. A whole `make check`, run by .ci/run in a fresh clone with an empty HOME, took 11 min 4 s of wall time and 58 min of processor time on this machine's 8 cores, since signoff spreads its runs over every core. On 2 cores it should take about 30 to 35 min (estimated from the processor time, not run). The sequencer runs in every whole-circuit bench as the kit's sky130_fd_sc_hd cells at transistor level, and no co-simulation stands in for it.
+`make` writes the xschem netlists, the layouts of the drawn blocks and their extractions, the simulated copies with the restored resistor (build/sim), the synthesised sequencer and its SPICE netlist, and runs the whole-circuit bench at typical. `make check` runs the Tcl tests and `signoff run` on each sign-off configuration in signoff/ (bias, core, mirror, ptat, cmp and mux). signoff/crossings.toml is not one of them: it includes signoff/bias.toml and adds ten crossings as corners, and `make crossings` runs each block's shortest bench on it with `signoff sim` and keeps the tool's printed output as doc/crossings.md. The specification places the crossings outside CI, so `make check` leaves that file out. `make records` writes doc/records.md (RECORDS_JOBS cores, 3 by default), `make schematics` runs the benches that drawing can move with the drawn leaves as their schematics, `make plots` draws the datasheet's curves from signoff sim runs and from the records' mismatch samples, `make pictures` redraws the schematics and the layout pictures, and `make flow` runs the sequencer's flow alone. None of them is run by CI. A whole `make check`, run by .ci/run in a fresh clone of commit 100d4e1 with an empty HOME and ../shared beside it, ended with SIGNOFF PASS for bias, cmp, core, mirror, mux and ptat and 114 Tcl tests passed. It took 45 min 17 s of wall time and 140 min of processor time on this machine's 8 cores, while `make records` and a crossing run shared the cores, so the wall time alone is longer than the check needs; on 2 cores it should take about 70 to 80 min (estimated from the processor time, not run). Every figure of bias.toml in that run equals the one of the runs on commit 8c72d35 that the tables above quote. The sequencer runs in every whole-circuit bench as the kit's sky130_fd_sc_hd cells at transistor level, and no co-simulation stands in for it.
 
 The project needs signoff, the sign-off tool installed on the machine, and its checks are signoff's own. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. It also needs ngspice 45, xschem, Magic, netgen, KLayout, Yosys with read_slang, OpenVAF, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, tclsh 8.6 with tcllib, and the SKY130 kit under $PDK_ROOT. The pictures need Debian's librsvg2-bin and the klayout Python module, and the plots Debian's gnuplot-nox. .ci/run installs the Debian packages it uses and stops with a clear message where a tool of the machine image is missing.
 
 ## Open items
 
-Every row, cell and fault of the specification is built, and every analog block is drawn and extracted. signoff/pending holds three entries, all under keys of the project's own. The drift stretch row (1.5%) is unmet at 2.01% at ss_cold (tempco on the extracted blocks), out of reach after the three attempts in doc/failures.md. signoff prints it as a stretch row, which gates nothing, and refuses a pending row bias:spec:drift_stretch because nothing fails under it, so the row has a key without a colon. The BIAS_OK thresholds over 30 mismatch samples at the process skews, which are crossings outside the configured corners, leave their windows in some samples at sf_hot and fs_cold (crossing_ok_thresholds, design review N9). The comparator senses the single-unit replica, whose ratio to the stacked core pair moves by about 2% with the skew. A trial comparator that senses the mirror's stacked copy centred every nominal threshold, but it is not adopted yet.
+Every row, cell and fault of the specification is built, and every analog block is drawn and extracted. signoff/pending holds four entries, all under keys of the project's own: a stretch row, a spread at the crossings and two listed misses. The drift stretch row (1.5%) is unmet at 2.01% at ss_cold (tempco on the extracted blocks), out of reach after the three attempts in doc/failures.md. signoff prints it as a stretch row, which gates nothing, and refuses a pending row bias:spec:drift_stretch because nothing fails under it, so the row has a key without a colon. The BIAS_OK thresholds over 30 mismatch samples at the process skews, which are crossings outside the configured corners, leave their windows in some samples at sf_hot and fs_cold (crossing_ok_thresholds, design review N9). The comparator senses the single-unit replica, whose ratio to the stacked core pair moves by about 2% with the skew. A trial comparator that senses the mirror's stacked copy centred every nominal threshold, but it is not adopted yet.
 
 A power cycle at the cold crossings leaves the reference off in some parts: after the supply has fallen to zero and risen again, the PTAT tap comes up near off, its kick does not fire, and the core has no tail, in 27 of 30 mismatch samples at sf_cold (sf, 1.6 V, -40 C), 10 of 30 at ss_cold_rlow and 1 of 30 at ss_cold_typ (power_cycle_cold, a listed miss, design review N17). The configured corners and the other crossings restart. Three changes of the kick gate were tried; each left samples unrestarted at sf_cold and moved the release on the 1 ms ramp at fs_hot to a supply where it lags by 3.0 to 3.4 us against the 2 us of injector_release_lag, so none was kept (doc/failures.md).
+
+In the dips swept from 0.9 to 1.2 V at the eleven crossings, BIAS_OK stayed high for 5.41 us while an output was under 60% in one case, a 50 us dip to 1.1 V at sf_cold, against the 5 us of ok_in_dip; every other level and crossing gave 4.07 us at most (dip_sf_cold, a listed miss, design review N18). Its cause was not run down in this step.
 
 The seven planted faults of bias.toml and core.toml are patches in tests/cases that signoff applies to a copy of the project. The start-up injector driven from the wrong inverter of its drive, in the schematic and the layout, is caught by iout_min (bias.toml). Half of the Q8 array cut from its emitter ring, in the schematic and the layout alike so that LVS still matches, is caught by model_agreement (bias.toml). A cut in the metal ring that joins the Q8 emitters in the layout alone is caught by LVS (core.toml). TEST_OK taken without the last synchronised BIAS_OK sample in rtl/eb_seq.sv is caught by sequencer_bench (bias.toml). The replica's steering switch taken out of eb_cmp, in the schematic and the layout, is caught by ok_in_dip (bias.toml). The OTA's tail fed from a copy of VG again, in the schematic and the layout, is caught by ramp_overshoot_10ms (bias.toml): with the present start-up the faulted core no longer latches on the 1 ms ramp, and on the 10 ms ramp it reaches 9.5 times final at tt. The PTAT tap's kick left ungated by PD, in the schematic and the layout, is caught by pd_supply (bias.toml), at 1.07 uA at tt.
 

@@ -57,11 +57,11 @@ Every output is sunk into 0.5 V through 10 kohm, and no trim is applied. The cor
 | Output current, each output | 27 C at tt, corner temperature elsewhere | 0.844 | 0.998 | 1.161 | uA | extracted | op |
 | Drift from the 27 C value | -40 to 85 C, largest move of any output | | 1.09 | 2.01 | % | extracted | tempco |
 | Drift, each of 30 mismatch samples | -40 to 85 C, at every corner | | | 2.37 | % | extracted | tempco |
-| Drift, each of 300 mismatch samples | -40 to 85 C, at tt, ss_cold and ff_hot (100 samples at fs_hot) | | | 2.56 | % | extracted | make records (tempco) |
+| Drift, each of 300 mismatch samples | -40 to 85 C, at tt, ss_cold and ff_hot (100 samples at fs_hot) | | | 2.65 | % | extracted | make records (tempco) |
 | Line regulation | 1.6 to 1.98 V, largest move of any output | | 0.48 | 0.65 | % | extracted | line |
 | Output compliance | IBIAS0 from 0.5 to 1.0 V | | 0.03 | 0.07 | % | extracted | make plots (compliance) |
 | Output-to-output mismatch, sigma | IBIAS0 against IBIAS1, 1.6 V, ss, -40 C, 30 samples | | | 0.67 | % | extracted | mc |
-| Output-to-output mismatch, sigma | as above, 300 samples | | | 0.64 | % | extracted | make records (mc) |
+| Output-to-output mismatch, sigma | as above, 300 samples | | | 0.66 | % | extracted | make records (mc) |
 | Supply current | outputs at 0.5 V, TEST_EN low, PD low | 10.5 | 13.3 | 16.4 | uA | extracted | op |
 | Start-up, last output at 90% | after a 10 us ramp from 0 to 1.6 V | | 9.14 | 10.4 | us | extracted | startup |
 | Start-up, 30 mismatch samples | as above, ss, -40 C | | | 12.2 | us | extracted | mc |
