@@ -276,5 +276,5 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - N18
      - medium
      - In a 50 us dip of the supply to 1.1 V after a 1 ms ramp at the sf_cold crossing (sf, 1.6 V, -40 C), BIAS_OK stays high for 5.41 us while an output is under 60%, against the 5 us of ok_in_dip. Every other level from 0.9 to 1.2 V in steps of 25 mV at the eleven crossings gives 4.07 us at most, and the five configured corners 4.40 us at most.
-     - Open; the cause was not run down in this step. Listed in signoff/pending (dip_sf_cold).
+     - Open. Probed once (the same run with its nodes written): the supply's step down couples the threshold VTH from 0.607 to 0.415 V, under the replica's level, and VTH returns through the divider's megohms over about 5 us while BIAS_OK stays high; at 1.1 V the outputs fall under 60% at once, so the whole recovery counts. No fix was tried. Listed in signoff/pending (dip_sf_cold).
      - dip swept in level at the crossings (outside CI, README); ok_in_dip at every corner

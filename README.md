@@ -42,7 +42,7 @@ Corners: tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and capacitors high)
 | Phase margin, core loop | 45 deg | 82.0 deg | ss_cold | extracted | lstb |
 | Phase margin, core loop, core alone | 45 deg | 82.3 deg | ss_cold | extracted, kit resistor | core_loop (core.toml) |
 | Phase margin, PTAT loop | 45 deg | 57.8 deg | ff_hot | extracted | lstb |
-| Phase margin, PTAT loop, tap alone | 45 deg | 57.8 deg | ff_hot | extracted, kit resistor | ptat_loop (ptat.toml) |
+| Phase margin, PTAT loop, tap alone | 45 deg | 57.5 deg | ff_hot | extracted, kit resistor | ptat_loop (ptat.toml) |
 | Start-up at 1.6 V, 90% after the ramp | 20 us | 10.4 us | ss_cold | extracted | startup |
 | BIAS_OK at 1.6 V, from the ramp's start | 30 us | 23.4 us | ss_cold | extracted | startup |
 | BIAS_OK after outputs at 60% | 0 us or later | 3.17 us | ff_hot | extracted | startup |
@@ -107,7 +107,7 @@ The project's own rows, from the same runs, on the extracted blocks:
 | Greatest output over final on wake-up | 125% | 105.3% | ss_cold, 1 ms | wake |
 | From PD held high through the 10 us ramp: 90%, BIAS_OK, BIAS_OK after 60%, greatest output | 20 us, 30 us, 0 us or later, 125% | 12.7 us, 14.5 us, 5.74 us, 106.1% | tt, ss_cold, ss_cold, ss_cold | wake (pd_ramp=1) |
 | Mirror outputs and replica against a copy of the core's side | 3% | 1.39% | ss_cold | mirror_ratio (mirror.toml) |
-| Comparator's falling threshold over its rising one | 0.91 to 0.97 | 0.956 to 0.957 | every corner | cmp_hyst (cmp.toml) |
+| Comparator's falling threshold over its rising one | 0.91 to 0.97 | 0.953 to 0.955 | every corner | cmp_hyst (cmp.toml) |
 | On-resistance of a selected steering gate to ATEST at 0.5 V | 20 kohm | 3.34 kohm | ss_cold | mux_ron (mux.toml) |
 
 These figures come from `signoff sim signoff/bias.toml` runs of every bench but seq and flow, at their rows' corners and samples, on commit 8c72d35, the design of this step; the drawn blocks' own rows and the sequencer's come from signoff run on their configurations in the clean-clone run of .ci/run given under Build and check, which ran every bench again.
@@ -218,7 +218,7 @@ models/eb_bias.va states one output's current against temperature as I(T) = M(T)
     make
     make check
 
-`make` writes the xschem netlists, the layouts of the drawn blocks and their extractions, the simulated copies with the restored resistor (build/sim), the synthesised sequencer and its SPICE netlist, and runs the whole-circuit bench at typical. `make check` runs the Tcl tests and `signoff run` on each sign-off configuration in signoff/ (bias, core, mirror, ptat, cmp and mux). signoff/crossings.toml is not one of them: it includes signoff/bias.toml and adds ten crossings as corners, and `make crossings` runs each block's shortest bench on it with `signoff sim` and keeps the tool's printed output as doc/crossings.md. The specification places the crossings outside CI, so `make check` leaves that file out. `make records` writes doc/records.md (RECORDS_JOBS cores, 3 by default), `make schematics` runs the benches that drawing can move with the drawn leaves as their schematics, `make plots` draws the datasheet's curves from signoff sim runs and from the records' mismatch samples, `make pictures` redraws the schematics and the layout pictures, and `make flow` runs the sequencer's flow alone. None of them is run by CI. A whole `make check`, run by .ci/run in a fresh clone of commit 100d4e1 with an empty HOME and ../shared beside it, ended with SIGNOFF PASS for bias, cmp, core, mirror, mux and ptat and 114 Tcl tests passed. It took 45 min 17 s of wall time and 140 min of processor time on this machine's 8 cores, while `make records` and a crossing run shared the cores, so the wall time alone is longer than the check needs; on 2 cores it should take about 70 to 80 min (estimated from the processor time, not run). Every figure of bias.toml in that run equals the one of the runs on commit 8c72d35 that the tables above quote. The sequencer runs in every whole-circuit bench as the kit's sky130_fd_sc_hd cells at transistor level, and no co-simulation stands in for it.
+`make` writes the xschem netlists, the layouts of the drawn blocks and their extractions, the simulated copies with the restored resistor (build/sim), the synthesised sequencer and its SPICE netlist, and runs the whole-circuit bench at typical. `make check` runs the Tcl tests and `signoff run` on each sign-off configuration in signoff/ (bias, core, mirror, ptat, cmp and mux). signoff/crossings.toml is not one of them: it includes signoff/bias.toml and adds ten crossings as corners, and `make crossings` runs each block's shortest bench on it with `signoff sim` and keeps the tool's printed output as doc/crossings.md. The specification places the crossings outside CI, so `make check` leaves that file out. `make records` writes doc/records.md (RECORDS_JOBS cores, 3 by default), `make schematics` runs the benches that drawing can move with the drawn leaves as their schematics, `make plots` draws the datasheet's curves from signoff sim runs and from the records' mismatch samples, `make pictures` redraws the schematics and the layout pictures, and `make flow` runs the sequencer's flow alone. None of them is run by CI. A whole `make check`, run by .ci/run in a fresh clone of commit 100d4e1 with an empty HOME and ../shared beside it, ended with SIGNOFF PASS for bias, cmp, core, mirror, mux and ptat and 114 Tcl tests passed. It took 45 min 17 s of wall time and 140 min of processor time on this machine's 8 cores, while `make records` and a crossing run shared the cores, so the wall time alone is longer than the check needs; on 2 cores it should take about 70 to 80 min (estimated from the processor time, not run). Every figure of bias.toml in that run equals the one of the runs on commit 8c72d35 that the tables above quote. A second clean-clone run of .ci/run on 926fdcd, the commit with the records and these tables, ended the same way in 28 min 4 s of wall time (131 min of processor time) with the machine to itself; the figures of each drawn block's own row above (core.toml, mirror.toml, ptat.toml, cmp.toml and mux.toml) come from it. The sequencer runs in every whole-circuit bench as the kit's sky130_fd_sc_hd cells at transistor level, and no co-simulation stands in for it.
 
 The project needs signoff, the sign-off tool installed on the machine, and its checks are signoff's own. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. It also needs ngspice 45, xschem, Magic, netgen, KLayout, Yosys with read_slang, OpenVAF, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, tclsh 8.6 with tcllib, and the SKY130 kit under $PDK_ROOT. The pictures need Debian's librsvg2-bin and the klayout Python module, and the plots Debian's gnuplot-nox. .ci/run installs the Debian packages it uses and stops with a clear message where a tool of the machine image is missing.
 
@@ -228,7 +228,7 @@ Every row, cell and fault of the specification is built, and every analog block 
 
 A power cycle at the cold crossings leaves the reference off in some parts: after the supply has fallen to zero and risen again, the PTAT tap comes up near off, its kick does not fire, and the core has no tail, in 27 of 30 mismatch samples at sf_cold (sf, 1.6 V, -40 C), 10 of 30 at ss_cold_rlow and 1 of 30 at ss_cold_typ (power_cycle_cold, a listed miss, design review N17). The configured corners and the other crossings restart. Three changes of the kick gate were tried; each left samples unrestarted at sf_cold and moved the release on the 1 ms ramp at fs_hot to a supply where it lags by 3.0 to 3.4 us against the 2 us of injector_release_lag, so none was kept (doc/failures.md).
 
-In the dips swept from 0.9 to 1.2 V at the eleven crossings, BIAS_OK stayed high for 5.41 us while an output was under 60% in one case, a 50 us dip to 1.1 V at sf_cold, against the 5 us of ok_in_dip; every other level and crossing gave 4.07 us at most (dip_sf_cold, a listed miss, design review N18). Its cause was not run down in this step.
+In the dips swept from 0.9 to 1.2 V at the eleven crossings, BIAS_OK stayed high for 5.41 us while an output was under 60% in one case, a 50 us dip to 1.1 V at sf_cold, against the 5 us of ok_in_dip; every other level and crossing gave 4.07 us at most (dip_sf_cold, a listed miss, design review N18). Probed once, the supply's step couples the threshold VTH down under the replica's level and VTH recovers through the divider's megohms over about 5 us; no fix was tried in this step.
 
 The seven planted faults of bias.toml and core.toml are patches in tests/cases that signoff applies to a copy of the project. The start-up injector driven from the wrong inverter of its drive, in the schematic and the layout, is caught by iout_min (bias.toml). Half of the Q8 array cut from its emitter ring, in the schematic and the layout alike so that LVS still matches, is caught by model_agreement (bias.toml). A cut in the metal ring that joins the Q8 emitters in the layout alone is caught by LVS (core.toml). TEST_OK taken without the last synchronised BIAS_OK sample in rtl/eb_seq.sv is caught by sequencer_bench (bias.toml). The replica's steering switch taken out of eb_cmp, in the schematic and the layout, is caught by ok_in_dip (bias.toml). The OTA's tail fed from a copy of VG again, in the schematic and the layout, is caught by ramp_overshoot_10ms (bias.toml): with the present start-up the faulted core no longer latches on the 1 ms ramp, and on the 10 ms ramp it reaches 9.5 times final at tt. The PTAT tap's kick left ungated by PD, in the schematic and the layout, is caught by pd_supply (bias.toml), at 1.07 uA at tt.
 
