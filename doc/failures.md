@@ -183,3 +183,7 @@ With power-down in every block the start-up from the 10 us ramp took 15.4 us at 
 A power cycle (1 ms ramp to 1.6 V, down to zero at 1 V/ms, 0.2 ms at zero, up again) at the sf_cold crossing left every output at about 5 pA (`signoff sim signoff/crossings.toml ramp --corner sf_cold,fs_cold,sf_hot,fs_hot --samples 10 --at ramp_us=1000`, commit 8c72d35; the same at ed044d0), and over 30 mismatch samples of the cycle 27 did not restart at sf_cold, 10 at ss_cold_rlow and 1 at ss_cold_typ (commit 86882e5). The first ramp started normally. After the fall the tap's gate GATE had been coupled to -0.24 V, and on the second ramp the tap came up near off, with GATE 0.45 V under the supply: its sense device M8 still carried about as much as the long pull-down chain, so SENSE stood at 0.64 V, and the kick gate's pull-ups, two regular-threshold pfets in series (M15 for power-down, added in this step, and M12), did not conduct at -40 C, so KICK stayed low. With the tap near off the core's tail, and with it both injector paths, carried almost nothing.
 
 Three changes were tried, and none is kept. With M12 and M15 both pfet_01v8_lvt (commit 687462a) the nominal cycle at sf_cold restarted at 103.9%, but the kick fired at a lower supply at the hot corners, the core's release on the 1 ms ramp at fs_hot came at 0.86 V of supply, where VA nears VREF at the ramp's slow rate and SO falls over a few microseconds, and injector_release_lag read 3.40 us at fs_hot and 2.20 us at ff_hot against its 2 us, while the power-down leakage at fs_hot rose from 74 to 135 nA. With M12 alone lvt (commit 5d866bc) fs_hot read 3.36 us, and 3 of 10 mismatch samples of the cycle at sf_cold still did not restart within the run: SENSE came up at 0.7 V, where M13 conducts as well and KICK stood at mid-rail. A weaker M13 (L 4 um) beside it, on the extracted netlist edited, gave 3.04 us at fs_hot and left that sample unrestarted. SENSE's pull-down chain, three pfets with their gates at ground, cannot take SENSE below about their threshold, so a tap left near off holds SENSE at mid-rail; the cure is a sense that reaches ground, or a kick that does not rely on SENSE's level, together with a release that is fast on a slowly rising supply. The power cycle at the cold crossings stays a listed miss in signoff/pending.
+
+## BIAS_OK high for 5.4 us in a dip to 1.1 V at sf, -40 C
+
+In the dips swept from 0.9 to 1.2 V at the eleven crossings, a 50 us dip to 1.1 V at sf_cold kept BIAS_OK high for 5.41 us while an output was under 60%, over the 5 us of ok_in_dip (`signoff sim signoff/crossings.toml dip --at dip_v=0.9,...,1.2`, commit 6399a90). Probed once with its nodes written: the supply's step down couples the threshold VTH from 0.607 to 0.415 V, under the replica's level, and VTH returns through the divider's megohms over about 5 us; at 1.1 V the outputs fall under 60% at once, so the whole recovery counts. This is what is left of R18's cause, with VTH now held by the divider rather than floating. No fix was tried in this step; it is listed in signoff/pending as dip_sf_cold.
