@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation. A second reading of the plan added the cases SR1 to SR3, and the first simulations added N1 and N2. The first cut was then read as netlists and run at cases outside its three corners (R1 to R6), and the revised plan was read once more (R7 to R9). Closing those cases added N3 and N4, and the verification of the sequencer added N5. The circuit with its core drawn and its model was then run at cases outside its locked rows (R10 to R12), and running the newly drawn leaves as their schematics added N6. The circuit with eb_core, eb_mirror, eb_cmp and eb_mux drawn was run on slow supply ramps, a power cycle and mismatch at the sf and fs crossings (R13 to R16), and the runs that closed those cases added N7 to N10. The circuit with all five analog blocks drawn was then run on 1 ms ramps over 50 mismatch samples and on shallow dips swept in level (R17 and R18), and the planned power-down was read (R19 to R23, estimates by reading, each confirmed or refuted by a run as its row says). Building and running the power-down added N11 to N18. Each row gives the failing case, its severity, the fix, and the run or test that covers it. A run named BENCH is ``signoff run signoff/bias.toml``, which runs that bench at every corner its rows name; the rows are in signoff/bias.toml.
+The plan was reviewed before any circuit existed, by reading and hand calculation. A second reading of the plan added the cases SR1 to SR3, and the first simulations added N1 and N2. The first cut was then read as netlists and run at cases outside its three corners (R1 to R6), and the revised plan was read once more (R7 to R9). Closing those cases added N3 and N4, and the verification of the sequencer added N5. The circuit with its core drawn and its model was then run at cases outside its locked rows (R10 to R12), and running the newly drawn leaves as their schematics added N6. The circuit with eb_core, eb_mirror, eb_cmp and eb_mux drawn was run on slow supply ramps, a power cycle and mismatch at the sf and fs crossings (R13 to R16), and the runs that closed those cases added N7 to N10. The circuit with all five analog blocks drawn was then run on 1 ms ramps over 50 mismatch samples and on shallow dips swept in level (R17 and R18), and the planned power-down was read (R19 to R23, estimates by reading, each confirmed or refuted by a run as its row says). Building and running the power-down added N11 to N18, and the power cycle read beyond its bench's judgement added N19. Each row gives the failing case, its severity, the fix, and the run or test that covers it. A run named BENCH is ``signoff run signoff/bias.toml``, which runs that bench at every corner its rows name; the rows are in signoff/bias.toml.
 
 .. list-table::
    :header-rows: 1
@@ -270,11 +270,16 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - wake at every corner after 1 us, 10 us and 1 ms of power-down; wake after 1 us over 10 samples at tt and the sf and fs crossings (outside CI, README)
    * - N17
      - high
-     - A power cycle at the cold crossings leaves the reference off: after the supply has fallen to zero and risen again every output stays at about 5 pA with BIAS_OK low, in 27 of 30 mismatch samples at sf_cold, 10 of 30 at ss_cold_rlow and 1 of 30 at ss_cold_typ; the nominal corners of the rows and the other crossings restart. The tap comes up near off with SENSE at 0.64 V, since its pull-down chain of pfets with their gates at ground cannot take it lower, and the kick gate's two regular-threshold pull-ups in series (M15, added for power-down, and M12) do not raise KICK at -40 C; with the tap near off the core's tail and both injector paths carry almost nothing.
+     - A power cycle at the cold crossings leaves the reference off: after the supply has fallen to zero and risen again every output stays at about 5 pA with BIAS_OK low, in 27 of 30 mismatch samples at sf_cold, 10 of 30 at ss_cold_rlow and 1 of 30 at ss_cold_typ; the configured corners restart. At -40 C other processes and supplies fail or restart late too: the nominal part at sf, 1.98 V had not restarted at the end of the run, and at tt, 1.6 V the reference restarts only near the end of the supply's rise or after it, in one of 20 samples well after it. The tap comes up near off with SENSE at 0.64 V, since its pull-down chain of pfets with their gates at ground cannot take it lower, and the kick gate's two regular-threshold pull-ups in series (M15, added for power-down, and M12) do not raise KICK at -40 C; with the tap near off the core's tail and both injector paths carry almost nothing.
      - Open. An lvt M12, with or without an lvt M15 and a weaker M13, left 3 of 10 samples at sf_cold unrestarted and moved the release on the 1 ms ramp at fs_hot to 0.86 V of supply, where injector_release_lag read 3.0 to 3.4 us against 2 us, so none was kept (doc/failures.md). A sense that reaches ground, or a kick independent of SENSE's level, with a release comparator fast on a slowly rising supply, is needed. Listed in signoff/pending (power_cycle_cold).
-     - ramp with cycle=1 at the eleven crossings and over 30 samples there (outside CI, README); cycle_overshoot at every corner; signoff/pending
+     - ramp with cycle=1 at the eleven crossings and over 30 samples there, and at sf, 1.98 V and tt, 1.6 V, -40 C (outside CI, README); cycle_overshoot at every corner; signoff/pending
    * - N18
      - medium
      - In a 50 us dip of the supply to 1.1 V after a 1 ms ramp at the sf_cold crossing (sf, 1.6 V, -40 C), BIAS_OK stays high for 5.41 us while an output is under 60%, against the 5 us of ok_in_dip. Every other level from 0.9 to 1.2 V in steps of 25 mV at the eleven crossings gives 4.07 us at most, and the five configured corners 4.40 us at most.
      - Open. Probed once (the same run with its nodes written): the supply's step down couples the threshold VTH from 0.607 to 0.415 V, under the replica's level, and VTH returns through the divider's megohms over about 5 us while BIAS_OK stays high; at 1.1 V the outputs fall under 60% at once, so the whole recovery counts. No fix was tried. Listed in signoff/pending (dip_sf_cold).
      - dip swept in level at the crossings (outside CI, README); ok_in_dip at every corner
+   * - N19
+     - low
+     - After a power cycle PRESENT keeps its charge; BIAS_OK followed the supply for 65 us below 0.53 V, every output off (tt, 1.6 V).
+     - The pins state BIAS_OK valid above 0.9 V (ok_off).
+     - ramp with cycle=1, probed (README)

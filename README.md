@@ -196,7 +196,7 @@ The leaf schematics are drawn as circuit diagrams, with wires on the signal path
 | VSS | supply | ground |
 | IBIAS0..IBIAS3 | output | sourced bias currents, about 1 uA, into loads at 0.5 V or lower |
 | ATEST | analog | in tester mode carries the selected tap; the tester holds it at 0.5 V |
-| BIAS_OK | output | high when the replica exceeds 80% of nominal current, falls at 75% |
+| BIAS_OK | output | high when the replica exceeds 80% of nominal current, falls at 75%, with the supply above 0.9 V; below that it can read high with every output off, as while the supply returns after a power cycle |
 | TEST_EN | input | tester mode; low in normal operation, when ATEST is disconnected |
 | TCK | input | tester clock, 100 kHz nominal, 1 MHz at most |
 | RST_N | input | asynchronous reset of the sequencer, active low |
@@ -226,13 +226,13 @@ The project needs signoff, the sign-off tool installed on the machine, and its c
 
 Every row, cell and fault of the specification is built, and every analog block is drawn and extracted. signoff/pending holds four entries, all under keys of the project's own: a stretch row, a spread at the crossings and two listed misses. The drift stretch row (1.5%) is unmet at 2.01% at ss_cold (tempco on the extracted blocks), out of reach after the three attempts in doc/failures.md. signoff prints it as a stretch row, which gates nothing, and refuses a pending row bias:spec:drift_stretch because nothing fails under it, so the row has a key without a colon. The BIAS_OK thresholds over 30 mismatch samples at the process skews, which are crossings outside the configured corners, leave their windows in some samples at sf_hot and fs_cold (crossing_ok_thresholds, design review N9). The comparator senses the single-unit replica, whose ratio to the stacked core pair moves by about 2% with the skew. A trial comparator that senses the mirror's stacked copy centred every nominal threshold, but it is not adopted yet.
 
-A power cycle at the cold crossings leaves the reference off in some parts: after the supply has fallen to zero and risen again, the PTAT tap comes up near off, its kick does not fire, and the core has no tail, in 27 of 30 mismatch samples at sf_cold (sf, 1.6 V, -40 C), 10 of 30 at ss_cold_rlow and 1 of 30 at ss_cold_typ (power_cycle_cold, a listed miss, design review N17). The configured corners and the other crossings restart. Three changes of the kick gate were tried; each left samples unrestarted at sf_cold and moved the release on the 1 ms ramp at fs_hot to a supply where it lags by 3.0 to 3.4 us against the 2 us of injector_release_lag, so none was kept (doc/failures.md).
+A power cycle at the cold crossings leaves the reference off in some parts: after the supply has fallen to zero and risen again, the PTAT tap comes up near off, its kick does not fire, and the core has no tail, in 27 of 30 mismatch samples at sf_cold (sf, 1.6 V, -40 C), 10 of 30 at ss_cold_rlow and 1 of 30 at ss_cold_typ (power_cycle_cold, a listed miss, design review N17). At -40 C the restart after a power cycle also fails or comes late at other processes and supplies: the nominal part at sf, 1.98 V had not restarted at the end of the run (IBIAS0 at 6 pA, 0.3 ms after the supply is back), and at tt, 1.6 V the reference restarts only near the end of the supply's rise or after it, in some parts well after it (one of 20 mismatch samples at 39% of its earlier current at the end of the run). These two cases were run on commit 2665dcf (`signoff sim signoff/crossings.toml ramp --corner sf_cold --at vdd=1.98 --at cycle=1 --at ramp_us=1000` and `signoff sim signoff/bias.toml ramp --corner tt --at vdd=1.6 --at temp=-40 --at cycle=1 --at ramp_us=1000 --samples 20`). Three changes of the kick gate were tried; each left samples unrestarted at sf_cold and moved the release on the 1 ms ramp at fs_hot to a supply where it lags by 3.0 to 3.4 us against the 2 us of injector_release_lag, so none was kept (doc/failures.md).
 
 In the dips swept from 0.9 to 1.2 V at the eleven crossings, BIAS_OK stayed high for 5.41 us while an output was under 60% in one case, a 50 us dip to 1.1 V at sf_cold, against the 5 us of ok_in_dip; every other level and crossing gave 4.07 us at most (dip_sf_cold, a listed miss, design review N18). Probed once, the supply's step couples the threshold VTH down under the replica's level and VTH recovers through the divider's megohms over about 5 us; no fix was tried in this step.
 
 The seven planted faults of bias.toml and core.toml are patches in tests/cases that signoff applies to a copy of the project. The start-up injector driven from the wrong inverter of its drive, in the schematic and the layout, is caught by iout_min (bias.toml). Half of the Q8 array cut from its emitter ring, in the schematic and the layout alike so that LVS still matches, is caught by model_agreement (bias.toml). A cut in the metal ring that joins the Q8 emitters in the layout alone is caught by LVS (core.toml). TEST_OK taken without the last synchronised BIAS_OK sample in rtl/eb_seq.sv is caught by sequencer_bench (bias.toml). The replica's steering switch taken out of eb_cmp, in the schematic and the layout, is caught by ok_in_dip (bias.toml). The OTA's tail fed from a copy of VG again, in the schematic and the layout, is caught by ramp_overshoot_10ms (bias.toml): with the present start-up the faulted core no longer latches on the 1 ms ramp, and on the 10 ms ramp it reaches 9.5 times final at tt. The PTAT tap's kick left ungated by PD, in the schematic and the layout, is caught by pd_supply (bias.toml), at 1.07 uA at tt.
 
-Below about 0.8 V of supply the comparator loses its own bias, and only the bias-present gate, which needs no bias from the mirror, pulls BIAS_OK down. In dips of 50 us and 1 ms beyond the rows (`signoff sim signoff/bias.toml dip --corner tt,ss_cold,ff_hot,ff_cold_rhigh,fs_hot --at dip_v=0.6,0.7,0.8 --at dip_us=50,1000`), BIAS_OK stayed high while an output was under 60% for at most 2.6 us at 0.8 V and 10.6 us at 0.7 V (both at ss_cold). At 0.6 V it stayed high for 3.1 us at ff_cold_rhigh and for the whole dip at ss_cold (50.8 and 102.9 us), where no gate of the kit switches. These points are outside the project's rows and are not gated, and they were run on the design before this step's fixed threshold tap and power-down and not repeated on the present one.
+Below about 0.8 V of supply the comparator loses its own bias, and only the bias-present gate, which needs no bias from the mirror, pulls BIAS_OK down. After a power cycle PRESENT keeps part of its charge through a short time at zero supply and does not pull BIAS_OK down, so the flag can be high while the supply returns below 0.9 V: in the ramp bench's cycle at tt, 1.6 V, 27 C PRESENT still stood at 0.31 V after the 0.2 ms at zero, and the buffered BIAS_OK then followed the supply for 65 us while it rose from 0.46 to 0.53 V with every output under 0.2% of final (the deck of `signoff sim signoff/bias.toml ramp --corner tt --at vdd=1.6 --at cycle=1 --at ramp_us=1000` on commit 2665dcf, with measurements of PRESENT and BIAS_OK added and run outside the project). In dips of 50 us and 1 ms beyond the rows (`signoff sim signoff/bias.toml dip --corner tt,ss_cold,ff_hot,ff_cold_rhigh,fs_hot --at dip_v=0.6,0.7,0.8 --at dip_us=50,1000`), BIAS_OK stayed high while an output was under 60% for at most 2.6 us at 0.8 V and 10.6 us at 0.7 V (both at ss_cold). At 0.6 V it stayed high for 3.1 us at ff_cold_rhigh and for the whole dip at ss_cold (50.8 and 102.9 us), where no gate of the kit switches. These points are outside the project's rows and are not gated, and they were run on the design before this step's fixed threshold tap and power-down and not repeated on the present one.
 
 The core loop's bench core_loop (core.toml) finds its operating point by a DC solution on the kit's flat res_xhigh_po, which has a false solution (VB at 2.9 V) that a change of device order in the extraction once reached at ff_hot. The bench holds INJ at zero with a nodeset and checks the state it reads, so such a point fails loudly, but a sturdier start would need a transient.
 

@@ -41,7 +41,7 @@ escort-bias is a bias current reference for the analog blocks of a low-power rad
 | VSS | supply | ground |
 | IBIAS0 to IBIAS3 | output | sourced bias currents, about 1 uA, into loads from 0 to 1.0 V at 1.6 V supply |
 | ATEST | analog | carries the selected tap in tester mode; the tester holds it at 0.5 V |
-| BIAS_OK | output | high once the replica exceeds 80% of nominal current, low again below 75% |
+| BIAS_OK | output | high once the replica exceeds 80% of nominal current, low again below 75%, with the supply above 0.9 V; below that it can read high with every output off, as while the supply returns after a power cycle |
 | TEST_EN | input | tester mode; low in normal operation, when ATEST is disconnected |
 | TCK | input | tester clock, 100 kHz nominal, 1 MHz at most |
 | RST_N | input | asynchronous reset of the sequencer, active low |
@@ -89,7 +89,7 @@ Every output is sunk into 0.5 V through 10 kohm, and no trim is applied. The cor
 | PTAT tap through ATEST | tester mode, ATEST at 0.5 V | 0.141 | 0.247 | 0.395 | uA | extracted | top |
 | Model against the transistors | -40 to 85 C, largest difference as a share of the 27 C current | | 0.34 | 0.44 | % | model and extracted | model |
 
-The start-up rows run at 1.6 V at every corner, so the typical start-up is tt at 1.6 V. Start-up at 1.5 V, a stretch row, takes 11.6 us at most, and BIAS_OK then asserts within 24.3 us (startup). The drift of 1.5% that the specification gives as a stretch is not met: the worst corner reaches 2.01%, and meeting 1.5% would need a trim of the tilt that each resistor corner gives the bow. At the process skews sf and fs, outside the corners above, the BIAS_OK thresholds move by about 1.8 points and leave their windows in some mismatch samples (design review N9).
+The start-up rows run at 1.6 V at every corner, so the typical start-up is tt at 1.6 V. Start-up at 1.5 V, a stretch row, takes 11.6 us at most, and BIAS_OK then asserts within 24.3 us (startup). The drift of 1.5% that the specification gives as a stretch is not met: the worst corner reaches 2.01%, and meeting 1.5% would need a trim of the tilt that each resistor corner gives the bow. At the process skews sf and fs, outside the corners above, the BIAS_OK thresholds move by about 1.8 points and leave their windows in some mismatch samples (design review N9). After a power cycle at -40 C (the supply back from zero after about 0.2 ms and rising over about 1 ms) the reference can stay off, or restart long after the supply has settled, at the slow, sf and typical processes; with the supply above 0.9 V BIAS_OK stays low until it does (ramp with cycle=1, power_cycle_cold among the open items of the README).
 
 In power-down the supply current is leakage: about 1 nA at 27 C and at -40 C, 30.4 nA at ff_hot and 74.4 nA at fs_hot (pd). The wake-up time depends on the length of the power-down at some corners (17.5 us after 1 us against 8.7 us after 1 ms at tt, 14.1 against 9.6 us at ff_hot), and every figure is within the 20 us of its row (wake, design review N16). The gentle start-up path is twice the OTA's tail, which brings the start-up from the supply ramp to 10.4 us at worst; with 1.5 tails it had taken 15.4 us, since the PTAT tap's small kick starts the core's OTA tail late in the ramp (design review N15).
 
