@@ -280,6 +280,6 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - dip swept in level at the crossings (outside CI, README); ok_in_dip at every corner
    * - N19
      - low
-     - After a power cycle PRESENT keeps its charge; BIAS_OK followed the supply for 65 us below 0.53 V, every output off (tt, 1.6 V).
+     - After a power cycle PRESENT holds 0.31 V; BIAS_OK followed the supply for 65 us below 0.53 V, every output off (tt, 1.6 V, 27 C).
      - The pins state BIAS_OK valid above 0.9 V (ok_off).
-     - ramp with cycle=1, probed (README)
+     - ramp cycle=1, probed (README)
